@@ -1,0 +1,59 @@
+# Tobline: 256-bit 8T SRAM line-buffer macro, SKY130.
+#   make        the benches at typical (tt) and the table of results
+#   make test   the whole sign-off (`signoff run`), the project's own checks, and the open list
+# Needs: signoff (the sign-off command), ngspice, python3, and the sky130A kit under PDK_ROOT.
+
+PDK ?= sky130A
+CONFIG := signoff/tobline.toml
+TT_BENCHES := checkerboard inverse write_energy energy_vs_writeback half_select write_margin \
+              read_access leakage power
+PYTHON ?= python3
+
+.PHONY: all tt test kit tools generated check-generated check-kit signoff pending clean
+
+all: tt
+
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set; point it at the folder that holds sky130A" >&2; exit 2; }
+	@test "$(PDK)" = "sky130A" || { echo "error: kit '$(PDK)' is not supported; Tobline is designed on sky130A" >&2; exit 2; }
+	@test -f "$(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice" || { echo "error: kit '$(PDK)' is not under PDK_ROOT=$(PDK_ROOT)" >&2; exit 2; }
+
+tools:
+	@for t in signoff ngspice $(PYTHON); do command -v $$t >/dev/null || { echo "error: $$t is not on PATH" >&2; exit 2; }; done
+
+# The levels above the leaves and the bench decks are generated and committed; this remakes them.
+generated:
+	$(PYTHON) tools/gen_levels.py
+	$(PYTHON) tools/gen_benches.py
+	$(PYTHON) tools/gen_energy.py
+	$(PYTHON) tools/gen_rw.py
+
+# Fails when a committed generated file differs from what its generator writes now.
+check-generated: generated
+	@git diff --exit-code -- spice/top benches || { echo "error: generated files were stale (see the diff above)" >&2; exit 1; }
+
+# A kit that is not there must stop the build with a clear error.
+check-kit:
+	@out=$$($(MAKE) -s kit PDK=nokit 2>&1); rc=$$?; \
+	  if [ $$rc -ne 0 ] && echo "$$out" | grep -q "kit 'nokit'"; then echo "check-kit: PDK=nokit stops with: $$out"; \
+	  else echo "check-kit: PDK=nokit did not stop with a clear error (rc=$$rc): $$out" >&2; exit 1; fi
+	@out=$$(env -u PDK_ROOT $(MAKE) -s kit 2>&1); rc=$$?; \
+	  if [ $$rc -ne 0 ] && echo "$$out" | grep -q "PDK_ROOT is not set"; then echo "check-kit: no PDK_ROOT stops with: $$out"; \
+	  else echo "check-kit: a missing PDK_ROOT did not stop with a clear error (rc=$$rc)" >&2; exit 1; fi
+
+tt: kit tools
+	signoff sim $(CONFIG) $(TT_BENCHES) --corner tt
+	@cat build/signoff/tobline.sim.*/spec/table.md 2>/dev/null | head -40
+
+# The verdict is signoff's last line; only SIGNOFF PASS is signed off. The open list is printed
+# after it, whatever the verdict.
+signoff: kit tools
+	@signoff run $(CONFIG); rc=$$?; $(MAKE) -s pending; exit $$rc
+
+pending:
+	@echo "== signoff/pending: every figure not met and every part not built yet"; cat signoff/pending
+
+test: kit tools check-kit check-generated signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,135 @@
+* tobline_colsel: column decoder, per-position read enable, strobe buffers, LRBL precharge
+* control and the write interlocks [R1, R2].
+*   SELj  = (CA1:CA0 == j)                          static, drives 4 LSBD slices
+*   RDEj  = RDE and SELj                            4 columns' GRBL pull-down gates
+*   RDES  = RDE, buffered                           the sense stages' GRBL precharge
+*   DRNI  = (DRN and LDR) or WWLR                   LSBD enable, needs valid LD (replica)
+*   WWLSI = WWLS and DRNI, delayed by the LSBD's drive time
+*   RWLSI = RWLS, delayed so that the row address settles first
+*   CLEI  = CLE and not DRNI and not WWLR           equalize only with driver off, row closed
+*   POFF  = RWLS or RWLR or WWLR or DRNI            precharge held off while any is high
+*   PCHBT = POFF and not RA3, PCHBB = POFF and RA3  (high = precharge of that half off)
+*   PCHBR = POFF                                    replica LRBL's precharge
+* Order in a write: LD valid (LDR), LSBD drives, WWL opens; WWL closes (WWLR), LSBD stops,
+* then equalize and precharge. Device rule: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
+.subckt tobline_colsel CA0 CA1 RA3 CLE DRN RDE RWLS WWLS WWLR RWLR LDR
++ SEL0 SEL1 SEL2 SEL3 RDE0 RDE1 RDE2 RDE3 RDES CLEI DRNI WWLSI RWLSI PCHBT PCHBB PCHBR VDD VSS
+
+* --- column address complements and read-enable buffer (minimum: pin load under 10 fF) ---
+XC0B C0B CA0 VDD VSS tobline_colsel_inv
+XC1B C1B CA1 VDD VSS tobline_colsel_inv
+XR3B R3B RA3 VDD VSS tobline_colsel_inv
+XRDB RDB RDE VDD VSS tobline_colsel_inv
+XRDT RDT RDB VDD VSS tobline_colsel_inv
+* RDES: read enable for the four sense stages' GRBL precharge, 88 um of wire (~20 fF)
+XRDS RDES RDB VDD VSS tobline_colsel_buf
+
+* --- column select: SELj drives 4 slices x (AOI22 + NAND3 + INV) ~ 12 fF plus 88 um of wire ---
+XS0N S0N C0B C1B VDD VSS tobline_colsel_nand2
+XS0  SEL0 S0N VDD VSS tobline_colsel_buf
+XS1N S1N CA0 C1B VDD VSS tobline_colsel_nand2
+XS1  SEL1 S1N VDD VSS tobline_colsel_buf
+XS2N S2N C0B CA1 VDD VSS tobline_colsel_nand2
+XS2  SEL2 S2N VDD VSS tobline_colsel_buf
+XS3N S3N CA0 CA1 VDD VSS tobline_colsel_nand2
+XS3  SEL3 S3N VDD VSS tobline_colsel_buf
+
+* --- per-position read enable: RDEj = RDE and SELj (NAND3 + driver) ---
+XE0N E0N RDT C0B C1B VDD VSS tobline_colsel_nand3
+XE0  RDE0 E0N VDD VSS tobline_colsel_buf
+XE1N E1N RDT CA0 C1B VDD VSS tobline_colsel_nand3
+XE1  RDE1 E1N VDD VSS tobline_colsel_buf
+XE2N E2N RDT C0B CA1 VDD VSS tobline_colsel_nand3
+XE2  RDE2 E2N VDD VSS tobline_colsel_buf
+XE3N E3N RDT CA0 CA1 VDD VSS tobline_colsel_nand3
+XE3  RDE3 E3N VDD VSS tobline_colsel_buf
+
+* --- DRNI = (DRN and LDR) or WWLR: AOI21, then a driver for 16 slices (~40 fF with wire) ---
+XDP1 DX  WWLR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDP2 DRB DRN  DX  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDP3 DRB LDR  DX  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDN1 DRB DRN  DY  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XDN2 DY  LDR  VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XDN3 DRB WWLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDRV DRNI DRB VDD VSS tobline_colsel_drv
+
+* --- WWLSI = WWLS and DRNI, then four slow inverters (L = 0.5 um) for the LSBD's drive time ---
+XWN  WN WWLS DRNI VDD VSS tobline_colsel_nand2
+XWD1 WD1 WN  VDD VSS tobline_colsel_slow
+XWD2 WD2 WD1 VDD VSS tobline_colsel_slow
+XWD3 WD3 WD2 VDD VSS tobline_colsel_slow
+XWD4 WD4 WD3 VDD VSS tobline_colsel_slow
+XWDO WWLSI WD4 VDD VSS tobline_colsel_inv
+
+* --- RWLSI = RWLS after two slow inverters: the strobe reaches the predecoder after RA ---
+XRD1 RD1 RWLS VDD VSS tobline_colsel_slow
+XRD2 RD2 RD1  VDD VSS tobline_colsel_slow
+XRD3 RD3 RD2  VDD VSS tobline_colsel_inv
+XRDO RWLSI RD3 VDD VSS tobline_colsel_inv
+
+* --- CLEI = NOR3(not CLE, DRNI, WWLR), then a driver for 16 equalizer gates and 88 um ---
+XCLB CLB CLE VDD VSS tobline_colsel_inv
+XQP1 QX  CLB  VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XQP2 QY  DRNI QX  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XQP3 CQ  WWLR QY  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XQN1 CQ  CLB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQN2 CQ  DRNI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQN3 CQ  WWLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCQB CQB CQ VDD VSS tobline_colsel_inv
+XCLD CLEI CQB VDD VSS tobline_colsel_drv
+
+* --- POFF = (RWLS or RWLR) or (WWLR or DRNI) ---
+XPO1 PO1 RWLS RWLR VDD VSS tobline_colsel_nor2
+XPO2 PO2 WWLR DRNI VDD VSS tobline_colsel_nor2
+XPO  POFF PO1 PO2 VDD VSS tobline_colsel_nand2
+* per-half precharge lines (16 pMOS gates of 0.84 um and 88 um of wire each, ~35 fF)
+XPTN PTN POFF R3B VDD VSS tobline_colsel_nand2
+XPT  PCHBT PTN VDD VSS tobline_colsel_drv
+XPBN PBN POFF RA3 VDD VSS tobline_colsel_nand2
+XPB  PCHBB PBN VDD VSS tobline_colsel_drv
+* replica precharge: one pMOS gate
+XPRB PRB POFF VDD VSS tobline_colsel_inv
+XPR  PCHBR PRB VDD VSS tobline_colsel_inv
+.ends tobline_colsel
+
+* ---- gates private to tobline_colsel ----
+* minimum inverter: local logic loads of a few fF
+.subckt tobline_colsel_inv Y A VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends tobline_colsel_inv
+* slow inverter (L = 0.5 um): delay element, about 0.15 ns a stage at tt
+.subckt tobline_colsel_slow Y A VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.50 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends tobline_colsel_slow
+* buffer inverter for a line across a 4-group row (~20 fF)
+.subckt tobline_colsel_buf Y A VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+.ends tobline_colsel_buf
+* driver inverter for a line across all 16 columns (~40 fF)
+.subckt tobline_colsel_drv Y A VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+.ends tobline_colsel_drv
+.subckt tobline_colsel_nand2 Y A B VDD VSS
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XN1 Y A M   VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XN2 M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+.ends tobline_colsel_nand2
+.subckt tobline_colsel_nand3 Y A B C VDD VSS
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XP3 Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XN1 Y A M1  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN2 M1 B M2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN3 M2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends tobline_colsel_nand3
+.subckt tobline_colsel_nor2 Y A B VDD VSS
+XP1 X A VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XP2 Y B X   VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends tobline_colsel_nor2
