@@ -64,6 +64,9 @@ def deck(name, inverse):
     lines += s.sources()
     lines.append("* every cell starts in the opposite pattern")
     lines += cell_ic("xm.xarr", lambda r, c: checker(r, c) ^ (1 - inverse))
+    lines.append("* reltol 3e-3 for this logic-level check (256 cycles of the whole macro): about a third")
+    lines.append("* fewer iterations than the default 1e-3; the energy and analog benches keep 1e-3")
+    lines.append(".options reltol=3e-3")
     lines.append(".save v(dout0) v(dout1) v(dout2) v(dout3) v(vdd)")
     lines.append(f".tran 1n {s.stop():.1f}n")
     lines += [".control", "run",
@@ -78,6 +81,7 @@ def deck(name, inverse):
         lines.append(f"let {kind} = {kind} + (d{i} {op} th)")
     lines += ["let errors = pattern_errors + address_errors",
               'echo "errors = $&errors"',
+              "rusage totiter traniter tranpoints totaltime",
               'echo "pattern_errors = $&pattern_errors"',
               'echo "address_errors = $&address_errors"',
               f'echo "bits_read = {len(s.samples)}"',

@@ -118,6 +118,7 @@ def half_select():
          "*   dip_mv         lowest level that any high node of a half-selected cell reached",
          "*   ldr_margin_ns  LDR rise after the slowest real LD rise (columns reading 1), worst",
          "*                  write; positive: the replica is slower [R2]",
+         "*   wwl_opened     writes (of 2) in which WWL0 opened at all",
          "*   the interlock intervals (ns, positive = right order, worst of both writes):",
          "*   drn_to_wwl_ns (DRNI rise to WWL0 rise), wwl_to_drn_ns (WWL0 fall to DRNI fall),",
          "*   drn_to_eq_ns (DRNI fall to CLEI rise), wwl_to_pch_ns (WWL0 fall to PCHBT fall)",
@@ -165,6 +166,7 @@ def half_select():
     L.append("let dip_mv = 1000*dip")
     # --- replica margin and interlock order, each write ---
     L.append("let ldr_margin = 1000")
+    L.append("let wwl_opened = 0")
     for name in ("drn_to_wwl", "wwl_to_drn", "drn_to_eq", "wwl_to_pch"):
         L.append(f"let {name} = 1000")
     for k, (t0, qa) in enumerate(((w1, Q0), (w2, q1)), 1):
@@ -183,6 +185,9 @@ def half_select():
         L += crossing(f"eq{k}", "v(xm.clei)", f"df{k}", te)       # then equalize
         L += crossing(f"pr{k}", "v(xm.pchbt)", t0, te)            # precharge off
         L += crossing(f"pc{k}", "v(xm.pchbt)", f"pr{k}", te, "fall")  # and on again
+        L.append(f"meas tran wm{k} max v(xm.wwl0) from={ns(t0)} to={ns(t0 + PERIOD)}"
+                 + QUIET)
+        L.append(f"let wwl_opened = wwl_opened + (wm{k} gt vh)")
         for name, expr in (("ldr_margin", f"ldr{k} - ldmax{k}"),
                            ("drn_to_wwl", f"wo{k} - dr{k}"),
                            ("wwl_to_drn", f"df{k} - wc{k}"),
@@ -197,6 +202,7 @@ def half_select():
     L.append('echo "flips_skew = $&flips2"')
     L.append('echo "dip_mv = $&dip_mv"')
     L.append('echo "ldr_margin_ns = $&ldr_margin"')
+    L.append('echo "wwl_opened = $&wwl_opened"')
     L.append('echo "drn_to_wwl_ns = $&drn_to_wwl"')
     L.append('echo "wwl_to_drn_ns = $&wwl_to_drn"')
     L.append('echo "drn_to_eq_ns = $&drn_to_eq"')
@@ -207,9 +213,176 @@ def half_select():
     return L
 
 
+# ---------------------------------------------------------------------------------------------
+# read_access
+# ---------------------------------------------------------------------------------------------
+A_FAR = 3                # word RA = 0, CA = 3: bit 3 in column 15, row 0, the farthest cell
+A_HELD = 4 * 7 + 3       # word RA = 7, CA = 3: row 7, columns 3, 7, 11, 15 hold 0 from the start
+
+
+def read_access():
+    s = Stimulus()
+    t_rh = s.t0()
+    s.read(A_HELD, 0x0)          # a 0 held since the start (.ic): the read path alone
+    s.write(A_FAR, 0xF)          # the word holds 1s already (.ic): the write restores as in use
+    t_r1 = s.t0()
+    s.read(A_FAR, 0xF)           # critical read of a 1
+    s.write(A_FAR, 0x0)
+    t_r0 = s.t0()
+    s.read(A_FAR, 0x0)           # read of a 0: DOUT must stay low
+    t_end = s.stop()
+
+    L = ["Tobline read_access: RWLS to DOUT, reading the farthest cell, on the full macro",
+         HEAD.rstrip(),
+         "* Every cell holds 1 (.ic) but word %d (row 7), so a read of 0 sees the most"
+         % A_HELD,
+         "* read-stack leakage on its LRBL and GRBL. Cycles: read word %d (0s held since the"
+         % A_HELD,
+         "* start); write word %d = 0xF (it holds 1s); read it (access); write it 0x0; read it."
+         % A_FAR,
+         "* Figures:",
+         "*   access_ns       RWLS 50 % to DOUT 50 %, slowest bit of the word (bit 3 is column 15)",
+         "*   access_bit3_ns  the same, bit 3 alone",
+         "*   read1_ok        1 when every DOUT is high at the sample (9.8 ns into the cycle)",
+         "*   read0_ok        1 when every DOUT stayed below VDD/2 while reading the 0s",
+         "*   read0_max_mv    highest DOUT level while reading the 0s",
+         "*   write0_ok       1 when the four cells hold 0 before that read",
+         "*   read0_held_ok   1 when every DOUT stayed below VDD/2 reading word %d" % A_HELD,
+         ".include spice/top/tobline_array.spice",
+         ".include spice/top/tobline_macro.spice"]
+    L += supplies_and_loads("tobline_macro")
+    L += s.sources()
+    L += ic_cells("xm.xarr", [(r, c, int(r != 7 or c % 4 != 3))
+                              for r in range(16) for c in range(16)])
+    word = [4 * b + A_FAR for b in range(4)]
+    nodes = ["v(rwls)", "v(vdda)"] + [f"v(dout{b})" for b in range(4)]
+    nodes += [f"v({cell(0, c)})" for c in word]
+    L += save_wrap(nodes)
+    L.append(f".tran 0.1n {ns(t_end)}")
+    L.append(".control")
+    L.append("run")
+    L.append("meas tran ve find v(vdda) at=1n" + QUIET)
+    L.append("let vdd = ve")
+    L.append("let vh = ve/2")
+    ts = t_r1 + T_STROBE - 0.1
+    te = t_r1 + PERIOD - 1.0
+    L += crossing("trw", "v(rwls)", ts, te)
+    L.append("let access = 0")
+    L.append("let read1 = 1")
+    for b in range(4):
+        L += crossing(f"td{b}", f"v(dout{b})", ts, te)
+        L.append(f"let x = 1e9*(td{b} - trw)")
+        L.append("let access = (x gt access)*x + (x le access)*access")
+        L.append(f"meas tran h{b} find v(dout{b}) at={ns(t_r1 + 9.8)}" + QUIET)
+        L.append(f"let read1 = read1*(h{b} gt vh)")
+    L.append("let access_bit3 = 1e9*(td3 - trw)")
+    L.append("let lo = 0")
+    L.append("let write0 = 1")
+    for b in range(4):
+        L.append(f"meas tran l{b} max v(dout{b}) from={ns(t_r0)} to={ns(t_r0 + T_FALL)}"
+                 + QUIET)
+        L.append(f"let lo = (l{b} gt lo)*l{b} + (l{b} le lo)*lo")
+        L.append(f"meas tran q{b} find v({cell(0, word[b])}) at={ns(t_r0)}" + QUIET)
+        L.append(f"let write0 = write0*(q{b} lt vh)")
+    L.append("let read0 = lo lt vh")
+    L.append("let held = 0")
+    for b in range(4):
+        L.append(f"meas tran k{b} max v(dout{b}) from={ns(t_rh)} to={ns(t_rh + T_FALL)}"
+                 + QUIET)
+        L.append(f"let held = (k{b} gt held)*k{b} + (k{b} le held)*held")
+    L.append("let read0_held = held lt vh")
+    L.append("let read0_mv = 1000*lo")
+    L.append('echo "access_ns = $&access"')
+    L.append('echo "access_bit3_ns = $&access_bit3"')
+    L.append('echo "read1_ok = $&read1"')
+    L.append('echo "read0_ok = $&read0"')
+    L.append('echo "read0_max_mv = $&read0_mv"')
+    L.append('echo "write0_ok = $&write0"')
+    L.append('echo "read0_held_ok = $&read0_held"')
+    L.append(".endc")
+    L.append(".end")
+    return L
+
+
+# ---------------------------------------------------------------------------------------------
+# leakage
+# ---------------------------------------------------------------------------------------------
+T_LEAK = (20.0, 50.0)    # ns: averaging window of the idle transient
+
+
+def leakage():
+    t_end = T_LEAK[1]
+    ports = ([f"WB{c}" for c in range(16)] + [f"WB{c}" for c in range(16)]
+             + ["LRB"] * 32 + ["0"] * 32 + ["VDDAA", "0"])
+    L = ["Tobline leakage: the idle array alone, and the whole macro idle",
+         HEAD.rstrip(),
+         "* Array alone (xa): cells in checkerboard (.ic), every WWL and RWL at 0, every LRBL",
+         "* held at VDD by one source (VLRB), and each column's WBL and WBLB shorted into one",
+         "* floating node WB<c>, as when equalized. leak_per_bit_na = (I(VAA) + I(VLRB)) / 256:",
+         "* latch, write-access and read-stack paths [R7].",
+         "* Macro (xm): the whole tobline_macro, pins idle (CLE high, strobes, RDE, address and",
+         "* data low), cells in checkerboard; macro_idle_na = I(VDD) + I(VDDA).",
+         "* Both from a transient after the operating point: state_errors counts cells of either",
+         "* that did not keep their .ic state (a failed operating point leaves them metastable).",
+         ".include spice/top/tobline_array.spice",
+         ".include spice/top/tobline_macro.spice",
+         "Xa"]
+    L += ["+ " + " ".join(ports[i:i + 16]) for i in range(0, len(ports), 16)]
+    L[-1] += " tobline_array"
+    L += ["VAA VDDAA 0 {vdd}",
+          "VLRB LRB 0 {vdd}"]
+    idle = {p: "0" for p in PINS.split()[:15]}
+    idle["CLE"] = "CLEH"
+    L.append("Xm " + " ".join(idle[p] for p in PINS.split()[:15])
+             + " DOUT0 DOUT1 DOUT2 DOUT3 VDD VDDA 0 tobline_macro")
+    L += ["VDD VDD 0 {vdd}",
+          "VDDA VDDA 0 {vdd}",
+          "VCLE CLEH 0 {vdd}",
+          "Cd0 DOUT0 0 10f", "Cd1 DOUT1 0 10f", "Cd2 DOUT2 0 10f", "Cd3 DOUT3 0 10f"]
+    chk = [(r, c, (r + c) % 2) for r in range(16) for c in range(16)]
+    L += ic_cells("xa", chk)
+    L += ic_cells("xm.xarr", chk)
+    nodes = ["i(vaa)", "i(vlrb)", "i(vdd)", "i(vdda)", "v(vdda)"]
+    nodes += [f"v(xa.xr{r}c{c}.q)" for r, c, _ in chk]
+    nodes += [f"v(xm.xarr.xr{r}c{c}.q)" for r, c, _ in chk]
+    L += save_wrap(nodes)
+    L.append(f".tran 0.1n {ns(t_end)}")
+    L.append(".control")
+    L.append("run")
+    L.append("meas tran ve find v(vdda) at=1n" + QUIET)
+    L.append("let vh = ve/2")
+    a, b = ns(T_LEAK[0]), ns(T_LEAK[1])
+    L.append(f"meas tran iaa avg i(vaa) from={a} to={b}" + QUIET)
+    L.append(f"meas tran ilrb avg i(vlrb) from={a} to={b}" + QUIET)
+    L.append(f"meas tran imd avg i(vdd) from={a} to={b}" + QUIET)
+    L.append(f"meas tran ima avg i(vdda) from={a} to={b}" + QUIET)
+    L.append("let leak_per_bit_na = -1e9*(iaa + ilrb)/256")
+    L.append("let leak_cell_na = -1e9*iaa/256")
+    L.append("let leak_read_na = -1e9*ilrb/256")
+    L.append("let macro_idle_na = -1e9*(imd + ima)")
+    L.append("let macro_array_na = -1e9*ima")
+    L.append("let state_errors = 0")
+    for pre in ("xa", "xm.xarr"):
+        for r, c, q in chk:
+            n = f"e{pre[-1]}{r}_{c}"
+            L.append(f"meas tran {n} find v({pre}.xr{r}c{c}.q) at={ns(T_LEAK[1] - 1)}"
+                     + QUIET)
+            L.append(f"let state_errors = state_errors + (({n} gt vh) ne {q})")
+    L.append('echo "leak_per_bit_na = $&leak_per_bit_na"')
+    L.append('echo "leak_cell_na = $&leak_cell_na"')
+    L.append('echo "leak_read_na = $&leak_read_na"')
+    L.append('echo "macro_idle_na = $&macro_idle_na"')
+    L.append('echo "macro_array_na = $&macro_array_na"')
+    L.append('echo "state_errors = $&state_errors"')
+    L.append(".endc")
+    L.append(".end")
+    return L
+
+
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    for name, fn in (("half_select", half_select),):
+    for name, fn in (("half_select", half_select), ("read_access", read_access),
+                     ("leakage", leakage)):
         path = os.path.join(root, "benches", name + ".sp")
         with open(path, "w") as f:
             f.write("\n".join(fn()) + "\n")

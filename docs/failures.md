@@ -1,0 +1,52 @@
+# Design failures
+
+Each failure met while building Tobline, with its cause and fix. Runs are named as they were
+made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
+
+## F1. The first transient of the array filled 3 GB and ran for over 10 minutes
+- Seen: a 1.28 us transient of the bare 16 x 16 array, first deck, 2026-12-22.
+- Cause: no `.save`, so ngspice kept every node of 2,048 devices in memory; and `.tran 50p`
+  made the largest step 50 ps (ngspice takes the smaller of the step and a fiftieth of the
+  run as its limit).
+- Fix: every deck saves only the nodes it measures, and uses a 1 ns step, so the timestep
+  follows the circuit's activity.
+
+## F2. The whole macro simulated at 0.7 s per ns, far over the pattern benches' budget
+- Seen: a nine-cycle write/read deck of the whole macro at tt: 132 s for 185 ns, with the
+  default solver; 5.6 Newton iterations a timepoint; 25 % of the time in matrix factoring.
+- Cause: 3,500 BSIM4 devices at about 5 us each an iteration, and the default sparse solver's
+  factoring.
+- Attempts, each recorded on the same deck at tt:
+  1. KLU solver and device bypass (`[spice] options = "klu bypass=1"`): 66 s for the same
+     185 ns, the same read-back levels.
+  2. reltol 3e-3 on top: 3,179 iterations in place of 4,680, 45 to 72 s (the machine was
+     shared); kept only for the two logic-level pattern benches, where it is set in the deck.
+  3. trtol 10 or Gear integration: no gain (2,789 iterations but slower per iteration; Gear
+     needed 6,050 iterations).
+- Result: the checkerboard bench, 256 cycles (5.1 us) of the whole macro, took 21 min at tt
+  with the default reltol (run of 2026-12-22, `signoff sim ... checkerboard --corner tt`). The
+  figure with reltol 3e-3 is in the README's table of run times. What is still over the
+  plan's 15 minutes stands in `signoff/pending`.
+
+## F3. The plan's write corner is fs in this kit, not sf
+- Seen: the write-margin bench and device currents at 1.14 V, 0 C: a 0.42/0.15 nfet_01v8
+  gives 73 uA at sf and 30 uA at fs.
+- Cause: in the installed sky130A models, the sf corner is a fast nMOS with a slow pMOS; the
+  plan (design review R6) took sf for slow nMOS and fast pMOS. The write-limiting process is
+  thus fs, and the half-select-limiting one (strong access against the pull-up) is sf.
+- Fix: the cell was sized against all five processes; the locked write_margin row runs every
+  process anyway, so no corner is missed. The worst is fs_hot's process (255 mV mean - 3
+  sigma at 1.14 V, 0 C, 40 samples).
+
+## F4. The access device of the plan charged too much write-bitline junction
+- Seen: with a 0.84/0.15 access device each cell put about 0.66 fF of junction on each WBL.
+- Cause: R6's fix widened the device to cut its mismatch; width also adds drain junction.
+- Fix: 0.42/0.30 has the same sigma(Vt) (24 mV against 26 mV) and the same gate area, with
+  half the junction (0.34 fF a cell), and still beats the pull-up tenfold at fs, 1.14 V, 0 C.
+
+## F5. The plan's port lists left two lines unbuffered or unnamed
+- The sense stages' GRBL precharge needs RDE across the 88 um strip (about 20 fF): driven
+  from the RDE pin, it would break the 10 fF input rule. tobline_colsel gets an output RDES,
+  a buffered RDE.
+- The replica's LRBL precharge must stay off while the write holds its LD (a second review of
+  the plan, case 1): tobline_colsel gets an output PCHBR = RWLS or RWLR or WWLR or DRNI.
