@@ -4,8 +4,8 @@
 *   RDEj  = RDE and SELj                            4 columns' GRBL pull-down gates
 *   RDES  = RDE, buffered                           the sense stages' GRBL precharge
 *   DRNI  = (DRN and LDR) or WWLR                   LSBD enable, needs valid LD (replica)
-*   WWLSI = WWLS and DRNI, delayed by the LSBD's drive time
-*   RWLSI = RWLS, delayed so that the row address settles first
+*   WWLSI = WWLS and DRNI, a few gates later: the LSBD drives before WWL opens
+*   RWLSI = RWLS, a few gates later: the row address settles first
 *   CLEI  = CLE and not DRNI and not WWLR           equalize only with driver off, row closed
 *   POFF  = RWLS or RWLR or WWLR or DRNI            precharge held off while any is high
 *   PCHBT = POFF and not RA3, PCHBB = POFF and RA3  (high = precharge of that half off)
@@ -44,26 +44,31 @@ XE2  RDE2 E2N VDD VSS tobline_colsel_buf
 XE3N E3N RDT CA0 CA1 VDD VSS tobline_colsel_nand3
 XE3  RDE3 E3N VDD VSS tobline_colsel_buf
 
-* --- DRNI = (DRN and LDR) or WWLR: AOI21, then a driver for 16 slices (~40 fF with wire) ---
-XDP1 DX  WWLR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDP2 DRB DRN  DX  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDP3 DRB LDR  DX  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDN1 DRB DRN  DY  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XDN2 DY  LDR  VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* --- DRNI = (DRN and LDR) or WWLR: AOI21, then a driver for 16 slices x 2 NAND2 inputs and
+*     88 um of wire (~60 fF); the AOI is sized to drive the 3 um driver in one stage ---
+XDP1 DX  WWLR VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XDP2 DRB DRN  DX  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XDP3 DRB LDR  DX  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XDN1 DRB DRN  DY  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDN2 DY  LDR  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XDN3 DRB WWLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDRV DRNI DRB VDD VSS tobline_colsel_drv
 
-* --- WWLSI = WWLS and DRNI, then four slow inverters (L = 0.5 um) for the LSBD's drive time ---
+* --- WWLSI = WWLS and DRNI: NAND2 and three minimum inverters. With the decoder behind it
+*     (AND3, row NAND2 + driver), WWL opens about seven gate delays after DRNI, while the
+*     LSBD drives after two: a few hundred ps of drive, where 0.25 ns already holds a
+*     half-selected high node above 94 % VDD. No slow stages: the whole read-before-write
+*     must fit in the strobe window at ss_cold (docs/failures.md, F6) ---
 XWN  WN WWLS DRNI VDD VSS tobline_colsel_nand2
-XWD1 WD1 WN  VDD VSS tobline_colsel_slow
-XWD2 WD2 WD1 VDD VSS tobline_colsel_slow
-XWD3 WD3 WD2 VDD VSS tobline_colsel_slow
-XWD4 WD4 WD3 VDD VSS tobline_colsel_slow
-XWDO WWLSI WD4 VDD VSS tobline_colsel_inv
+XWD1 WD1 WN  VDD VSS tobline_colsel_inv
+XWD2 WD2 WD1 VDD VSS tobline_colsel_inv
+XWDO WWLSI WD2 VDD VSS tobline_colsel_inv
 
-* --- RWLSI = RWLS after two slow inverters: the strobe reaches the predecoder after RA ---
-XRD1 RD1 RWLS VDD VSS tobline_colsel_slow
-XRD2 RD2 RD1  VDD VSS tobline_colsel_slow
+* --- RWLSI = RWLS after four minimum inverters: three gate delays more than the row address
+*     takes to its predecoder inverter, so that a strobe moved onto the address edge does not
+*     glitch a wrong read wordline (which would discharge a wrong LRBL and so a wrong LD) ---
+XRD1 RD1 RWLS VDD VSS tobline_colsel_inv
+XRD2 RD2 RD1  VDD VSS tobline_colsel_inv
 XRD3 RD3 RD2  VDD VSS tobline_colsel_inv
 XRDO RWLSI RD3 VDD VSS tobline_colsel_inv
 
@@ -98,11 +103,6 @@ XPR  PCHBR PRB VDD VSS tobline_colsel_inv
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tobline_colsel_inv
-* slow inverter (L = 0.5 um): delay element, about 0.15 ns a stage at tt
-.subckt tobline_colsel_slow Y A VDD VSS
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.50 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends tobline_colsel_slow
 * buffer inverter for a line across a 4-group row (~20 fF)
 .subckt tobline_colsel_buf Y A VDD VSS
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10

@@ -2,7 +2,7 @@
 *   X = SEL ? DIN : LD                  the datum this column writes (own data when half-selected)
 *   G1 = DRNI and X,  G0 = DRNI and not X
 *   G1: nMOS pull-up WBL -> VDD-Vtn, nMOS pull-down WBLB;  G0: the mirror image
-*   selected only (DRNI and SEL): pMOS pull-up completes the high side to VDD (full swing)
+*   selected only (G and SEL): pMOS pull-up completes the high side to VDD (full swing)
 *   CLEI: one nMOS shorts WBL to WBLB, no precharge (the lines float between accesses)
 * Device rule: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 .subckt tobline_lsbd WBL WBLB LD DIN SEL CLEI DRNI VDD VSS
@@ -44,20 +44,17 @@ XNU0 VDD G0 WBLB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XND1 WBLB G1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XND0 WBL  G0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* --- selected column: P1B = NAND3(DRNI, SEL, X) turns on a pMOS that takes WBL to VDD ---
-XP1P1 P1B DRNI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1P2 P1B SEL  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1P3 P1B X    VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1N1 P1B DRNI P1M1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1N2 P1M1 SEL P1M2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1N3 P1M2 X   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- selected column: P1B = NAND2(G1, SEL) turns on a pMOS that takes WBL to VDD (full swing);
+*     fed from G1, not DRNI, so that DRNI loads only two NAND2 inputs a slice ---
+XP1P1 P1B G1  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1P2 P1B SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1N1 P1B G1  P1M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1N2 P1M SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPU1  WBL P1B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
-XP0P1 P0B DRNI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0P2 P0B SEL  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0P3 P0B XB   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0N1 P0B DRNI P0M1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0N2 P0M1 SEL P0M2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0N3 P0M2 XB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP0P1 P0B G0  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP0P2 P0B SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP0N1 P0B G0  P0M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP0N2 P0M SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPU0  WBLB P0B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 
 * --- precharge-less equalizer: one nMOS (the cheaper gate load); it may stall ~0.3 V short

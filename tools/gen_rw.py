@@ -116,6 +116,7 @@ def half_select():
          "*                  selected cells that missed their data (judged, max 0)",
          "*   flips_skew     the same, second write alone",
          "*   dip_mv         lowest level that any high node of a half-selected cell reached",
+         "*   dip_pct        the same as a share of VDDA (design budget: at least 75 %)",
          "*   ldr_margin_ns  LDR rise after the slowest real LD rise (columns reading 1), worst",
          "*                  write; positive: the replica is slower [R2]",
          "*   wwl_opened     writes (of 2) in which WWL0 opened at all",
@@ -164,6 +165,7 @@ def half_select():
                      + QUIET)
             L.append(f"let dip = (m{k}_{c} lt dip)*m{k}_{c} + (m{k}_{c} ge dip)*dip")
     L.append("let dip_mv = 1000*dip")
+    L.append("let dip_pct = 100*dip/ve")
     # --- replica margin and interlock order, each write ---
     L.append("let ldr_margin = 1000")
     L.append("let wwl_opened = 0")
@@ -201,6 +203,7 @@ def half_select():
     L.append('echo "flips = $&flips"')
     L.append('echo "flips_skew = $&flips2"')
     L.append('echo "dip_mv = $&dip_mv"')
+    L.append('echo "dip_pct = $&dip_pct"')
     L.append('echo "ldr_margin_ns = $&ldr_margin"')
     L.append('echo "wwl_opened = $&wwl_opened"')
     L.append('echo "drn_to_wwl_ns = $&drn_to_wwl"')

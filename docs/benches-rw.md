@@ -51,7 +51,7 @@ with 0xF, the value it holds; read it; write it 0x0; read it.
 | read0_held_ok | 1 when every DOUT stayed below VDD/2 reading word 31 |
 
 The full macro is simulated (not the cut): the read-0 case needs the other cells' read stacks
-on the local and global bitlines. One run at tt: about 70 s on one thread.
+on the local and global bitlines. One run at tt: about 75 s on one thread.
 
 ## leakage (tobline_array alone and tobline_macro, 50 ns idle)
 
@@ -63,4 +63,4 @@ that starts from the written state [R7]; `leak_cell_na` and `leak_read_na` are i
 strobes, RDE, address and data low), checkerboard: `macro_idle_na` is I(VDD) + I(VDDA) and
 `macro_array_na` its VDDA part. `state_errors` counts cells of either that did not keep their
 state (a failed operating point would leave them metastable); it must be 0. Row: leak_per_bit_na
-at most 1.0 nA (ff_hot the specified corner). One run at tt: about 60 s on one thread.
+at most 1.0 nA (ff_hot the specified corner). One run at tt: about 100 s on one thread (most of it the macro).
