@@ -5,9 +5,10 @@
 *   LD = NAND(LRBLT, LRBLB) = Q of the cell read (the other half stays precharged)
 * Device rule: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 .subckt tobline_lread LRBLT LRBLB PCHBT PCHBB RDEC GRBL LD VDD VSS
-* precharge: 0.84 um restores 8 fF of LRBL within ~0.5 ns of the restore half
-XPT LRBLT PCHBT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPB LRBLB PCHBB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* precharge: a minimum pMOS restores ~9 fF of LRBL in about 1 ns at ss_cold, well inside the
+* restore half, and keeps the PCHB lines (16 gates each, swung every access) light
+XPT LRBLT PCHBT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB LRBLB PCHBB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * local inverters, pMOS-heavy for a high trip point
 XITP NT LRBLT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XITN NT LRBLT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -5,7 +5,7 @@
 * Device rule: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 .subckt tobline_lreplica PCHB RWLR LDR VDD VSS
 * precharge as in tobline_lread
-XPR LRBLR PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPR LRBLR PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the reading stack: the cell's read devices (0.42/0.15 each), storage gate on
 XRA LRBLR RWLR RN  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRD RN    VDD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

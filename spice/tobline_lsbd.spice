@@ -57,7 +57,8 @@ XP0N1 P0B G0  P0M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XP0N2 P0M SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPU0  WBLB P0B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 
-* --- precharge-less equalizer: one nMOS (the cheaper gate load); it may stall ~0.3 V short
-*     on a selected pair at ss_cold, which costs no data ---
-XEQ WBL CLEI WBLB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* --- precharge-less equalizer: one minimum nMOS (the cheaper gate load on CLEI, which every
+*     write swings in 16 slices); the restore half gives it 10 ns; it may stall ~0.3 V short on
+*     a selected pair at ss_cold, which costs no data ---
+XEQ WBL CLEI WBLB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tobline_lsbd

@@ -5,8 +5,8 @@
 *   (NAND3 + INV). A strobe edge thus swings 4 NAND3 inputs and one predecoder line with its
 *   4 row-NAND loads, not 16 rows [R4].
 *   Row r = 4*b + a: WWLr = PA(a) and PBW(b), RWLr = PA(a) and PBR(b) (NAND2 + driver INV).
-*   Replicas: the same NAND3, NAND2 and driver with address inputs tied on, each driving a
-*   full wordline load; its far end, buffered, is WWLR / RWLR [R1].
+*   Replicas: the same NAND3 with address inputs tied on, a quarter-size row driver and a
+*   quarter wordline load (the same delay); its end, buffered, is WWLR / RWLR [R1].
 * Device rule: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 .subckt tobline_wldrv RA0 RA1 RA2 RA3 WWLS RWLS
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
@@ -75,18 +75,20 @@ XR13 PA1 PBR3 RWL13 VDD VSS tobline_wldrv_rwl
 XR14 PA2 PBR3 RWL14 VDD VSS tobline_wldrv_rwl
 XR15 PA3 PBR3 RWL15 VDD VSS tobline_wldrv_rwl
 
-* --- replica rows: same gates, address inputs tied on, full wordline load ---
+* --- replica rows: the same predecoder gate with address inputs tied on, then a quarter-size
+*     row driver into a quarter of a wordline load: the same delay as a real row for a quarter
+*     of its energy (both replicas fire on every access) ---
 XRPW  VDD VDD WWLS PBWR VDD VSS tobline_wldrv_and3
-XRPW2 VDD PBWR WWLRL VDD VSS tobline_wldrv_wwl
-* replica write wordline load: 32 access gates (0.42/0.30, as tobline_bitcell) and 16 cells of
+XRPW2 VDD PBWR WWLRL VDD VSS tobline_wldrv_wwlq
+* a quarter of a write wordline: 8 access gates (0.42/0.30, as tobline_bitcell) and 4 cells of
 * wire (1.1 fF each)
-XLWW VSS WWLRL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-CLWW WWLRL VSS 17.6f
+XLWW VSS WWLRL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CLWW WWLRL VSS 4.4f
 XRPR  VDD VDD RWLS PBRR VDD VSS tobline_wldrv_and3
-XRPR2 VDD PBRR RWLRL VDD VSS tobline_wldrv_rwl
-* replica read wordline load: 16 read gates (0.42/0.15) and wire
-XLRW VSS RWLRL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-CLRW RWLRL VSS 17.6f
+XRPR2 VDD PBRR RWLRL VDD VSS tobline_wldrv_rwlq
+* a quarter of a read wordline: 4 read gates (0.42/0.15) and 4 cells of wire
+XLRW VSS RWLRL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CLRW RWLRL VSS 4.4f
 * far-end buffers (two minimum inverters): square edges for the interlock logic, and a little
 * extra delay, so that WWLR/RWLR never fall before the real far-end wordline
 XBW1P WWLRB WWLRL VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
@@ -142,3 +144,24 @@ XN2 M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.8
 XIP WL N VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 XIN WL N VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 .ends tobline_wldrv_rwl
+
+* Quarter-size write-wordline driver for the replica row: the row NAND2, then an inverter with a
+* quarter of the row driver's pMOS (the nMOS at the kit's minimum, 0.42)
+.subckt tobline_wldrv_wwlq A B WL VDD VSS
+XP1 N A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2 N B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN1 N A M   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP WL N VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XIN WL N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends tobline_wldrv_wwlq
+
+* Quarter-size read-wordline driver for the replica row
+.subckt tobline_wldrv_rwlq A B WL VDD VSS
+XP1 N A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2 N B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN1 N A M   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP WL N VDD VDD sky130_fd_pr__pfet_01v8 w=0.50 l=0.15 ad=0.1450 as=0.1450 pd=1.58 ps=1.58
+XIN WL N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends tobline_wldrv_rwlq

@@ -50,3 +50,19 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
   a buffered RDE.
 - The replica's LRBL precharge must stay off while the write holds its LD (a second review of
   the plan, case 1): tobline_colsel gets an output PCHBR = RWLS or RWLR or WWLR or DRNI.
+
+## F6. At ss_cold and sf_cold the write never happened
+- Seen: half_select at ss_cold and sf_cold, nominal devices (`signoff sim signoff/tobline.toml
+  half_select --corner ss_cold --samples 0`, 2026-12-22): WWL0 never opened and the 4
+  selected cells of each write kept their data (flips = 8); the read of a just-written 0 failed
+  in read_access at the same corners.
+- Cause: the read-before-write chain (RWLS, RWLSI, RWL, LRBL, LD, LDR, DRNI) took 7.5 ns at
+  ss_cold, and WWLSI then went through four L = 0.5 um delay stages (2.9 ns even at tt); WWLS
+  falls at 10 ns and ends the write, so the window closed before WWL could open. The slow
+  stages had been put in for the LSBD's drive time and for the row address to settle.
+- Fix: no slow stages. WWLSI is WWLS and DRNI through a NAND2 and three minimum inverters; the
+  decoder behind it already gives the LSBD a few hundred ps of drive before WWL opens. RWLSI
+  is RWLS through four minimum inverters, three gate delays behind the row address. The DRNI
+  driver is stronger and loads two NAND2 inputs a slice in place of four; LD's NAND has a
+  stronger pull-up for the slow pMOS of sf. Then: no flip, every selected cell written, DRNI to
+  WWL 2.8 ns at ss_cold, read access 4.3 ns at ss_cold (run of the same command after the fix).
