@@ -42,8 +42,8 @@ check-kit:
 	  else echo "check-kit: a missing PDK_ROOT did not stop with a clear error (rc=$$rc)" >&2; exit 1; fi
 
 tt: kit tools
-	signoff sim $(CONFIG) $(TT_BENCHES) --corner tt
-	@cat build/signoff/tobline.sim.*/spec/table.md 2>/dev/null | head -40
+	signoff sim $(CONFIG) $(TT_BENCHES) --corner tt --out build/signoff/tt
+	@echo "== results at tt (schematic): build/signoff/tt/spec/table.md"; cat build/signoff/tt/spec/table.md
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off. The open list is printed
 # after it, whatever the verdict.

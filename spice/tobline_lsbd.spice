@@ -20,42 +20,48 @@ XAN4 AY2 LD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XXIP X XB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XXIN X XB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* --- G1 = DRNI and X: NAND2 + inverter; the inverter drives two 0.84 um nMOS gates (~3 fF) ---
+* --- G1 = DRNI and X: NAND2 + inverter; the inverter drives two 0.42 um nMOS gates and a
+*     NAND2 input (~3 fF) ---
 XG1P1 G1B DRNI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG1P2 G1B X    VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG1N1 G1B DRNI G1M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG1N2 G1M X    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG1IP G1 G1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XG1IP G1 G1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 XG1IN G1 G1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * --- G0 = DRNI and not X ---
 XG0P1 G0B DRNI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG0P2 G0B XB   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG0N1 G0B DRNI G0M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG0N2 G0M XB   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG0IP G0 G0B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XG0IP G0 G0B VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 XG0IN G0 G0B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * --- low-swing pull-ups: nMOS source followers stop at VDD-Vtn, so the half-selected cell's
 *     access device (same kind, same body bias) sees about its own Vt and is near cut-off.
-*     0.84/0.15 lifts ~15 fF by 0.3 V in about 0.5 ns at tt ---
-XNU1 VDD G1 WBL  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNU0 VDD G0 WBLB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* --- pull-downs: hold the low side at 0, which grounds the half-selected cell's low node ---
-XND1 WBLB G1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XND0 WBL  G0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+*     Minimum: a half-selected line only needs to leave the equalized level before WWL opens
+*     (the low side's pull-down is what protects the cell); G1/G0 swing in all 16 slices on
+*     every write, so their gate load is the LSBD's own energy ---
+XNU1 VDD G1 WBL  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNU0 VDD G0 WBLB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- pull-downs: hold the low side at 0, which grounds the half-selected cell's low node; a
+*     minimum 0.42/0.15 is still about four times the cell's access device (0.42/0.30) and
+*     takes ~15 fF from the equalized level to 0 in well under a nanosecond ---
+XND1 WBLB G1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND0 WBL  G0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* --- selected column: P1B = NAND2(G1, SEL) turns on a pMOS that takes WBL to VDD (full swing);
-*     fed from G1, not DRNI, so that DRNI loads only two NAND2 inputs a slice ---
+* --- selected column: P1B = NAND2(G1, SEL) turns on a pMOS that takes WBL to VDD (full swing;
+*     0.84 um, about the nMOS pull-down's strength at this mobility ratio); fed from G1, not
+*     DRNI, so that DRNI loads only two NAND2 inputs a slice ---
 XP1P1 P1B G1  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP1P2 P1B SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP1N1 P1B G1  P1M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP1N2 P1M SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPU1  WBL P1B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XPU1  WBL P1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP0P1 P0B G0  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP0P2 P0B SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP0N1 P0B G0  P0M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP0N2 P0M SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPU0  WBLB P0B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XPU0  WBLB P0B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * --- precharge-less equalizer: one minimum nMOS (the cheaper gate load on CLEI, which every
 *     write swings in 16 slices); the restore half gives it 10 ns; it may stall ~0.3 V short on

@@ -5,6 +5,14 @@ Measured write energy of the Tobline macro and of the write-back reference under
 the schematic (transistors, wire-load capacitors of `tools/gen_levels.py`). Every figure names
 the run that made it. The decks are written by `tools/gen_energy.py`.
 
+**Netlist of these figures.** All runs below were made on the leaves as they stood between
+commit d8df4fe and the working tree of 21:50 (colsel with its slow delay stages, LSBD with
+DRNI on six gates a slice, full-size replica rows). Commits a54c595 and c6ad88e (22:12 and
+22:17) changed tobline_colsel, tobline_lsbd, tobline_lread, tobline_lreplica and
+tobline_wldrv, aimed at this very ledger; every figure here must be rerun on them. Between the
+energy_vs_writeback run (21:28) and the write_energy run (21:50) only the replica wordline's
+load devices in tobline_wldrv changed (0.84/0.15 to 0.42/0.30, m = 32).
+
 ## How it is measured
 
 - Sequence: the cells start in the inverse checkerboard (`.ic`); the checkerboard is written to
@@ -21,7 +29,7 @@ the run that made it. The decks are written by `tools/gen_energy.py`.
 - By block: `benches/energy_ledger.sp` runs both macros in split-supply form
   (`benches/ref/*_split.spice`: the same netlists with one VDD pin a block) on 16 words a pass
   (rows 0, 1, 8, 9: both array halves), 32 writes. Its totals agree with the full sequence
-  within 0.7 % (below).
+  within about 1 % (below).
 
 ## Totals, full sequence (128 writes)
 
@@ -36,9 +44,19 @@ Run: `signoff sim signoff/tobline.toml energy_vs_writeback --corner tt`, 2026-12
 | cells flipped / errors | 512 / 0 | 512 / 0 |
 | saving_pct | 27.9 % (row: at least 35 %, **missed**) | |
 
-Run: `signoff sim signoff/tobline.toml write_energy --corner tt`, 2026-12-22 (Tobline beside
-the static full-swing reference, `tobline_refmacro_static`, RDE low, no WBL precharge):
-see the table under "Static reference" below.
+Run: `signoff sim signoff/tobline.toml write_energy --corner tt`, 2026-12-22, 27 min 22 s
+wall: Tobline beside the static full-swing reference, same sequence.
+
+| Figure | Tobline | Static reference |
+|---|---|---|
+| from VDD, fJ per write | 1376.6 | 1264.1 |
+| from VDDA, fJ per write | 16.5 | 10.5 |
+| total, fJ per write | 1393.1 (energy_pj = 1.393; row: at most 1.0 pJ, **missed**) | 1274.6 |
+| cells flipped / errors | 512 / 0 | 512 / 0 |
+| static_saving_pct (not judged) | -9.3 % | |
+
+The two runs give Tobline 1386.0 and 1393.1 fJ for the same macro and stimulus: 0.5 % is the
+integration's spread between decks (the time steps follow every device in the deck).
 
 ## By block (32 writes, energy_ledger deck)
 
@@ -79,12 +97,13 @@ Reading the ledger:
 
 ## Static reference (not judged)
 
-From the write_energy bench (full sequence), Tobline against `tobline_refmacro_static`
-(full-swing drivers, no precharge, lines left where the last write drove them, RDE low).
-A 4-write trial of the same deck (2026-12-22) gave Tobline 1340 fJ and the static reference
-1257 fJ, static_saving_pct -6.6 %: without precharge the full-swing lines move only where the
-data changes (at a row change in this sequence), so the static driver costs less than the LSBD
-slices' gates. Full-sequence figures: see the write_energy run noted in the hand-back report.
+The static full-swing reference (`tobline_refmacro_static`: the write-back drivers with the WBL
+precharge held off, lines left where the last write drove them, RDE low) costs 118 fJ less
+than Tobline a write in this sequence (static_saving_pct -9.3 %, table above). Without
+precharge its full-swing lines move only where a column's data changes, which in the
+checkerboard sequence is at a row change (one write in four) and in the selected columns,
+while every Tobline write swings all 16 pairs from the equalized level and toggles all 16
+LSBD slices' gates on DRNI.
 
 ## Average power
 
@@ -99,6 +118,9 @@ checkerboard; every other read returns the word just written), DOUT 10 fF each.
 | energy per cycle, mean of write and read | 1076 fJ | |
 | read_errors | 0 | |
 
+Rerun on HEAD c6ad88e (the new leaves), same command, 2026-12-22 22:27, 2 min 48 s wall:
+avg_uw 47.6 (VDD 47.34, VDDA 0.29), 952 fJ a cycle, read_errors 0.
+
 The read check was itself tested: with one expected bit planted wrong (a 4-cycle trial, not
 committed) the bench printed read_errors = 1.
 
@@ -107,7 +129,7 @@ committed) the bench printed read_errors = 1.
 | Bench | Wall time | Of which operating point |
 |---|---|---|
 | energy_vs_writeback (2 macros, 128 writes, 2566 ns) | 31 min 19 s | 2 min 36 s |
-| write_energy (2 macros, 128 writes) | see hand-back report | about 2.5 min |
+| write_energy (2 macros, 128 writes, 2566 ns) | 27 min 22 s | 2 min 44 s |
 | energy_ledger (2 macros split, 32 writes, 646 ns) | 9 min 32 s | 2 min 25 s |
 | power (1 macro, 32 cycles, 646 ns) | 3 min 28 s | about 0.5 min |
 
