@@ -3,7 +3,8 @@
 *   SELj  = (CA1:CA0 == j)                          static, drives 4 LSBD slices
 *   RDEj  = RDE and SELj                            4 columns' GRBL pull-down gates
 *   RDES  = RDE, buffered                           the sense stages' GRBL precharge
-*   DRNI  = (DRN and LDR) or WWLR                   LSBD enable, needs valid LD (replica)
+*   DRNI  = (DRN and LDR) or WWLR                   write enable, needs valid LD (replica)
+*   DRNB  = not DRNI, driven across the strip       the LSBD slices' enable (active low)
 *   WWLSI = WWLS and DRNI, a few gates later: the LSBD drives before WWL opens
 *   RWLSI = RWLS, a few gates later: the row address settles first
 *   CLEI  = CLE and not DRNI and not WWLR           equalize only with driver off, row closed
@@ -13,7 +14,7 @@
 * Order in a write: LD valid (LDR), LSBD drives, WWL opens; WWL closes (WWLR), LSBD stops,
 * then equalize and precharge. Device rule: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 .subckt tobline_colsel CA0 CA1 RA3 CLE DRN RDE RWLS WWLS WWLR RWLR LDR
-+ SEL0 SEL1 SEL2 SEL3 RDE0 RDE1 RDE2 RDE3 RDES CLEI DRNI WWLSI RWLSI PCHBT PCHBB PCHBR VDD VSS
++ SEL0 SEL1 SEL2 SEL3 RDE0 RDE1 RDE2 RDE3 RDES CLEI DRNI DRNB WWLSI RWLSI PCHBT PCHBB PCHBR VDD VSS
 
 * --- column address complements and read-enable buffer (minimum: pin load under 10 fF) ---
 XC0B C0B CA0 VDD VSS tobline_colsel_inv
@@ -44,15 +45,17 @@ XE2  RDE2 E2N VDD VSS tobline_colsel_buf
 XE3N E3N RDT CA0 CA1 VDD VSS tobline_colsel_nand3
 XE3  RDE3 E3N VDD VSS tobline_colsel_buf
 
-* --- DRNI = (DRN and LDR) or WWLR: AOI21, then a driver for 16 slices x 2 NAND2 inputs and
-*     88 um of wire (~60 fF); the AOI is sized to drive the 3 um driver in one stage ---
-XDP1 DX  WWLR VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
-XDP2 DRB DRN  DX  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
-XDP3 DRB LDR  DX  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
-XDN1 DRB DRN  DY  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDN2 DY  LDR  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* --- DRNI = (DRN and LDR) or WWLR: AOI21 and an inverter for the interlock logic here; DRNB,
+*     its complement, is driven across the strip to 16 slices x 2 NOR2 inputs and 88 um of
+*     wire (~60 fF). Active low, so that a slice's enable is one NOR2 stage, not NAND2 + INV ---
+XDP1 DX  WWLR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDP2 DRB DRN  DX  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDP3 DRB LDR  DX  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDN1 DRB DRN  DY  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XDN2 DY  LDR  VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XDN3 DRB WWLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDRV DRNI DRB VDD VSS tobline_colsel_drv
+XDRI DRNI DRB VDD VSS tobline_colsel_buf
+XDRV DRNB DRNI VDD VSS tobline_colsel_drv
 
 * --- WWLSI = WWLS and DRNI: NAND2 and three minimum inverters. With the decoder behind it
 *     (AND3, row NAND2 + driver), WWL opens about seven gate delays after DRNI, while the

@@ -1,11 +1,11 @@
 * tobline_lsbd: low-swing bitline driver slice of one column, with its precharge-less equalizer.
 *   X = SEL ? DIN : LD                  the datum this column writes (own data when half-selected)
-*   G1 = DRNI and X,  G0 = DRNI and not X
+*   G1 = not DRNB and X,  G0 = not DRNB and not X    (DRNB: the write enable, active low)
 *   G1: nMOS pull-up WBL -> VDD-Vtn, nMOS pull-down WBLB;  G0: the mirror image
 *   selected only (G and SEL): pMOS pull-up completes the high side to VDD (full swing)
 *   CLEI: one nMOS shorts WBL to WBLB, no precharge (the lines float between accesses)
 * Device rule: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
-.subckt tobline_lsbd WBL WBLB LD DIN SEL CLEI DRNI VDD VSS
+.subckt tobline_lsbd WBL WBLB LD DIN SEL CLEI DRNB VDD VSS
 * --- data select: XB = not((SEL and DIN) or (SELB and LD)), AOI22 at minimum size ---
 XSIP SELB SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSIN SELB SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -20,21 +20,18 @@ XAN4 AY2 LD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XXIP X XB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XXIN X XB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* --- G1 = DRNI and X: NAND2 + inverter; the inverter drives two 0.42 um nMOS gates and a
-*     NAND2 input (~3 fF) ---
-XG1P1 G1B DRNI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG1P2 G1B X    VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG1N1 G1B DRNI G1M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG1N2 G1M X    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG1IP G1 G1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-XG1IN G1 G1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- G0 = DRNI and not X ---
-XG0P1 G0B DRNI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG0P2 G0B XB   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG0N1 G0B DRNI G0M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG0N2 G0M XB   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG0IP G0 G0B VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-XG0IN G0 G0B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- G1 = NOR2(DRNB, XB), G0 = NOR2(DRNB, X): one stage, since G1/G0 swing in all 16 slices
+*     on every write. Each drives two 0.42 nMOS gates and a NAND2 input (~3 fF); pMOS 0.63
+*     in series, the DRNB device at the output (XB settles first, so DRNB's fall is quick),
+*     and no wider, since DRNB carries 32 such inputs ---
+XG1P1 G1M XB   VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XG1P2 G1  DRNB G1M VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XG1N1 G1  DRNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XG1N2 G1  XB   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XG0P1 G0M X    VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XG0P2 G0  DRNB G0M VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XG0N1 G0  DRNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XG0N2 G0  X    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * --- low-swing pull-ups: nMOS source followers stop at VDD-Vtn, so the half-selected cell's
 *     access device (same kind, same body bias) sees about its own Vt and is near cut-off.
@@ -51,7 +48,7 @@ XND0 WBL  G0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 * --- selected column: P1B = NAND2(G1, SEL) turns on a pMOS that takes WBL to VDD (full swing;
 *     0.84 um, about the nMOS pull-down's strength at this mobility ratio); fed from G1, not
-*     DRNI, so that DRNI loads only two NAND2 inputs a slice ---
+*     DRNB, so that DRNB loads only two gate inputs a slice ---
 XP1P1 P1B G1  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP1P2 P1B SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP1N1 P1B G1  P1M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -85,7 +85,7 @@ def macro(name, driver, about, core="tobline_array"):
     out.append("Xwl RA0 RA1 RA2 RA3 WWLSI RWLSI")
     out += wrap(seq("WWL", ROWS) + seq("RWL", ROWS) + ["WWLR", "RWLR", "VDD", "VSS", "tobline_wldrv"])
     out.append("Xcs CA0 CA1 RA3 CLE DRN RDE RWLS WWLS WWLR RWLR LDR")
-    out += wrap(seq("SEL", 4) + seq("RDEC", 4) + ["RDES", "CLEI", "DRNI", "WWLSI", "RWLSI",
+    out += wrap(seq("SEL", 4) + seq("RDEC", 4) + ["RDES", "CLEI", "DRNI", "DRNB", "WWLSI", "RWLSI",
                                                   "PCHBT", "PCHBB", "PCHBR", "VDD", "VSS",
                                                   "tobline_colsel"])
     out.append("Xarr")
@@ -95,11 +95,11 @@ def macro(name, driver, about, core="tobline_array"):
     for c in range(COLS):
         g, p = c // 4, c % 4   # bit g of the word sits in column 4g + CA
         out.append(f"Xrd{c} LRBLT{c} LRBLB{c} PCHBT PCHBB RDEC{p} GRBL{g} LD{c} VDD VSS tobline_lread")
-        out.append(f"Xwd{c} WBL{c} WBLB{c} LD{c} DIN{g} SEL{p} CLEI DRNI VDD VSS {driver}")
+        out.append(f"Xwd{c} WBL{c} WBLB{c} LD{c} DIN{g} SEL{p} CLEI DRNB VDD VSS {driver}")
     for g in range(GROUPS):
         out.append(f"Xsa{g} GRBL{g} RDES DOUT{g} VDD VSS tobline_sense")
     out.append("* wire loads of the strip's long lines (88 um) and of each group's lines (22 um)")
-    for net in seq("SEL", 4) + seq("RDEC", 4) + ["RDES", "CLEI", "DRNI", "PCHBT", "PCHBB"]:
+    for net in seq("SEL", 4) + seq("RDEC", 4) + ["RDES", "CLEI", "DRNB", "PCHBT", "PCHBB"]:
         out.append(f"Cw_{net} {net} VSS {C_ROWLINE}")
     for net in seq("GRBL", GROUPS) + seq("DIN", GROUPS):
         out.append(f"Cw_{net} {net} VSS {C_GROUP}")
