@@ -66,3 +66,19 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
   driver is stronger and loads two NAND2 inputs a slice in place of four; LD's NAND has a
   stronger pull-up for the slow pMOS of sf. Then: no flip, every selected cell written, DRNI to
   WWL 2.8 ns at ss_cold, read access 4.3 ns at ss_cold (run of the same command after the fix).
+
+## F7. Write energy over the limit, and the saving against write-back short of 35 %
+- Seen: energy_vs_writeback at tt on the first cut (2026-12-22): Tobline 1386 fJ a write,
+  the reference 1922 fJ, saving 27.9 %; write_energy 1.39 pJ against at most 1.0 pJ.
+- Cause: the blocks both macros share were three times the plan's budget (the replica rows
+  each drove a full wordline, slow delay stages burned crowbar current, the precharge and
+  equalizer lines were heavy), which dilutes the saving (design review R4's failing case), and
+  the LSBD's own gates cost as much as its bitlines.
+- Attempts (docs/energy.md, attempts table, each with its run): quarter-size replica rows,
+  no slow stages, minimum precharge and equalizer: 33.7 %; minimum LSBD pull-ups and
+  pull-downs: 35.7 %, but against a reference whose drivers were still the LSBD's first
+  sizes; the reference then sized as the LSBD (the fair comparison): 32.8 %; the slices'
+  enables as one NOR2 stage from an active-low DRNB, in both drivers: 34.9 % and 1.15 pJ.
+- Open: both rows stand in signoff/pending with their best figures. Next: the wordline
+  driver, column select and local read (833 fJ against the plan's ~300), and the LSBD
+  slices' enables, the largest of Tobline's own items.
