@@ -23,8 +23,8 @@ the design moved during the first release, and the attempts table keeps the earl
   write took), so no figure below comes from a macro that did not write.
 - By block: `benches/energy_ledger.sp` runs both macros in split-supply form
   (`benches/ref/*_split.spice`: the same netlists with one VDD pin a block) on 16 words a pass
-  (rows 0, 1, 8, 9: both array halves), 32 writes. Its totals agree with the full sequence
-  within about 1 % (below).
+  (rows 0, 1, 8, 9: both array halves), 32 writes. On the first cut its totals agreed with
+  the full sequence within about 1 %.
 
 ## By block, present design (32 writes, energy_ledger bench)
 
