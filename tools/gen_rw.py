@@ -67,6 +67,12 @@ def save_wrap(nodes):
     return [".save " + " ".join(nodes[i:i + 8]) for i in range(0, len(nodes), 8)]
 
 
+def run_head(t_end):
+    """The transient and the start of the control block: vdd and its half from VDDA."""
+    return [f".tran 0.1n {ns(t_end)}", ".control", "run",
+            "meas tran ve find v(vdda) at=1n" + QUIET, "let vdd = ve", "let vh = ve/2"]
+
+
 def supplies_and_loads(macro):
     return [f"Xm {PINS} VDD VDDA 0 {macro}",
             "VDD VDD 0 {vdd}",
@@ -134,12 +140,7 @@ def half_select():
     nodes += [f"v(xm.ld{c})" for c in range(16)]
     nodes += ["v(xm.ldr)", "v(xm.drni)", "v(xm.clei)", "v(xm.wwl0)", "v(xm.pchbt)", "v(vdda)"]
     L += save_wrap(nodes)
-    L.append(f".tran 0.1n {ns(t_end)}")
-    L.append(".control")
-    L.append("run")
-    L.append("meas tran ve find v(vdda) at=1n" + QUIET)
-    L.append("let vdd = ve")
-    L.append("let vh = ve/2")
+    L += run_head(t_end)
     # --- flips: cell state at the end of each write's restore half ---
     L.append("let flips1 = 0")
     L.append("let flips2 = 0")
@@ -261,12 +262,7 @@ def read_access():
     nodes = ["v(rwls)", "v(vdda)"] + [f"v(dout{b})" for b in range(4)]
     nodes += [f"v({cell(0, c)})" for c in word]
     L += save_wrap(nodes)
-    L.append(f".tran 0.1n {ns(t_end)}")
-    L.append(".control")
-    L.append("run")
-    L.append("meas tran ve find v(vdda) at=1n" + QUIET)
-    L.append("let vdd = ve")
-    L.append("let vh = ve/2")
+    L += run_head(t_end)
     ts = t_r1 + T_STROBE - 0.1
     te = t_r1 + PERIOD - 1.0
     L += crossing("trw", "v(rwls)", ts, te)
