@@ -8,6 +8,11 @@ CONFIG := signoff/tobline.toml
 TT_BENCHES := checkerboard inverse write_energy energy_vs_writeback half_select write_margin \
               read_access leakage power
 PYTHON ?= python3
+# Workers for the sign-off: one a core, but no more than one per 5.5 GB of memory, since a deck
+# with two macros (the energy benches, leakage) takes about 5.3 GB in ngspice with the kit's
+# continuous models (2.6 GB a macro); with all 8 workers of this machine the sign-off run of
+# 2026-12-22 had three runs killed for memory (docs/failures.md, F8).
+JOBS ?= $(shell $(PYTHON) -c "import os; m = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(m // 5.5))))")
 
 .PHONY: all tt test kit tools generated check-generated check-kit signoff pending clean
 
@@ -48,7 +53,7 @@ tt: kit tools
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off. The open list is printed
 # after it, whatever the verdict.
 signoff: kit tools
-	@signoff run $(CONFIG); rc=$$?; $(MAKE) -s pending; exit $$rc
+	@echo "signoff run with $(JOBS) workers"; signoff run $(CONFIG) -j $(JOBS); rc=$$?; $(MAKE) -s pending; exit $$rc
 
 pending:
 	@echo "== signoff/pending: every figure not met and every part not built yet"; cat signoff/pending

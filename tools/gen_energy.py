@@ -121,17 +121,20 @@ def cells_of(words):
 
 
 def match_count(node, prefix, words):
-    """B source: number of cells (of the words written) of macro prefix that hold the
-    checkerboard (a cell counts when Q is past VDD/2 on the expected side). The step is a
-    steep tanh (20 mV), not u(): a smooth count keeps the Newton steps of a flipping cell
-    from jumping, and is 0 or 1 to 1e-12 once the cell has settled."""
-    terms = []
-    for r, c in cells_of(words):
+    """Number of cells (of the words written) of macro prefix that hold the checkerboard, as
+    the voltage of node: a cell counts when Q is past VDD/2 on the expected side. Each cell is
+    one current-output B source into node, which a 1 ohm resistor turns into volts; one B
+    source of all 256 terms took 5 GB in ngspice (its derivative trees) and was killed for
+    memory in a parallel sign-off run. The step is a steep tanh (20 mV), not u(): a smooth
+    count keeps the Newton steps of a flipping cell from jumping, and is 0 or 1 to 1e-12 once
+    the cell has settled."""
+    cells = cells_of(words)
+    lines = [f"R{node} {node} 0 1", f"I{node} 0 {node} DC {len(cells) / 2:g}"]
+    for k, (r, c) in enumerate(cells):
         q = f"v({prefix}.xarr.xr{r}c{c}.q)"
         x = f"{q}-{{vdd/2}}" if checker(r, c) else f"{{vdd/2}}-{q}"
-        terms.append(f"0.5*tanh(({x})/0.02)")
-    return [f"B{node} {node} 0 V = {len(terms) / 2:g}"] + [
-        "+ +" + " + ".join(terms[i:i + 4]) for i in range(0, len(terms), 4)]
+        lines.append(f"B{node}_{k} 0 {node} I = 0.5*tanh(({x})/0.02)")
+    return lines
 
 
 def checks(tag, node, t_ic, t_mid, t_end, ncells):
@@ -206,7 +209,6 @@ def two_macro_deck(name, title, about, words, second, second_inc, second_stim,
     d += cell_ic("xt.xarr", inverse) + cell_ic("xr.xarr", inverse)
     d += ["", "* cells holding the checkerboard, per macro (cells of the words written)"]
     d += match_count("mt", "xt", words) + match_count("mr", "xr", words)
-    d += ["Rmt mt 0 1meg", "Rmr mr 0 1meg"]
     d += ["", ".save i(VDDT) i(VDDAT) i(VDDR) i(VDDAR) v(mt) v(mr) v(VDDT)"]
     d += tran(stop)
     d += ["", ".control", "run",
@@ -354,7 +356,7 @@ def ledger(words):
         d += [supply(f"V{x}", x) for x in sup] + dout_loads(suf)
         d += st.sources(suf)
         d += cell_ic(f"x{tag}.xarr", inverse)
-        d += match_count(f"m{tag}", f"x{tag}", words) + [f"Rm{tag} m{tag} 0 1meg"]
+        d += match_count(f"m{tag}", f"x{tag}", words)
     sav = " ".join(f"i(V{s}_{t})" for t in "TR" for s, _ in LEDGER_BLOCKS)
     d += ["", f".save {sav} v(mt) v(mr) v(VDD_WL_T)"] + tran(t_b + 1.0)
     d += ["", ".control", "run", "meas tran vsup find v(VDD_WL_T) at=1n"]

@@ -82,3 +82,14 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
 - Open: both rows stand in signoff/pending with their best figures. Next: the wordline
   driver, column select and local read (833 fJ against the plan's ~300), and the LSBD
   slices' enables, the largest of Tobline's own items.
+
+## F8. The first whole sign-off run had three simulations killed for memory
+- Seen: `bash .ci/run` on a clean clone, 2026-12-22: energy_vs_writeback, write_energy and two
+  leakage runs ended with ngspice exit code -9; the kernel's out-of-memory killer had ended
+  an ngspice of 4.2 GB.
+- Cause: with the kit's continuous models ngspice takes about 2.6 GB for one macro and 5.3 GB
+  for a deck with two (measured with ps on the checkerboard, power and energy_vs_writeback
+  decks); signoff ran 8 at once on a 24 GB machine.
+- Fix: `make test` gives signoff one worker per 5.5 GB of memory (4 here), no more than the
+  cores. The energy decks' cell-count B source, first suspected, was split into one small
+  source a cell anyway (it was not the cause: the memory stayed at 5.3 GB).
