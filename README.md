@@ -33,7 +33,43 @@ drives, WWL opens; WWL closes (replica WWLR), LSBD stops, then equalize and prec
 
 ## Results
 
-RESULTS_TABLE
+All figures are on the **schematic** (hand-written SPICE with estimated wire loads): the layout
+is not drawn yet, so no figure is extracted, although the specification calls several rows
+extracted. Run A is `bash .ci/run` on a clean clone (`signoff run signoff/tobline.toml`, 8
+workers, commit 728ddc5, 2026-12-22); run B is `signoff sim signoff/tobline.toml BENCH
+--corner C` on the design of commit "Sign-off workers limited by memory" (the same circuits
+as run A; only the energy decks' cell-count sources changed), 2026-12-22, for the three
+benches that run A lost to memory (docs/failures.md, F8).
+
+| Row | Limit | Figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| function_checkerboard | 0 bits | 0 errors of 512 bits read (pattern and addressing pass) | all five corners | A | met |
+| function_inverse | 0 bits | 0 errors of 512 bits read | all five corners | A | met |
+| write_energy | at most 1.0 pJ | WRITE_ENERGY | tt | B | **not met** (signoff/pending) |
+| energy_vs_writeback | at least 35 % | SAVING | tt | B | STATUS_SAVING |
+| half_select | 0 cells | 0 flips | 5 corners x 40 samples | A | met |
+| write_margin | mean - 3 sigma at least 100 mV | 255.0 mV (worst: fs process, 1.14 V, 0 C) | every process, 40 samples | A | met |
+| read_access | at most 10 ns | 4.29 ns (ss_cold); 1.20 to 3.28 ns elsewhere | all five corners | A | met |
+| leakage | at most 1.0 nA | 0.0152 nA (ff_hot); 0.18 nA at tt (see below) | all five corners | A (ff_hot, fs_hot, sf_cold), B (tt, ss_cold) | met |
+| power | at most 100 uW | 45.8 uW | tt | A | met |
+| model_read_access, sequencer_* | | not built (third release) | | | signoff/pending |
+| half_select_rwl_early (project's own) | 0 cells | 0 flips | 5 corners x 40 samples | A | met |
+| interlock_dip (project's own) | at least 75 % of VDDA | 94.3 % (ss_cold) | all five corners, nominal | A | met |
+
+Also measured, not judged: the macro's idle current 1.32 uA at ff_hot, 2.5 nA at sf_cold
+(run A); in the 200 half-select samples of run A the lowest high node of a half-selected cell
+fell to 70.3 % of VDDA (5 samples under the plan's 75 % budget), LDR rose before the slowest
+real LD in 5 samples (worst by 1.05 ns, ss_cold) and WWL closed after DRNI fell in 4 (sf_cold):
+no cell flipped, but the replica's margin is not yet robust to mismatch (signoff/pending,
+replica_margin). The leakage figure at tt (0.18 nA a bit) is above ff_hot's, and its operating
+point needed gmin stepping: a settling artefact of the 50 ns transient is suspected and not
+yet cleared (signoff/pending, leakage_tt). The energy ledger by block is in docs/energy.md.
+
+Run times (one ngspice thread a run; "alone" is a run with the machine otherwise idle, "in A"
+is inside the 8-worker sign-off): checkerboard and inverse 11 to 14 min alone, 13 to 17 min
+in A; energy_vs_writeback and write_energy about 30 min alone (two macros, 128 writes);
+power 4 min in A; read_access about 1 min; leakage 2 to 3 min; a half-select sample 15 to 20 s
+alone, up to 97 s in A; a write-margin sample about 1 s; the whole of run A 33 min.
 
 ## Set-up and use
 
