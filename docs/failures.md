@@ -50,6 +50,9 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
   a buffered RDE.
 - The replica's LRBL precharge must stay off while the write holds its LD (a second review of
   the plan, case 1): tobline_colsel gets an output PCHBR = RWLS or RWLR or WWLR or DRNI.
+- The LSBD slices' enable is active low, DRNB, driven across the strip by
+  tobline_colsel (new output beside DRNI), so that each slice's enable is one NOR2 stage; the
+  LSBD's port DRNI of the plan is DRNB here.
 
 ## F6. At ss_cold and sf_cold the write never happened
 - Seen: half_select at ss_cold and sf_cold, nominal devices (`signoff sim signoff/tobline.toml
