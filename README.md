@@ -45,8 +45,8 @@ benches that run A lost to memory (docs/failures.md, F8).
 |---|---|---|---|---|---|
 | function_checkerboard | 0 bits | 0 errors of 512 bits read (pattern and addressing pass) | all five corners | A | met |
 | function_inverse | 0 bits | 0 errors of 512 bits read | all five corners | A | met |
-| write_energy | at most 1.0 pJ | WRITE_ENERGY | tt | B | **not met** (signoff/pending) |
-| energy_vs_writeback | at least 35 % | SAVING | tt | B | STATUS_SAVING |
+| write_energy | at most 1.0 pJ | 1.149 pJ a write (1124.5 fJ from VDD, 24.1 fJ from VDDA), 128 writes, 0 errors | tt | B | **not met** (signoff/pending) |
+| energy_vs_writeback | at least 35 % | 34.75 % (Tobline 1154.6 fJ: 1132.8 VDD + 21.9 VDDA; write-back reference 1769.7 fJ: 1759.9 + 9.7), 0 errors in both | tt | B | **not met** (signoff/pending) |
 | half_select | 0 cells | 0 flips | 5 corners x 40 samples | A | met |
 | write_margin | mean - 3 sigma at least 100 mV | 255.0 mV (worst: fs process, 1.14 V, 0 C) | every process, 40 samples | A | met |
 | read_access | at most 10 ns | 4.29 ns (ss_cold); 1.20 to 3.28 ns elsewhere | all five corners | A | met |
@@ -57,7 +57,8 @@ benches that run A lost to memory (docs/failures.md, F8).
 | interlock_dip (project's own) | at least 75 % of VDDA | 94.3 % (ss_cold) | all five corners, nominal | A | met |
 
 Also measured, not judged: the macro's idle current 1.32 uA at ff_hot, 2.5 nA at sf_cold
-(run A); in the 200 half-select samples of run A the lowest high node of a half-selected cell
+(run A); against the static full-swing driver with RDE low and no precharge (1104.1 fJ), the
+strongest reference, Tobline spends 4.0 % more (write_energy, run B); in the 200 half-select samples of run A the lowest high node of a half-selected cell
 fell to 70.3 % of VDDA (5 samples under the plan's 75 % budget), LDR rose before the slowest
 real LD in 5 samples (worst by 1.05 ns, ss_cold) and WWL closed after DRNI fell in 4 (sf_cold):
 no cell flipped, but the replica's margin is not yet robust to mismatch (signoff/pending,

@@ -67,10 +67,14 @@ Reading the ledger:
 | and the reference driver sized as the LSBD (pull-down 0.42, pull-up 0.84, precharge 0.42): the fair comparison | 1173.3 | 1746.1 | 32.8 % | energy_ledger |
 | and one-stage NOR2 enables from DRNB in both drivers | 1151.6 | 1769.0 | 34.9 % | energy_ledger |
 
+Full sequence (128 writes) on the present design: energy_vs_writeback 34.75 % (Tobline
+1154.6 fJ, reference 1769.7 fJ) and write_energy 1.149 pJ, static reference 1104.1 fJ
+(`signoff sim signoff/tobline.toml energy_vs_writeback --corner tt` and `... write_energy
+--corner tt`, 2026-12-22, about 34 min each, two at once).
+
 The reference was resized because it is "the usual write-back under the same load": a
 write-back designer sizes its drivers to the same timing as the LSBD's, and a larger reference
-would flatter the saving. Full-sequence figures (128 writes) for the present design are in
-the README, from the sign-off run named there.
+would flatter the saving.
 
 ## Average power
 

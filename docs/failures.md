@@ -44,7 +44,7 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
 - Fix: 0.42/0.30 has the same sigma(Vt) (24 mV against 26 mV) and the same gate area, with
   half the junction (0.34 fF a cell), and still beats the pull-up tenfold at fs, 1.14 V, 0 C.
 
-## F5. The plan's port lists left two lines unbuffered or unnamed
+## F5. The plan's port lists missed three lines
 - The sense stages' GRBL precharge needs RDE across the 88 um strip (about 20 fF): driven
   from the RDE pin, it would break the 10 fF input rule. tobline_colsel gets an output RDES,
   a buffered RDE.
