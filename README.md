@@ -68,7 +68,7 @@ yet cleared (signoff/pending, leakage_tt). The energy ledger by block is in docs
 
 Run times (one ngspice thread a run; "alone" is a run with the machine otherwise idle, "in A"
 is inside the 8-worker sign-off): checkerboard and inverse 11 to 14 min alone, 13 to 17 min
-in A; energy_vs_writeback and write_energy about 30 min alone (two macros, 128 writes);
+in A; energy_vs_writeback and write_energy 30 to 34 min (two macros, 128 writes; run B ran the two at once);
 power 4 min in A; read_access about 1 min; leakage 2 to 3 min; a half-select sample 15 to 20 s
 alone, up to 97 s in A; a write-margin sample about 1 s; the whole of run A 33 min.
 

@@ -81,7 +81,8 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
   no slow stages, minimum precharge and equalizer: 33.7 %; minimum LSBD pull-ups and
   pull-downs: 35.7 %, but against a reference whose drivers were still the LSBD's first
   sizes; the reference then sized as the LSBD (the fair comparison): 32.8 %; the slices'
-  enables as one NOR2 stage from an active-low DRNB, in both drivers: 34.9 % and 1.15 pJ.
+  enables as one NOR2 stage from an active-low DRNB, in both drivers: 34.9 % and 1.15 pJ on
+  the ledger; 34.75 % and 1.149 pJ over the full 128-write sequence (README, run B).
 - Open: both rows stand in signoff/pending with their best figures. Next: the wordline
   driver, column select and local read (833 fJ against the plan's ~300), and the LSBD
   slices' enables, the largest of Tobline's own items.
