@@ -47,7 +47,7 @@ check-kit:
 	  else echo "check-kit: a missing PDK_ROOT did not stop with a clear error (rc=$$rc)" >&2; exit 1; fi
 
 tt: kit tools
-	signoff sim $(CONFIG) $(TT_BENCHES) --corner tt --out build/signoff/tt
+	signoff sim $(CONFIG) $(TT_BENCHES) --corner tt -j $(JOBS) --out build/signoff/tt
 	@echo "== results at tt (schematic): build/signoff/tt/spec/table.md"; cat build/signoff/tt/spec/table.md
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off. The open list is printed
