@@ -94,6 +94,11 @@ class Stimulus:
         return out
 
 
+def checker(r, c):
+    """Q of cell (row r, column c) in the checkerboard: RA0 xor the column's parity."""
+    return (r ^ c) & 1
+
+
 def cell_ic(prefix, value_of):
     """.ic lines that set every cell: value_of(row, col) -> 0/1 for Q."""
     out = []
