@@ -11,7 +11,7 @@ PYTHON ?= python3
 # Workers for the sign-off: one a core, but no more than one per 5.5 GB of memory, since a deck
 # with two macros (the energy benches, leakage) takes about 5.3 GB in ngspice with the kit's
 # continuous models (2.6 GB a macro); with all 8 workers of this machine the sign-off run of
-# 2026-12-22 had three runs killed for memory (docs/failures.md, F8).
+# 2026-12-22 had three runs killed for memory (doc/failures.md, F8).
 JOBS ?= $(shell $(PYTHON) -c "import os; m = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(m // 5.5))))")
 
 .PHONY: all tt test kit tools generated check-generated check-kit signoff pending clean

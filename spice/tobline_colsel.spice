@@ -61,7 +61,7 @@ XDRV DRNB DRNI VDD VSS tobline_colsel_drv
 *     (AND3, row NAND2 + driver), WWL opens about seven gate delays after DRNI, while the
 *     LSBD drives after two: a few hundred ps of drive, where 0.25 ns already holds a
 *     half-selected high node above 94 % VDD. No slow stages: the whole read-before-write
-*     must fit in the strobe window at ss_cold (docs/failures.md, F6) ---
+*     must fit in the strobe window at ss_cold (doc/failures.md, F6) ---
 XWN  WN WWLS DRNI VDD VSS tobline_colsel_nand2
 XWD1 WD1 WN  VDD VSS tobline_colsel_inv
 XWD2 WD2 WD1 VDD VSS tobline_colsel_inv

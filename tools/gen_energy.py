@@ -121,7 +121,7 @@ def match_count(node, prefix, words):
     the voltage of node: a cell counts when Q is past VDD/2 on the expected side. Each cell is
     one current-output B source into node, which a 1 ohm resistor turns into volts (small
     sources in place of one of 256 terms; the energy decks' 5 GB is their two macros, not
-    this count: docs/failures.md, F8). The step is a steep tanh (20 mV), not u(): a smooth
+    this count: doc/failures.md, F8). The step is a steep tanh (20 mV), not u(): a smooth
     count keeps the Newton steps of a flipping cell from jumping, and is 0 or 1 to 1e-12 once
     the cell has settled."""
     cells = cells_of(words)

@@ -39,7 +39,7 @@ extracted. Run A is `bash .ci/run` on a clean clone (`signoff run signoff/toblin
 workers, commit 728ddc5, 2026-12-22); run B is `signoff sim signoff/tobline.toml BENCH
 --corner C` on the design of commit "Sign-off workers limited by memory" (the same circuits
 as run A; only the energy decks' cell-count sources changed), 2026-12-22, for the three
-benches that run A lost to memory (docs/failures.md, F8).
+benches that run A lost to memory (doc/failures.md, F8).
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ real LD in 5 samples (worst by 1.05 ns, ss_cold) and WWL closed after DRNI fell 
 no cell flipped, but the replica's margin is not yet robust to mismatch (signoff/pending,
 replica_margin). The leakage figure at tt (0.18 nA a bit) is above ff_hot's, and its operating
 point needed gmin stepping: a settling artefact of the 50 ns transient is suspected and not
-yet cleared (signoff/pending, leakage_tt). The energy ledger by block is in docs/energy.md.
+yet cleared (signoff/pending, leakage_tt). The energy ledger by block is in doc/energy.md.
 
 Run times (one ngspice thread a run; "alone" is a run with the machine otherwise idle, "in A"
 is inside the 8-worker sign-off): checkerboard and inverse 11 to 14 min alone, 13 to 17 min
@@ -95,5 +95,5 @@ than sky130A (`make PDK=nokit`), stops with a clear error.
   `tools/stim.py`; `benches/ref/`: the write-back reference (a bench part, not product).
 - `signoff/tobline.toml`: the configuration (includes the locked `signoff/tobline.limits.toml`);
   `signoff/pending`: what is not met or not built yet.
-- `docs/`: review table (`review.md`), design failures (`failures.md`), energy ledger
+- `doc/`: review table (`review.md`), design failures (`failures.md`), energy ledger
   (`energy.md`), bench notes.

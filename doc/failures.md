@@ -77,7 +77,7 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
   each drove a full wordline, slow delay stages burned crowbar current, the precharge and
   equalizer lines were heavy), which dilutes the saving (design review R4's failing case), and
   the LSBD's own gates cost as much as its bitlines.
-- Attempts (docs/energy.md, attempts table, each with its run): quarter-size replica rows,
+- Attempts (doc/energy.md, attempts table, each with its run): quarter-size replica rows,
   no slow stages, minimum precharge and equalizer: 33.7 %; minimum LSBD pull-ups and
   pull-downs: 35.7 %, but against a reference whose drivers were still the LSBD's first
   sizes; the reference then sized as the LSBD (the fair comparison): 32.8 %; the slices'
