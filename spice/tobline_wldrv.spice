@@ -28,17 +28,32 @@ XPA0 A0B A1B PA0 VDD VSS tobline_wldrv_and2
 XPA1 RA0 A1B PA1 VDD VSS tobline_wldrv_and2
 XPA2 A0B RA1 PA2 VDD VSS tobline_wldrv_and2
 XPA3 RA0 RA1 PA3 VDD VSS tobline_wldrv_and2
+* wire: each PA line reaches one row in four over the whole driver column (16 rows of 2.7 um
+* and the strip, about 50 um) [R9]
+CPA0 PA0 VSS 10f
+CPA1 PA1 VSS 10f
+CPA2 PA2 VSS 10f
+CPA3 PA3 VSS 10f
 
 * --- predecoder B, write strobe: PBWj = (RA3:RA2 == j) and WWLS ---
 XPBW0 A2B A3B WWLS PBW0 VDD VSS tobline_wldrv_and3
 XPBW1 RA2 A3B WWLS PBW1 VDD VSS tobline_wldrv_and3
 XPBW2 A2B RA3 WWLS PBW2 VDD VSS tobline_wldrv_and3
 XPBW3 RA2 RA3 WWLS PBW3 VDD VSS tobline_wldrv_and3
+* wire: a PB line reaches its 4 adjacent rows (about 11 um) [R9]
+CPBW0 PBW0 VSS 2.2f
+CPBW1 PBW1 VSS 2.2f
+CPBW2 PBW2 VSS 2.2f
+CPBW3 PBW3 VSS 2.2f
 * --- predecoder B, read strobe ---
 XPBR0 A2B A3B RWLS PBR0 VDD VSS tobline_wldrv_and3
 XPBR1 RA2 A3B RWLS PBR1 VDD VSS tobline_wldrv_and3
 XPBR2 A2B RA3 RWLS PBR2 VDD VSS tobline_wldrv_and3
 XPBR3 RA2 RA3 RWLS PBR3 VDD VSS tobline_wldrv_and3
+CPBR0 PBR0 VSS 2.2f
+CPBR1 PBR1 VSS 2.2f
+CPBR2 PBR2 VSS 2.2f
+CPBR3 PBR3 VSS 2.2f
 
 * --- row drivers: write wordline (32 access gates of 0.42/0.30 + 16 cells of wire, ~60 fF) ---
 XW0  PA0 PBW0 WWL0  VDD VSS tobline_wldrv_wwl

@@ -1,0 +1,169 @@
+Tobline design review table
+===========================
+
+Each finding of the design reviews of the plan (R1 to R8, and the second review of the plan's
+two cases), of the review of the first release and of the second-release plan (R9 to R19), and
+of the review of this release's plan changes (doc/plan-changes.md; findings P1 onwards): the
+failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+Rows named ``tobline:...`` are in ``signoff/tobline.toml`` and its locked limits; "run" names a
+``signoff sim`` or ``signoff run`` of this project. Every figure here is on the schematic: the
+layout is not drawn yet. Run A is ``bash .ci/run`` on a clean clone of 2026-12-22 (first
+release); later runs are named where they are used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run, and status
+   * - R1
+     - A write at the slow corner whose strobes fall in the wrong order: the equalizer shorts
+       driven pairs under an open write wordline and a half-selected cell flips.
+     - serious
+     - tobline_colsel orders the write itself: DRNI = (DRN and LDR) or WWLR; CLEI = CLE and not
+       DRNI and not WWLR; WWLSI = WWLS and DRNI; replica rows give WWLR.
+     - half_select's first write moves CLE, RWLS, DRN and WWLS to one instant (row half_select,
+       five corners, 40 samples); bench interlock, nominal, row interlock_dip (at least 75 % of
+       VDDA); planted fault tests/faults/no_clei_interlock.patch must fail interlock_dip. Run A:
+       0 flips in 200 samples, interlock_dip 94.3 % at worst, fault caught.
+   * - R2
+     - DRN rises before LD is valid at sf_cold or ss_cold with a slow mismatch sample: the LSBD
+       drives a half-selected cell's high side low.
+     - serious
+     - The replica local read (tobline_lreplica) gives LDR; DRNI needs LDR.
+     - half_select prints ldr_margin_ns. Run A: LDR before the slowest real LD in 5 of 200
+       samples (worst by 1.05 ns, ss_cold); no flip. Open: see R12.
+   * - R3
+     - A read at ss_cold with an access of 8 to 10 ns meets the 10 ns row but misses the
+       falling edge at which the sequencer latches DOUT.
+     - serious
+     - Design target 5 ns at ss_cold, RWLS to DOUT; no slow stages in the strobe path.
+     - Row read_access at every corner. Run A: 4.29 ns at ss_cold. The sequencer-driven
+       function benches at 1.14 V wait for the sequencer (third release; signoff/pending,
+       sequencer_benches).
+   * - R4
+     - The write sequence at tt: energy both macros pay dilutes the saving against write-back.
+     - serious
+     - Strobes gate one predecoder; LRBL precharge per array half; the equalizer's form chosen
+       by the ledger; quarter-size replica rows.
+     - Row energy_vs_writeback (both energies per supply pin); the ledgers by block and by net
+       in doc/energy.md and doc/energy-nets.md. Not met: see R9.
+   * - R5
+     - Write energy's ledger left out whole items (strobes, precharge, LSBD gates).
+     - serious
+     - As R4; a complete measured ledger.
+     - Row write_energy prints the energy from VDD and from VDDA. Not met: see R9.
+   * - R6
+     - Write margin at the write-limiting process, 1.14 V, 0 C, with minimum devices: mean - 3
+       sigma 10 to 70 mV.
+     - serious
+     - Access 0.42/0.30, pull-up 0.42/0.50; the write-limiting process in this kit is fs
+       (doc/failures.md, F3).
+     - Row write_margin, 40 samples at every process at 1.14 V, 0 C. Run A: 255.0 mV worst (fs).
+   * - R7
+     - Leakage divided the whole macro's idle current by 256 and budgeted the wrong path.
+     - moderate
+     - VDDA feeds the bitcells alone; the leakage bench runs the idle array alone with LRBLs
+       held by a source and each WBL pair one floating node.
+     - Row leakage at every corner; the bench also prints the macro's idle current.
+   * - R8
+     - One function bench over both patterns would take 25 to 50 minutes a corner.
+     - moderate
+     - One bench and row per pattern; only DOUT saved; KLU and bypass.
+     - Rows function_checkerboard and function_inverse; run times in the README. Superseded by
+       R13 and R17.
+   * - Plan review, case 1
+     - The LRBL precharge could start while WWL is open when RWLS falls before WWLS and DRN.
+     - serious
+     - Precharge held off while RWLS, RWLR, WWLR or DRNI is high (both PCHB lines and the
+       replica's PCHBR).
+     - half_select's second write drops RWLS 1 ns early (row half_select_rwl_early, 40 samples,
+       five corners). Run A: 0 flips.
+   * - Plan review, case 2
+     - The function benches pass aliased addresses or swapped data bits.
+     - serious
+     - The checkerboard bench adds D = RA, the inverse bench D = {CA, not CA}, both read back.
+     - Rows function_checkerboard and function_inverse (address_errors beside pattern_errors).
+       Run A: 0 errors at every corner.
+   * - R9
+     - The 128-write sequence at tt: 1.149 pJ a write (limit 1.0 pJ extracted) and a saving of
+       34.75 % (limit 35 %); a static full-swing driver with RDE low spends 4 % less than
+       Tobline in address order.
+     - serious
+     - Wire loads on every net longer than a cell (doc/plan-changes.md, C1), then a redesign
+       aimed by the ledger by net: the read ends once the LSBD drives (C2), one GRBL stack a
+       column gated by LD (C3), the row bits as the low address bits (C4), a lighter replica
+       (C5). Target on the schematic 0.82 pJ and 40 %.
+     - Rows write_energy and energy_vs_writeback; doc/energy.md (ledger by block, attempts),
+       doc/energy-nets.md (ledger by net). Status: see signoff/pending and doc/energy.md.
+   * - R10
+     - Every bench drives the pins from ideal sources, hiding the strobe and address slopes
+       of a real driver and the charge the pins draw.
+     - serious
+     - Every pin driven by a kit standard cell (sky130_fd_sc_hd) on its own supply, outside
+       the macro's energy.
+     - Every bench. Status: see signoff/pending.
+   * - R11
+     - tt leakage (0.18 nA a bit) above ff_hot's (0.015 nA): the 50 ns window measured
+       settling, not leakage.
+     - moderate
+     - The leakage bench settles the floating pairs first and prints a settling figure beside
+       the leakage.
+     - Row leakage at every corner, settling under 5 %. Status: see signoff/pending.
+   * - R12
+     - Run A's 200 half-select samples: LDR before the slowest real LD in 5 (worst 1.05 ns,
+       ss_cold), WWL closed after DRNI fell in 4 (sf_cold), the lowest high node at 70 % of
+       VDDA.
+     - serious
+     - Replica paths with margin under mismatch (doc/plan-changes.md, C5).
+     - Project rows on half_select's ldr_margin_ns and wwl_to_drn_ns, more than 0 in every
+       sample at every corner. Status: see signoff/pending.
+   * - R13
+     - CI on a 2-core machine within 120 minutes: the sign-off took about 220 core-minutes.
+     - serious
+     - Energy decks on 32 writes with one macro in memory, pattern benches of about 128
+       cycles, a bound on the core-minutes.
+     - The README's run-time table with its sum. Status: see signoff/pending.
+   * - R14
+     - The review table was docs/review.md without severity; the specification asks for
+       doc/design_review.rst.
+     - minor
+     - This table; docs/ became doc/.
+     - This file.
+   * - R15
+     - Removing every excess of R9 still leaves about 974 fJ, so the old budget could not be
+       met.
+     - serious
+     - Budget as floor plus overhead per item; at least 125 fJ of floor removed by structure
+       (cell width, LSBD enables and data select, address mapping).
+     - The ledger by net before and after each change (doc/energy-nets.md).
+   * - R16
+     - At 0.85 pJ on the schematic, extraction's 14.5 to 18.6 % gives 0.97 to 1.01 pJ.
+     - serious
+     - Schematic ceiling 0.82 pJ; 0.95 / (1 + g) once the drawn cell's growth g is measured.
+     - write_energy on the extracted cells. Open: the layout is not drawn yet.
+   * - R17
+     - Ten pattern runs, 200 half-select samples and two energy decks alone exceeded the CI
+       budget.
+     - serious
+     - At most 180 core-minutes and 40 minutes on 8 cores; a pattern run at most 7 minutes, a
+       half-select sample 15 s, a write-margin sample 3 s; one macro in memory a deck.
+     - The README's run-time table and its sum.
+   * - R18
+     - A planted undersized GRBL pull-down moves the model with the circuit, so the model row
+       alone cannot catch it.
+     - moderate
+     - The model bench also prints its own read access, held at 10 ns; the read-path fault is
+       aimed at read_access and at that row.
+     - Planted read-path fault against read_access (tests/faults). The model's row waits for
+       the third release.
+   * - R19
+     - A core schematic with zeroed wire capacitors fails LVS; the cut's 5 % check cannot read
+       another configuration's extraction.
+     - moderate
+     - Drawn blocks lose their wire-load capacitors; the core's own row prints its extracted
+       line capacitances against the cut's.
+     - Open: the layout is not drawn yet (signoff/pending, layout).
