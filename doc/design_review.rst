@@ -167,3 +167,55 @@ release); later runs are named where they are used.
      - Drawn blocks lose their wire-load capacitors; the core's own row prints its extracted
        line capacitances against the cut's.
      - Open: the layout is not drawn yet (signoff/pending, layout).
+   * - P1
+     - Review of the plan changes (one reviewer with the specification and the changed plan
+       only; single-device and race decks of its own in the kit). ss_cold, a half-selected cell
+       holding 1 whose read device is 3 sigma slow: the planned replica (two 0.84/0.30 devices,
+       low-trip inverter) reaches its trip in 425 ps, the slow real column needs 1,084 ps; with
+       the read wordline closed at DRNI the late LD never rises and the LSBD writes the cell to
+       0. The planned replica was faster than a nominal real column at ss_cold (543 ps).
+     - serious
+     - The replica's stack is six of the cell's own read devices in series (a third of the
+       current, the same corner behaviour, mismatch averaged), sensed by a copy of the LD NAND
+       (tracking trip), on 1.2 times a real LRBL: about 3.5 times a real discharge. The read
+       wordline closes at WWLSI, not DRNI, so a late LD still has the drive time to turn
+       (doc/plan-changes.md, C2, C5).
+     - half_select's ldr_margin_ns at every corner, 40 samples (project row ldr_margin, more
+       than 0 in every sample). Status: see signoff/pending.
+   * - P2
+     - The plan's interlock text names only RWLS and RWLR for the LRBL precharge; with the read
+       wordline closing early, a precharge on RWLS and RWLR alone would start 1 ns before WWL
+       closes when RWLS falls early, clear every LD and flip the half-selected cells holding 1.
+     - serious
+     - None needed in the circuit: tobline_colsel's POFF has been RWLS (the pin, ahead of the
+       new NOR) or RWLR or WWLR or DRNI since the first release; the plan changes now state it.
+     - half_select's second write (RWLS 1 ns early), row half_select_rwl_early, five corners, 40
+       samples. Not yet run: RWLS 3 ns early, and RWLS falling before LDR rises (listed in
+       signoff/pending, review_cases).
+   * - P3
+     - A slow column's LRBL, frozen near the LD trip when the read wordline closes, can be kicked
+       back over the trip by its coupling to a write bitline that the LSBD then drives; the
+       schematic and a capacitance-only extraction to ground do not model that coupling.
+     - moderate
+     - Partly: the read wordline now closes at WWLSI, later than planned, and the replica margin
+       leaves the real LRBLs well below the trip. The layout is to place LRBL beside WBLB (the
+       side that a 1 read drives low) and the cut is to keep the coupling; not built yet.
+     - Listed in signoff/pending (review_cases): half_select printing LD's worst level over the
+       WWL-open window, and the coupling capacitors once the cell is drawn.
+   * - P4
+     - With the row bits as the low address bits (planned C4) every sequential access changes
+       the row; at ff_hot with all pin edges together the strobe-gated predecoder can fire before
+       the old predecoder A line falls (a 100 ps RWL glitch takes an LRBL to 0.70 V, under the
+       0.737 V trip), and the saving depends on the access order.
+     - moderate
+     - C4 is deferred (doc/plan-changes.md): the address mapping stays as the plan had it until
+       the sequencer brings an address-to-RWLS setup rule and a bench of the worst row change.
+     - None while deferred; the existing function benches change rows every fourth access.
+   * - P5
+     - wwl_to_drn_ns is taken at half VDD on WWL0, where the access device is still on, and no
+       bench has wordline resistance.
+     - minor
+     - None in the circuit now: after DRNI falls the equalized lines sit above the closing
+       wordline's tail, so the access device cuts itself off. The measure is to move to the
+       far-end WWL at 0.1 VDD; the drawn cell decides the wordline's layer.
+     - Listed in signoff/pending (review_cases).

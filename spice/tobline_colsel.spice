@@ -6,7 +6,8 @@
 *   DRNI  = (DRN and LDR) or WWLR                   write enable, needs valid LD (replica)
 *   DRNB  = not DRNI, driven across the strip       the LSBD slices' enable (active low)
 *   WWLSI = WWLS and DRNI, a few gates later: the LSBD drives before WWL opens
-*   RWLSI = RWLS, a few gates later: the row address settles first
+*   RWLSI = RWLS and not WWLSI, a few gates later: the row address settles first,
+*           and the read ends as the write wordline opens
 *   CLEI  = CLE and not DRNI and not WWLR           equalize only with driver off, row closed
 *   POFF  = RWLS or RWLR or WWLR or DRNI            precharge held off while any is high
 *   PCHBT = POFF and not RA3, PCHBB = POFF and RA3  (high = precharge of that half off)
@@ -57,23 +58,27 @@ XDN3 DRB WWLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XDRI DRNI DRB VDD VSS tobline_colsel_buf
 XDRV DRNB DRNI VDD VSS tobline_colsel_drv
 
-* --- WWLSI = WWLS and DRNI: NAND2 and three minimum inverters. With the decoder behind it
-*     (AND3, row NAND2 + driver), WWL opens about seven gate delays after DRNI, while the
-*     LSBD drives after two: a few hundred ps of drive, where 0.25 ns already holds a
-*     half-selected high node above 94 % VDD. No slow stages: the whole read-before-write
-*     must fit in the strobe window at ss_cold (doc/failures.md, F6) ---
+* --- WWLSI = WWLS and DRNI: NAND2 and one buffer inverter (WWLSI also closes the read
+*     wordline, C2, and carries 25 um of wire). With the decoder behind it (AND3, row NAND2 +
+*     driver), WWL opens about five gate delays after DRNI, while the LSBD drives after two:
+*     a few hundred ps of drive, where 0.25 ns already holds a half-selected high node above
+*     94 % VDD. No slow stages: the whole read-before-write, with the replica's margin
+*     (C5), must fit in the strobe window at ss_cold (doc/failures.md, F6, F9) ---
 XWN  WN WWLS DRNI VDD VSS tobline_colsel_nand2
-XWD1 WD1 WN  VDD VSS tobline_colsel_inv
-XWD2 WD2 WD1 VDD VSS tobline_colsel_inv
-XWDO WWLSI WD2 VDD VSS tobline_colsel_inv
+XWDO WWLSI WN VDD VSS tobline_colsel_buf
 
-* --- RWLSI = RWLS after four minimum inverters: three gate delays more than the row address
-*     takes to its predecoder inverter, so that a strobe moved onto the address edge does not
-*     glitch a wrong read wordline (which would discharge a wrong LRBL and so a wrong LD) ---
+* --- RWLSI = RWLS and not WWLSI: RWLS after three minimum inverters and a NOR2, three gate
+*     delays more than the row address takes to its predecoder inverter, so that a strobe
+*     moved onto the address edge does not glitch a wrong read wordline (which would
+*     discharge a wrong LRBL and so a wrong LD). WWLSI closes the read wordline as the write
+*     wordline opens: the selected cells' flips are not read again (doc/plan-changes.md, C2),
+*     while a late real LD still has the LSBD's drive time to turn (design review P1); LD
+*     holds, since the precharge stays off while RWLS, RWLR, WWLR or DRNI is high. The NOR2
+*     is a strong one: RWLSI drives five NAND3 inputs and 25 um of wire ---
 XRD1 RD1 RWLS VDD VSS tobline_colsel_inv
 XRD2 RD2 RD1  VDD VSS tobline_colsel_inv
 XRD3 RD3 RD2  VDD VSS tobline_colsel_inv
-XRDO RWLSI RD3 VDD VSS tobline_colsel_inv
+XRDO RWLSI RD3 WWLSI VDD VSS tobline_colsel_nor2b
 
 * --- CLEI = NOR3(not CLE, DRNI, WWLR), then a driver for 16 equalizer gates and 88 um ---
 XCLB CLB CLE VDD VSS tobline_colsel_inv
@@ -136,3 +141,11 @@ XP2 Y B X   VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1
 XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tobline_colsel_nor2
+* strong NOR2 for RWLSI (five NAND3 inputs and 25 um, ~14 fF): series pMOS 2.52 um, which
+* at ss_cold rises the line as fast as a 1.26 um inverter would
+.subckt tobline_colsel_nor2b Y A B VDD VSS
+XP1 X A VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XP2 Y B X   VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+.ends tobline_colsel_nor2b

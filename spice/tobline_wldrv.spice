@@ -6,12 +6,14 @@
 *   4 row-NAND loads, not 16 rows [R4].
 *   Row r = 4*b + a: WWLr = PA(a) and PBW(b), RWLr = PA(a) and PBR(b) (NAND2 + driver INV).
 *   Replicas: the same NAND3 with address inputs tied on, a quarter-size row driver and a
-*   quarter wordline load (the same delay); its end, buffered, is WWLR / RWLR [R1].
+*   quarter wordline load (the same delay); its end, buffered, is WWLR / RWLR [R1]. The
+*   replica read wordline itself, RWLRW, drives the replica read stack, which so sees the
+*   slope a real read stack sees (no buffer delay in the replica path: F9).
 * Device rule: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 .subckt tobline_wldrv RA0 RA1 RA2 RA3 WWLS RWLS
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWLR RWLR VDD VSS
++ WWLR RWLR RWLRW VDD VSS
 
 * --- address complements (minimum inverters: each drives 2 NAND inputs) ---
 XIA0P A0B RA0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
@@ -100,18 +102,22 @@ XRPW2 VDD PBWR WWLRL VDD VSS tobline_wldrv_wwlq
 XLWW VSS WWLRL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 CLWW WWLRL VSS 4.4f
 XRPR  VDD VDD RWLS PBRR VDD VSS tobline_wldrv_and3
-XRPR2 VDD PBRR RWLRL VDD VSS tobline_wldrv_rwlq
-* a quarter of a read wordline: 4 read gates (0.42/0.15) and 4 cells of wire
-XLRW VSS RWLRL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-CLRW RWLRL VSS 4.4f
-* far-end buffers (two minimum inverters): square edges for the interlock logic, and a little
-* extra delay, so that WWLR/RWLR never fall before the real far-end wordline
-XBW1P WWLRB WWLRL VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XRPR2 VDD PBRR RWLRW VDD VSS tobline_wldrv_rwlq
+* a quarter of a read wordline: 4 read gates (0.42/0.15: two here, two in the replica read
+* stack of tobline_lreplica, which RWLRW drives) and 4 cells of wire
+XLRW VSS RWLRW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CLRW RWLRW VSS 4.4f
+* far-end buffers (two inverters): square edges for the interlock logic, and a little extra
+* delay, so that WWLR/RWLR never fall before the real far-end wordline. WWLR's first pMOS is
+* long (0.42/0.60): WWLRB rises slowly, so WWLR falls well after the slowest real WWL under
+* mismatch and DRNI, which WWLR holds, falls after the wordline has closed [R12]; WWLR's rise
+* (the nMOS path) keeps its speed
+XBW1P WWLRB WWLRL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.60 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBW1N WWLRB WWLRL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBW2P WWLR WWLRB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XBW2N WWLR WWLRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBR1P RWLRB RWLRL VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-XBR1N RWLRB RWLRL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBR1P RWLRB RWLRW VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XBR1N RWLRB RWLRW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBR2P RWLR RWLRB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XBR2N RWLR RWLRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tobline_wldrv

@@ -87,7 +87,7 @@ PINS = (seq("RA", 4) + seq("CA", 2) + seq("DIN", 4) + ["CLE", "DRN", "RDE", "WWL
 def macro(name, driver, about, core="tobline_array"):
     out = [HEAD.rstrip()] + about + [f".subckt {name}"] + wrap(PINS)
     out.append("Xwl RA0 RA1 RA2 RA3 WWLSI RWLSI")
-    out += wrap(seq("WWL", ROWS) + seq("RWL", ROWS) + ["WWLR", "RWLR", "VDD", "VSS", "tobline_wldrv"])
+    out += wrap(seq("WWL", ROWS) + seq("RWL", ROWS) + ["WWLR", "RWLR", "RWLRW", "VDD", "VSS", "tobline_wldrv"])
     out.append("Xcs CA0 CA1 RA3 CLE DRN RDE RWLS WWLS WWLR RWLR LDR")
     out += wrap(seq("SEL", 4) + seq("RDEC", 4) + ["RDES", "CLEI", "DRNI", "DRNB", "WWLSI", "RWLSI",
                                                   "PCHBT", "PCHBB", "PCHBR", "VDD", "VSS",
@@ -95,7 +95,7 @@ def macro(name, driver, about, core="tobline_array"):
     out.append("Xarr")
     out += wrap(seq("WBL", COLS) + seq("WBLB", COLS) + seq("LRBLT", COLS) + seq("LRBLB", COLS)
                 + seq("WWL", ROWS) + seq("RWL", ROWS) + ["VDDA", "VSS", core])
-    out.append("Xrep PCHBR RWLR LDR VDD VSS tobline_lreplica")
+    out.append("Xrep PCHBR RWLRW LDR VDD VSS tobline_lreplica")
     for c in range(COLS):
         g, p = c // 4, c % 4   # bit g of the word sits in column 4g + CA
         out.append(f"Xrd{c} LRBLT{c} LRBLB{c} PCHBT PCHBB RDEC{p} GRBL{g} LD{c} VDD VSS tobline_lread")

@@ -97,3 +97,26 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
 - Fix: `make test` gives signoff one worker per 5.5 GB of memory (4 here), no more than the
   cores. The energy decks' cell-count B source, first suspected, was split into one small
   source a cell anyway (it was not the cause: the memory stayed at 5.3 GB).
+
+## F9. With a replica of the margin mismatch wants, the write missed the strobe window at ss_cold
+- Seen: half_select at ss_cold, nominal devices, with the first cut of plan change C5 (a
+  replica stack of six cell read devices in series on 1.2 times a real LRBL, about 3.5 times a
+  real column's discharge): WWL0 never opened, the selected cells kept their data (flips 8)
+  (`signoff sim build/lead/trial.toml hs --corner ss_cold --samples 0`, a trial copy of the
+  half_select deck of commit 635583b, 2026-12-23).
+- Cause: at ss_cold RWLS to RWL took 3.0 ns (C1's wire loads and C2's NOR2, 0.8 ns more than
+  the first release), the replica's discharge 2.5 ns, its NAND and buffers 1.3 ns, DRNI to WWL
+  2.3 ns: WWL would open after WWLS falls at t0 + 10 ns, which ends the write. The review of
+  the plan changes (design review P1) showed that at ss_cold a real column whose read device is
+  3 sigma slow takes twice its nominal time, so the margin wanted there is a ratio of 2.5 to
+  3.5, and the plan's 8.5 ns strobe window cannot hold it.
+- Fix (partial): RWLSI from a strong NOR2; the replica read stack gated by the replica read
+  wordline itself (RWLRW, a new tobline_wldrv output, no buffer delay); WWLSI from NAND2 and
+  one buffer; the replica's ratio cut to about 1.7 (four cell read devices in series on 0.85
+  times a real LRBL). At ss_cold nominal: DRNI at t0 + 6.9 ns, WWL opens at t0 + 9.2 ns,
+  ldr_margin_ns 0.90 (`signoff sim build/lead/trial.toml dbg2 --corner ss_cold`, same date).
+- Open: a ratio of 1.7 is short of what mismatch wants at ss_cold; the margins under mismatch
+  stand in signoff/pending (ldr_margin, wwl_before_drni). A write whose end is timed by the
+  macro (not cut by the strobes' fall at t0 + 10 ns) would give both the window and the ratio;
+  it is an architecture change, to be reviewed before it is built (signoff/pending,
+  self_timed_write).

@@ -21,21 +21,18 @@ Wire at about 0.2 fF/um, from the planned cell of 5.5 um x 2.7 um and the floorp
 The lines already loaded (bitlines and wordlines per cell, the strip's 88 um lines, GRBL, DIN)
 keep their loads.
 
-## C2. The read ends once the LSBD drives
+## C2. The read ends as the write wordline opens
 
-RWLSI = RWLS and not DRNI (the last stage of the RWLS chain in tobline_colsel becomes a NOR2
-of the inverted strobe and DRNI). In a write, the read wordline closes as soon as DRNI rises,
-before the write wordline opens; a selected cell that flips from 0 to 1 then no longer
-discharges its LRBL, and its LD, local gates and GRBL stack do not swing again (71 fJ a write
-in the review's ledger). LD stays valid after RWL closes, since the LRBL precharge stays off
-while DRNI or WWLR is high (POFF, unchanged) and a discharged LRBL only floats (its precharge
-pMOS and the off read stacks leak a few mV in the 8 ns of a write at ff_hot). In a read, DRNI
-stays low and RWL is as before. The replica read row follows RWLSI, so RWLR falls too; LDR stays
-high for the same reason as LD.
-
-Consequence: a real LD that is still low when DRNI rises is never corrected (before, a late LD
-still rose and the LSBD swapped sides). The replica's margin (C5) is therefore what protects a
-half-selected cell holding 1.
+As reviewed (design review P1), the read wordline closes when WWLSI rises, not when DRNI
+rises: RWLSI = RWLS and not WWLSI (the last stage of the RWLS chain in tobline_colsel is a NOR2
+of the inverted strobe and WWLSI). A selected cell that flips from 0 to 1 after WWL opens is
+then not read again (its LRBL, LD and GRBL stack stay still; 71 fJ a write in the review's
+ledger, less what the closing edge's race with the opening WWL gives back), while a real LD
+that is late at DRNI still has the LSBD's drive time, DRNI to WWL, to turn before any cell is
+written. LD stays valid after RWL closes, since the LRBL precharge stays off while RWLS, RWLR,
+WWLR or DRNI is high: POFF = RWLS (the pin, buffered ahead of the NOR) or RWLR or WWLR or DRNI
+(design review P2). In a read, WWLSI stays low and RWL is as before. The replica read row
+follows RWLSI, so RWLR falls too; LDR stays high for the same reason as LD.
 
 ## C3. One GRBL stack a column, gated by LD
 
@@ -45,23 +42,27 @@ longer swing in every write (the review's ledger: 38 fJ a write with the second 
 drives the stack's gate and the LSBD's data select; its NAND keeps a pMOS-strong pull-up, so a
 falling LRBL raises LD early (read access target unchanged: 5 ns at ss_cold).
 
-## C4. Address mapping: the row bits are the low ones
+## C4. Address mapping: the row bits are the low ones (deferred)
 
-The sequencer (and every bench) maps A[3:0] to RA[3:0] and A[5:4] to CA[1:0]. Bit i of a word
-still sits in column 4i + CA. Sequential addresses walk the rows, so the column select SEL0..3
-(88 um lines with 4 LSBD slices each) and RDE's decode move once in 16 words, not on every
-write; the predecoder A lines move instead (10 fF each with C1). The macro's pins and the
-cell-to-column mapping do not change; only the order in which a line of pixels visits the
-words does.
+Proposed: the sequencer and every bench map A[3:0] to RA[3:0] and A[5:4] to CA[1:0], so that
+sequential addresses walk the rows and the column select moves once in 16 words. Deferred after
+review (design review P4): every access then changes the row, which makes the strobe-to-
+predecoder race of the same-instant write the common case, the saving (25 to 35 fJ) holds only
+in one access order, and the function benches must re-derive the checkerboard from the physical
+row and column. It returns with a setup rule for address to RWLS in the sequencer and a bench
+of the worst row change, in the third release's sequencer work or after it.
 
 ## C5. Self-timing with margin under mismatch (R12)
 
-- LDR: the replica's LRBL is sensed at a low trip point (a skewed inverter, weak pMOS, trip
-  near 0.3 VDD) where every real LD is sensed by a NAND2 with a strong pull-up (trip near
-  0.6 VDD). The replica thus moves about 1.7 times the charge of a real LRBL before LDR rises,
-  under the same process, voltage and temperature; its stack is two 0.84/0.30 devices (sigma(Vt)
-  about 19 mV against 55 mV for the cell's 0.42/0.15), so its own mismatch is a third of a real
-  column's. The replica LRBL keeps the wire and drains of a real one (no extra wire capacitor).
+As reviewed (design review P1: a replica of longer, wider devices and a low-trip inverter is
+faster than a slow real column at ss_cold, since this kit's ss corner slows 0.15 um gates far
+more than 0.30 um ones, and an inverter's trip does not track a NAND's):
+- LDR: the replica's stack is six of the cell's own read devices (0.42/0.15) in series, gates
+  alternately RWLR and VDD: about a third of a cell stack's current, the same short-channel
+  behaviour at every corner, and its own mismatch averaged over six devices. Its LRBL carries
+  about 1.2 times a real LRBL's capacitance, and a copy of the real LD NAND2 senses it, so the
+  trip points track. LDR thus rises about 3.5 times a real column's discharge after RWLR, where
+  a real column 3 sigma slow at ss_cold takes about twice its nominal time.
 - WWLR: the replica write row's far-end buffer is skewed so that its falling output edge is slow
   (a long-gate pMOS in the first inverter), so WWLR falls after the slowest real far-end WWL,
   and DRNI (held by WWLR) falls after the wordline has closed.
@@ -71,7 +72,8 @@ words does.
 
 ## Budget after these changes (estimate, to be measured)
 
-From the first release's 1,149 fJ: C1 adds about 30 fJ; C2 saves about 70 fJ; C3 about 35 fJ;
-C4 about 40 fJ (two SEL lines with their slice gates against two PA lines); C5 about 10 fJ
-(a lighter replica LRBL). About 1,035 fJ: the LSBD's data select and enables, the cell's width
-(row wire) and the column select's drivers are the next items (architecture, Budgets).
+From the first release's 1,143 fJ (32 writes, Tobline alone): C1 measured +56 fJ (1,199 fJ);
+C2 and C3 save about 100 fJ; C5 is about even. About 1,100 fJ: the LSBD's data select and
+enables, the cell's width (row wire, once the cell is drawn), the address mapping (C4) and the
+column select's drivers are the next items (architecture, Budgets). The measured figures are in
+doc/energy.md, attempts table.
