@@ -8,11 +8,12 @@ CONFIG := signoff/tobline.toml
 TT_BENCHES := checkerboard inverse write_energy energy_vs_writeback half_select write_margin \
               read_access leakage power
 PYTHON ?= python3
-# Workers for the sign-off: one a core, but no more than one per 5.5 GB of memory, since a deck
-# with two macros (the energy benches, leakage) takes about 5.3 GB in ngspice with the kit's
-# continuous models (2.6 GB a macro); with all 8 workers of this machine the sign-off run of
-# 2026-12-22 had three runs killed for memory (doc/failures.md, F8).
-JOBS ?= $(shell $(PYTHON) -c "import os; m = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(m // 5.5))))")
+# Workers for the sign-off: one a core, as many as memory holds. Every deck of the sign-off
+# holds one macro (about 2.7 GB in ngspice with the kit's continuous models) but
+# energy_vs_writeback, which holds Tobline and the write-back reference (5.1 GB): so one worker
+# for that deck and one per 2.7 GB for the rest. With 8 workers on 24 GB the first release's
+# sign-off had runs killed for memory (doc/failures.md, F8).
+JOBS ?= $(shell $(PYTHON) -c "import os; m = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), 1 + int((m - 5.3) // 2.7))))")
 
 .PHONY: all tt test kit tools generated check-generated check-kit signoff pending clean
 
@@ -32,6 +33,7 @@ generated:
 	$(PYTHON) tools/gen_benches.py
 	$(PYTHON) tools/gen_energy.py
 	$(PYTHON) tools/gen_rw.py
+	$(PYTHON) tools/gen_leakage.py
 
 # Fails when a committed generated file differs from what its generator writes now.
 check-generated: generated

@@ -110,9 +110,12 @@ release); later runs are named where they are used.
      - tt leakage (0.18 nA a bit) above ff_hot's (0.015 nA): the 50 ns window measured
        settling, not leakage.
      - moderate
-     - The leakage bench settles the floating pairs first and prints a settling figure beside
-       the leakage.
-     - Row leakage at every corner, settling under 5 %. Status: see signoff/pending.
+     - The leakage bench starts from a solved settled state (gmin 1e-15), runs 1 s, and prints
+       settle_pct, the change between two windows, beside the leakage; one macro in memory
+       (doc/failures.md, F10).
+     - Row leakage at every corner and project row leakage_settled (at most 5 %). Runs of
+       2026-12-23 (`signoff sim ... leakage --corner C`): 0.152 pA a bit at tt below ff_hot's
+       9.72 pA; settle_pct at most 1.2e-3 %; the sign-off run's figures are in the README.
    * - R12
      - Run A's 200 half-select samples: LDR before the slowest real LD in 5 (worst 1.05 ns,
        ss_cold), WWL closed after DRNI fell in 4 (sf_cold), the lowest high node at 70 % of

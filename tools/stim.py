@@ -4,6 +4,10 @@ timing table at 50 MHz (architecture, Timing), standing in for the access sequen
 A cycle starts at the clock's rising edge t0 and lasts 20 ns:
   write: RA, CA, DIN at t0; CLE falls at t0 and rises at t0+10; RWLS, DRN, WWLS 1.5 to 10; RDE low
   read:  RA, CA at t0; CLE high; RWLS and RDE 1.5 to 10; DRN, WWLS low
+
+The sources are the timing reference; the macro's pins never see them. pin_drivers() puts a
+kit standard-cell driver between each source and its pin, on its own supply (design review
+R10): every bench calls it, so that all of them drive the pins alike.
 """
 
 PERIOD = 20.0     # ns, 50 MHz
@@ -32,6 +36,10 @@ class Stimulus:
         if self.level[pin] != value:
             self.events[pin].append((t, self.level[pin], value))
             self.level[pin] = value
+
+    def level0(self):
+        """Each pin's level at t = 0, before its first event."""
+        return {p: (ev[0][1] if ev else self.level[p]) for p, ev in self.events.items()}
 
     def t0(self, k=None):
         return T_START + PERIOD * (self.cycles if k is None else k)
@@ -76,8 +84,9 @@ class Stimulus:
     def stop(self):
         return self.t0() + 1.0
 
-    def sources(self, suffix=""):
-        """ngspice lines: one PWL source a pin, levels 0 and {vdd}."""
+    def sources(self, suffix="", node="{pin}{suffix}"):
+        """ngspice lines: one PWL source a pin, levels 0 and {vdd}, into node (by default the
+        pin itself; pin_drivers() puts them on the drivers' inputs)."""
         out = []
         for pin in PINS:
             start = 1 if pin == "CLE" else 0
@@ -86,12 +95,63 @@ class Stimulus:
                 pts.append((f"{t:.3f}n", "{vdd}" if old else "0"))
                 pts.append((f"{t + T_EDGE:.3f}n", "{vdd}" if new else "0"))
             words = [f"{t} {v}" for t, v in pts]
-            lines = [f"V{pin}{suffix} {pin}{suffix} 0 pwl("]
+            lines = [f"V{pin}{suffix} {node.format(pin=pin, suffix=suffix)} 0 pwl("]
             for i in range(0, len(words), 8):
                 lines.append("+ " + " ".join(words[i:i + 8]))
             lines.append("+ )")
             out += lines
         return out
+
+
+# ---------------------------------------------------------------- pin drivers [R10]
+# Every input pin of the macro is driven the way a chip drives it: from a flop's output. In
+# sky130_fd_sc_hd the output path of the D flop sky130_fd_sc_hd__dfxtp_1 is two inverters of
+# nMOS 0.65/0.15 and hvt pMOS 1.00/0.15, which is the kit's sky130_fd_sc_hd__inv_1; so each pin
+# gets two inv_1 in series from its timed source. That is the weakest output stage a register
+# gives in this library (buf_1's is weaker still, 0.52/0.79, but no flop ends in it), and the
+# macro promises at most 10 fF on each input, which it drives in 0.36 ns at tt and 1.05 ns
+# (rise; 1.2 ns 20-80 % slope) at ss_cold. The drivers sit on their own supply VDDP<suffix>,
+# a source at {vdd} that no energy figure counts. Every pin has the same driver, so the pins'
+# edges keep the order and coincidences of the sources, each delayed alike (rise and fall
+# delays differ, as they do from a flop).
+DRIVER = "sky130_fd_sc_hd__inv_1"
+DRIVER_INCLUDE = ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+IDLE = {p: int(p == "CLE") for p in PINS}     # idle pins: CLE high (equalizers on), all else low
+
+
+def pin_drivers(drive, suffix="", include=True):
+    """ngspice lines that drive the macro's input pins <PIN><suffix> (PINS) through the kit's
+    cells on their own supply VDDP<suffix>.
+    drive: a Stimulus (its timed sources feed the drivers' inputs), or a dict of pin levels
+    0/1 for a static bench (pins left out are idle, IDLE; the inputs are tied to VDDP or 0).
+    include: also the .include of the kit's cell SPICE (once a deck; signoff drops the deck's
+    copy and supplies the kit's cells itself)."""
+    vddp = f"VDDP{suffix}"
+    out = [DRIVER_INCLUDE] if include else []
+    out += [f"* pin drivers: two {DRIVER} a pin (a flop's output path), on {vddp}, not counted",
+            f"{vddp} {vddp} 0 {{vdd}}"]
+    if isinstance(drive, Stimulus):
+        out += drive.sources(suffix, node="{pin}{suffix}_s")
+        first = {p: f"{p}{suffix}_s" for p in PINS}
+    else:
+        unknown = set(drive) - set(PINS)
+        assert not unknown, f"not an input pin: {sorted(unknown)}"
+        level = dict(IDLE, **{p: int(bool(v)) for p, v in drive.items()})
+        first = {p: vddp if level[p] else "0" for p in PINS}
+    for p in PINS:
+        n = f"{p}{suffix}"
+        out.append(f"X{n}_d1 {first[p]} 0 0 {vddp} {vddp} {n}_b {DRIVER}")
+        out.append(f"X{n}_d2 {n}_b 0 0 {vddp} {vddp} {n} {DRIVER}")
+    # the drivers' nodes at their t = 0 levels for the operating point, as the pins stood with
+    # ideal sources: without them Newton starts the 30 driver nodes at 0 V and falls back on
+    # gmin stepping, which took longer than read_access's whole transient
+    start = drive.level0() if isinstance(drive, Stimulus) else level
+    ic = []
+    for p in PINS:
+        hi, lo = ("{vdd}", "0") if start[p] else ("0", "{vdd}")
+        ic += [f"v({p}{suffix})={hi}", f"v({p}{suffix}_b)={lo}"]
+    out += [".ic " + " ".join(ic[i:i + 8]) for i in range(0, len(ic), 8)]
+    return out
 
 
 def checker(r, c):

@@ -1,8 +1,9 @@
 # Read-path and write-interlock benches
 
-`tools/gen_rw.py` writes the three decks below (run it from the project's root; the decks say
-they are generated). Pin stimulus comes from `tools/stim.py`, so the cycles follow the plan's
-timing table at 50 MHz. Every measure resolves whatever the circuit does: a crossing is taken on
+`tools/gen_rw.py` writes the first two decks below and `tools/gen_leakage.py` the third (run
+them from the project's root; the decks say they are generated). Pin stimulus comes from
+`tools/stim.py`, so the cycles follow the plan's timing table at 50 MHz, and every pin is driven
+through the kit's standard cells on their own supply (design review R10). Every measure resolves whatever the circuit does: a crossing is taken on
 the signal held on the far side of the threshold before its window and pushed past it after, so
 an edge that never comes reads as the window's end and gives a failing figure, not a void run.
 
@@ -53,14 +54,19 @@ with 0xF, the value it holds; read it; write it 0x0; read it.
 The full macro is simulated (not the cut): the read-0 case needs the other cells' read stacks
 on the local and global bitlines. One run at tt: about 75 s on one thread.
 
-## leakage (tobline_array alone and tobline_macro, 50 ns idle)
+## leakage (tools/gen_leakage.py: the array alone, then the whole macro, one circuit)
 
-The array alone: cells in checkerboard (`.ic`), every WWL and RWL at 0, the 32 LRBLs held at
-VDD by one source, each column's WBL and WBLB shorted into one floating node as when equalized.
-`leak_per_bit_na = (I(VDDA) + I(LRBL source)) / 256`, averaged over 20 to 50 ns of a transient
-that starts from the written state [R7]; `leak_cell_na` and `leak_read_na` are its two parts
-(latch and write access; read stacks). The same netlist holds the whole macro, idle (CLE high,
-strobes, RDE, address and data low), checkerboard: `macro_idle_na` is I(VDD) + I(VDDA) and
-`macro_array_na` its VDDA part. `state_errors` counts cells of either that did not keep their
-state (a failed operating point would leave them metastable); it must be 0. Row: leak_per_bit_na
-at most 1.0 nA (ff_hot the specified corner). One run at tt: about 100 s on one thread (most of it the macro).
+The deck holds one bench-only copy of the macro whose array ports pass through resistor
+switches (1 ohm closed, 1e18 ohm open). Part 1, the array alone: every WWL and RWL at VSS, the
+32 LRBLs held at VDD by one source, each column's WBL and WBLB shorted into one floating node
+as when equalized, cells in checkerboard (`.ic`). It starts from an operating point solved with
+gmin 1e-15, the settled state, and runs 1 s with steps up to 10 ms.
+`leak_per_bit_na = (I(VDDA) + I(LRBL source)) / 256` over the last window [R7, R11];
+`leak_cell_na` and `leak_read_na` are its two parts; `settle_pct` is the change of the leakage
+between the windows 0.05-0.1 s and 0.5-1 s (project row leakage_settled, at most 5 %). Part 2,
+after alterparam and reset swap the switches: the whole macro, idle, pins through the kit's
+cells (CLE high, strobes, RDE, address and data low): `macro_idle_na` is I(VDD) + I(VDDA),
+`macro_array_na` its VDDA part, `macro_settle_pct` its settling. `state_errors` counts cells
+that did not keep their state; it must be 0. Row: leak_per_bit_na at most 1.0 nA (ff_hot the
+specified corner). One run: 2.5 to 3.5 minutes on one thread, 7 at fs_hot (gmin stepping of
+the array's operating point), 2.63 GB (doc/failures.md, F10).

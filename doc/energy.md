@@ -1,5 +1,8 @@
 # Tobline energy ledger
 
+(The ledger by net is in doc/energy-nets.md; the plan changes behind the second release's
+attempts are in doc/plan-changes.md.)
+
 Measured write energy of the Tobline macro and of the write-back reference under the same load
 (architecture, Budgets and Write-back reference; design review R4, R5), at tt, 1.2 V, 27 C, on
 the schematic (transistors, wire-load capacitors of `tools/gen_levels.py`). Every figure names
@@ -91,3 +94,50 @@ the README, from the sign-off run named there.
 | write_energy (Tobline and the static reference, 128 writes) | 27 min 22 s (first cut) |
 | energy_ledger (2 macros split, 32 writes, 646 ns) | 8 min 0 s |
 | power (1 macro, 32 cycles, 646 ns) | 2 min 48 s |
+
+## Second release: attempts (design review R9, R15)
+
+Each on the lead's trial deck: Tobline alone in split-supply form, the 32-write sequence of the
+ledger (words 0..7 and 32..39, checkerboard then inverse), ideal pin sources, at tt
+(`signoff sim build/lead/trial.toml ledger_V --corner tt`, a deck written by the lead's trial
+script outside the repository from the ledger generator of commit 635583b; 2026-12-23). The
+same deck on the first release's netlist gave 1,142.9 fJ, against the ledger bench's 1,151.6 fJ.
+0 errors and 128 flips in each.
+
+| Attempt | wldrv | colsel | lreplica | lread | driver | array | Total fJ |
+|---|---|---|---|---|---|---|---|
+| first release (commit 6994ed6) | 243.9 | 333.2 | 32.7 | 225.7 | 284.9 | 22.4 | 1142.9 |
+| C1: wire loads on every net longer than a cell (an honest schematic, not a cut) | 257.8 | 348.2 | 36.6 | 238.0 | 298.2 | 20.0 | 1198.7 |
+| C2, C3, C5: read ends as WWL opens, one GRBL stack gated by LD, cell-device replica with its ratio cut for the ss_cold window (F9) | 261.8 | 365.6 | 27.6 | 160.4 | 263.7 | 23.9 | 1103.1 |
+
+Reading it: C3 and C2 took 78 fJ out of the local reads and 35 fJ out of the LSBD slices (their
+data select follows LD less often); the column select grew by 17 fJ (a strong NOR2 for RWLSI
+and the WWLSI buffer, bought for the ss_cold window, F9). The row figures of this netlist,
+with the pins driven by standard cells (R10), are the sign-off run's (README). What is left,
+by the ledger by net: the LSBD's enables and data select with DRNB (about 240 fJ together),
+the self-timing (about 110 fJ), the lines that swing once a write across the strip (DRNB,
+CLEI, PCHB, WWLSI, RWLSI: about 230 fJ), the row lines (106 fJ, set by the drawn cell's width),
+and the read before write (about 150 fJ of LRBLs). The next structural steps are the LSBD's
+enable and data select (fewer swinging gate inputs), the drawn cell's width, and a write whose
+end the macro times itself (F9), each to be reviewed before it is built.
+
+## Two access orders: where the technique wins (design review R9)
+
+Energy of a write, fJ, at tt, on the netlist of commit a00fd41 (after C1, C2, C3, C5), one
+macro a deck, 32 writes each, ideal pin sources, cells starting in the inverse checkerboard;
+0 errors in every run (each cell's final state checked against the sequence). Runs: `signoff
+sim build/lead/trial.toml o_T_O --corner tt` (the lead's trial decks, written outside the
+repository from the generators' pieces, 2026-12-23).
+
+| Order | Tobline | Write-back reference | Static full-swing driver, RDE low | Saving against write-back | Against the static driver |
+|---|---|---|---|---|---|
+| address order (checkerboard to words 0..7 and 32..39, then the inverse) | 1103.1 | 1632.1 | 1089.3 | 32.4 % | -1.3 % (Tobline spends more) |
+| fixed-seed random addresses and data (seed 20261223) | 1086.0 | 1608.6 | 1178.0 | 32.5 % | 7.8 % |
+
+Reading it: against the usual write-back the saving holds in both orders. The static driver
+leaves a half-selected column where the last write drove it, so in address order (four writes
+to one row, the same half-selected data) its lines hardly move, while Tobline equalizes and
+re-drives every pair each write; over random addresses and data the static driver's lines move
+full-swing and Tobline wins by 8 %. The saving against write-back fell from 34.9 % (first
+release, same 32 writes) because the reference shares every common-block cut (C1's wire loads
+raised both; C2 and C3 lowered both).

@@ -120,3 +120,22 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
   macro (not cut by the strobes' fall at t0 + 10 ns) would give both the window and the ratio;
   it is an architecture change, to be reviewed before it is built (signoff/pending,
   self_timed_write).
+
+## F10. The leakage bench measured the floating write bitlines settling, not leakage
+- Seen: the first release's leakage bench read 0.18 nA a bit at tt, above ff_hot's 0.015 nA
+  (design review R11), with an operating point that needed gmin stepping.
+- Cause: each WBL pair, shorted into one floating node as when equalized, settles over
+  milliseconds (near 0.03 V, not VDD/2); the bench averaged 20 to 50 ns of a transient after a
+  forced operating point, so it measured the pairs and cells still moving.
+- Fix: tools/gen_leakage.py. The array part starts from an operating point solved with gmin
+  1e-15 (the settled state) and runs 1 s with steps up to 10 ms; settle_pct, the change between
+  the windows 0.05-0.1 s and 0.5-1 s, is printed beside the leakage and held under 5 % by the
+  project's row leakage_settled. The whole macro's idle current comes from the same deck in a
+  second pass (alterparam and reset swap resistor switches between the array's ports and the
+  periphery), so only one macro is in memory (2.63 GB peak). Then: 0.152 pA a bit at tt,
+  9.72 pA at ff_hot, settle_pct at most 1.2e-3 % (fs_hot), state_errors 0 at every corner
+  (`signoff sim signoff/tobline.toml leakage --corner C`, 2026-12-23). An unsettled start (the
+  pairs at VDD/2) gives settle_pct 12.5 % at ss_cold, so the figure does see settling.
+- Learned: an ngspice `.if` in a deck turns off the removal of unused models, and the kit's
+  typical rescap files lack parameters that those models name: the deck died at 4.3 GB while
+  parsing. The bench uses one circuit and alterparam instead.

@@ -1,0 +1,25 @@
+# Crossings of the specification's ranges beside the locked corners
+
+The locked corners pair a slow process with low supply and cold, a fast one with high supply and
+hot. The specification's ranges (1.14 to 1.32 V, 0 to 70 C) also allow the crossings below. Each
+block's shortest bench was run once at each, outside CI, with nominal devices, on the netlist of
+commit a00fd41 (the second release's circuits, before the pins were driven by standard cells):
+half_select (every leaf of the write: wordline driver, column select, LSBD, local read, replica,
+bitcell; on the cut), read_access (the read path to the sense stage; whole macro) and
+write_margin (the bitcell). Runs: `signoff sim build/lead/trial.toml hs ra wm --corner C --at X
+--samples 0`, a trial configuration of the lead's that includes signoff/tobline.toml and names
+copies of the half_select and read_access decks of commit 635583b (not committed), 2026-12-23.
+
+The IP uses no kit resistor or capacitor (its capacitors are ideal wire loads in the schematic,
+and the transistors are nfet_01v8 and pfet_01v8 alone), so no passive crossing (res or cap
+against process) applies beyond the res and cap settings that each named corner carries.
+
+| Crossing | Corner and setting | flips | dip % VDDA | ldr_margin ns | wwl_to_drn ns | access ns | write margin mV |
+|---|---|---|---|---|---|---|---|
+| slow process, 1.32 V, 0 C | ss_cold, --at vdd=1.32 | 0 | 94.9 | 0.46 | 1.20 | 2.40 | 477 |
+| fast process, 1.14 V, 70 C | ff_hot, --at vdd=1.14 | 0 | 98.7 | 0.22 | 1.01 | 1.89 | 442 |
+| slow process, 1.14 V, 70 C | ss_cold, --at temp=70 | 0 | 98.9 | 0.73 | 1.84 | 3.45 | 384 |
+
+Every figure meets its row's limit (or, for the project's own rows, is above 0) at the three
+crossings with nominal devices. Mismatch was not run at the crossings; the locked corners carry
+it. The leakage bench at the crossings: see below once run.
