@@ -103,9 +103,14 @@ release); later runs are named where they are used.
      - Every bench drives the pins from ideal sources, hiding the strobe and address slopes
        of a real driver and the charge the pins draw.
      - serious
-     - Every pin driven by a kit standard cell (sky130_fd_sc_hd) on its own supply, outside
-       the macro's energy.
-     - Every bench. Status: see signoff/pending.
+     - Every pin driven by two sky130_fd_sc_hd__inv_1 in series (a flop's output stage in this
+       kit) on their own supply VDDP, outside the macro's energy: one function,
+       tools/stim.py pin_drivers, used by every generator; signoff supplies the cells from the
+       kit's SPICE. At tt a pin's edge is 0.36 ns late and 1.2 ns from 20 to 80 % into 10 fF
+       (1.05 ns late at ss_cold).
+     - Every bench of the sign-off. write_energy at tt went from 1.103 pJ (ideal pins, the
+       lead's trial deck) to 1.131 pJ with the drivers (`signoff sim ... write_energy --corner
+       tt`, 2026-12-23): the slower edges cost the macro's input gates short-circuit current.
    * - R11
      - tt leakage (0.18 nA a bit) above ff_hot's (0.015 nA): the 50 ns window measured
        settling, not leakage.
@@ -127,9 +132,12 @@ release); later runs are named where they are used.
    * - R13
      - CI on a 2-core machine within 120 minutes: the sign-off took about 220 core-minutes.
      - serious
-     - Energy decks on 32 writes with one macro in memory, pattern benches of about 128
-       cycles, a bound on the core-minutes.
-     - The README's run-time table with its sum. Status: see signoff/pending.
+     - Energy decks on 32 writes (0.45 % under the 128-write figure on the same netlist, runs
+       et32 and et128 of doc/run-times.md); write_energy on Tobline alone, the static
+       reference a bench outside the sign-off run; pattern benches of 133 cycles (every word
+       written and read once, then words one address bit apart); workers bound by memory for
+       one-macro decks (7 on this machine).
+     - The README's run-time table with its sum. Not met: see signoff/pending (run_budget).
    * - R14
      - The review table was docs/review.md without severity; the specification asks for
        doc/design_review.rst.

@@ -9,7 +9,11 @@ driver (LSBD) with nMOS pull-ups restore the half-selected columns to VDD - Vtn;
 stays low during writes (after "A 40-nm 0.5-V 12.9-pJ/Access 8T SRAM Using Low-Power Disturb
 Mitigation Technique", Kobe University).
 
-This is the first release: the whole macro on transistors (hand-written SPICE), at typical.
+The first release put the whole macro on transistors (hand-written SPICE). The second release,
+in progress, repairs what that release's review found: the write's self-timing and read path
+were changed for energy and margin (doc/plan-changes.md, reviewed before it was built), every
+net longer than a cell has its wire load, the pins are driven by the kit's standard cells, and
+the leakage bench measures the settled state. The layout is not drawn yet.
 
 ## Block diagram
 
@@ -33,44 +37,55 @@ drives, WWL opens; WWL closes (replica WWLR), LSBD stops, then equalize and prec
 
 ## Results
 
-All figures are on the **schematic** (hand-written SPICE with estimated wire loads): the layout
-is not drawn yet, so no figure is extracted, although the specification calls several rows
-extracted. Run A is `bash .ci/run` on a clean clone (`signoff run signoff/tobline.toml`, 8
-workers, commit 728ddc5, 2026-12-22); run B is `signoff sim signoff/tobline.toml BENCH
---corner C` on the design of commit "Sign-off workers limited by memory" (the same circuits
-as run A; only the energy decks' cell-count sources changed), 2026-12-22, for the three
-benches that run A lost to memory (doc/failures.md, F8).
+All figures are on the **schematic** (hand-written SPICE with wire loads on every net longer
+than a cell): the layout is not drawn yet, so no figure is extracted, although the
+specification calls several rows extracted. Run C is `signoff run signoff/tobline.toml -j 7`
+on commit 614b8cc (the second release's circuits, pins driven by the kit's standard cells),
+2026-12-23, 38 minutes of row simulation on 7 workers. The clean-clone `.ci/run` of the same
+design is named in the closing note of the issue.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| function_checkerboard | 0 bits | 0 errors of 512 bits read (pattern and addressing pass) | all five corners | A | met |
-| function_inverse | 0 bits | 0 errors of 512 bits read | all five corners | A | met |
-| write_energy | at most 1.0 pJ | 1.149 pJ a write (1124.5 fJ from VDD, 24.1 fJ from VDDA), 128 writes, 0 errors | tt | B | **not met** (signoff/pending) |
-| energy_vs_writeback | at least 35 % | 34.75 % (Tobline 1154.6 fJ: 1132.8 VDD + 21.9 VDDA; write-back reference 1769.7 fJ: 1759.9 + 9.7), 0 errors in both | tt | B | **not met** (signoff/pending) |
-| half_select | 0 cells | 0 flips | 5 corners x 40 samples | A | met |
-| write_margin | mean - 3 sigma at least 100 mV | 255.0 mV (worst: fs process, 1.14 V, 0 C) | every process, 40 samples | A | met |
-| read_access | at most 10 ns | 4.29 ns (ss_cold); 1.20 to 3.28 ns elsewhere | all five corners | A | met |
-| leakage | at most 1.0 nA | 0.0152 nA (ff_hot); 0.18 nA at tt (see below) | all five corners | A (ff_hot, fs_hot, sf_cold), B (tt, ss_cold) | met |
-| power | at most 100 uW | 45.8 uW | tt | A | met |
+| function_checkerboard | 0 bits | 0 errors of 264 bits read (pattern and addressing pass) | all five corners | C | met |
+| function_inverse | 0 bits | 0 errors of 264 bits read | all five corners | C | met |
+| write_energy | at most 1.0 pJ | 1.131 pJ a write (1107.5 fJ from VDD, 24.0 fJ from VDDA), 32 writes, 0 errors | tt | C | **not met** (signoff/pending) |
+| energy_vs_writeback | at least 35 % | 31.66 %, 32 writes, 0 errors in both macros | tt | C | **not met** (signoff/pending) |
+| half_select | 0 cells | 0 flips | 5 corners x 40 samples | C | met |
+| write_margin | mean - 3 sigma at least 100 mV | 255.0 mV worst (fs process, 1.14 V, 0 C: mean 318.1, sigma 21.0) | every process, 40 samples | C | met |
+| read_access | at most 10 ns | 4.82 ns (ss_cold); 1.33 to 3.83 ns elsewhere | all five corners | C | met |
+| leakage | at most 1.0 nA | 0.0097 nA (ff_hot); 1.5e-4 nA at tt, 1.1e-5 at ss_cold | all five corners | C | met |
+| power | at most 100 uW | 45.6 uW | tt | C | met |
 | model_read_access, sequencer_* | | not built (third release) | | | signoff/pending |
-| half_select_rwl_early (project's own) | 0 cells | 0 flips | 5 corners x 40 samples | A | met |
-| interlock_dip (project's own) | at least 75 % of VDDA | 94.3 % (ss_cold) | all five corners, nominal | A | met |
+| half_select_rwl_early (project's own) | 0 cells | 0 flips | 5 corners x 40 samples | C | met |
+| interlock_dip (project's own) | at least 75 % of VDDA | 93.99 % (ss_cold) | all five corners, nominal | C | met |
+| leakage_settled (project's own, R11) | at most 5 % | at most 0.0012 % (fs_hot) | all five corners | C | met |
+| ldr_margin (project's own, R12) | more than 0 ns in every sample | 4 of 200 samples below 0, worst -0.349 ns (ss_cold) | 5 corners x 40 samples | C | **not met** (signoff/pending) |
+| wwl_before_drni (project's own, R12) | more than 0 ns in every sample | 4 of 40 below 0 at ss_cold, worst -2.24 ns; 0 of 160 elsewhere | 5 corners x 40 samples | C | **not met** (signoff/pending) |
 
-Also measured, not judged: the macro's idle current 1.32 uA at ff_hot, 2.5 nA at sf_cold
-(run A); against the static full-swing driver with RDE low and no precharge (1104.1 fJ), the
-strongest reference, Tobline spends 4.0 % more (write_energy, run B); in the 200 half-select samples of run A the lowest high node of a half-selected cell
-fell to 70.3 % of VDDA (5 samples under the plan's 75 % budget), LDR rose before the slowest
-real LD in 5 samples (worst by 1.05 ns, ss_cold) and WWL closed after DRNI fell in 4 (sf_cold):
-no cell flipped, but the replica's margin is not yet robust to mismatch (signoff/pending,
-replica_margin). The leakage figure at tt (0.18 nA a bit) is above ff_hot's, and its operating
-point needed gmin stepping: a settling artefact of the 50 ns transient is suspected and not
-yet cleared (signoff/pending, leakage_tt). The energy ledger by block is in doc/energy.md.
+Also measured, not judged: in run C's 200 half-select samples the lowest high node of a
+half-selected cell fell to 69.5 % of VDDA (sf_cold; the plan's budget is 75 %), and no cell
+flipped. Against the static full-swing driver with RDE low, Tobline spends 1.3 % more in
+address order and 7.8 % less over a fixed-seed random order (doc/energy.md, two access orders,
+ideal pins). Once outside CI, the three crossings of the supply and temperature ranges
+(slow process at 1.32 V and 0 C, fast at 1.14 V and 70 C, slow at 1.14 V and 70 C) passed every
+row's bench with nominal devices (doc/crossings.md). The energy ledgers by block and by net are
+in doc/energy.md and doc/energy-nets.md.
 
-Run times (one ngspice thread a run; "alone" is a run with the machine otherwise idle, "in A"
-is inside the 8-worker sign-off): checkerboard and inverse 11 to 14 min alone, 13 to 17 min
-in A; energy_vs_writeback and write_energy 30 to 34 min (two macros, 128 writes; run B ran the two at once);
-power 4 min in A; read_access about 1 min; leakage 2 to 3 min; a half-select sample 15 to 20 s
-alone, up to 97 s in A; a write-margin sample about 1 s; the whole of run A 33 min.
+Run times (one ngspice thread a run, measured on a machine loaded by other runs, so upper
+bounds; doc/run-times.md names each run):
+
+| Bench | Runs in the sign-off | Time a run | Core-minutes |
+|---|---|---|---|
+| checkerboard, inverse (133 cycles each) | 10 | 8.7 to 8.9 min | 89 |
+| half_select (rows half_select, half_select_rwl_early, ldr_margin, wwl_before_drni share the runs) | 200 | 0.4 min | 88 |
+| interlock (nominal) and its planted fault | 10 | 0.4 min | 4 |
+| write_margin | 200 | about 1 s (first release, run A) | about 4 |
+| read_access and its planted fault | 10 | 1.2 min | 12 |
+| leakage | 5 | 2.5 to 7 min | about 19 |
+| write_energy (one macro, 32 writes) | 1 | about 6 min | 6 |
+| energy_vs_writeback (two macros, 32 writes) | 1 | about 29 min | 29 |
+| power | 1 | 5.7 min | 6 |
+| **sum** | | | **about 257**, against the plan's 180 (signoff/pending, run_budget) |
 
 ## Set-up and use
 
@@ -95,5 +110,9 @@ than sky130A (`make PDK=nokit`), stops with a clear error.
   `tools/stim.py`; `benches/ref/`: the write-back reference (a bench part, not product).
 - `signoff/tobline.toml`: the configuration (includes the locked `signoff/tobline.limits.toml`);
   `signoff/pending`: what is not met or not built yet.
-- `doc/`: review table (`review.md`), design failures (`failures.md`), energy ledger
-  (`energy.md`), bench notes.
+- `doc/`: the review table (`design_review.rst`), design failures (`failures.md`), the energy
+  ledgers by block and by net (`energy.md`, `energy-nets.md`), the plan's changes in this
+  release (`plan-changes.md`), the crossings (`crossings.md`), run times (`run-times.md`) and
+  bench notes (`benches-rw.md`).
+- `tests/faults/`: planted faults (patches applied by the sign-off to a copy): the CLEI
+  interlock removed (R1) and a slow read-wordline driver (R18).

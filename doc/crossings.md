@@ -20,6 +20,16 @@ against process) applies beyond the res and cap settings that each named corner 
 | fast process, 1.14 V, 70 C | ff_hot, --at vdd=1.14 | 0 | 98.7 | 0.22 | 1.01 | 1.89 | 442 |
 | slow process, 1.14 V, 70 C | ss_cold, --at temp=70 | 0 | 98.9 | 0.73 | 1.84 | 3.45 | 384 |
 
+The leakage bench (tools/gen_leakage.py, pins through the kit's cells) at the same crossings,
+on commit a00fd41's circuits with the benches of the working tree that became commit 614b8cc
+(`signoff sim signoff/tobline.toml leakage --corner C --at X`, 2026-12-23):
+
+| Crossing | leak_per_bit nA | settle_pct % | macro_idle nA | state_errors |
+|---|---|---|---|---|
+| slow process, 1.32 V, 0 C | 1.89e-5 | 0.011 | 0.085 | 0 |
+| fast process, 1.14 V, 70 C | 8.38e-3 | 0.0012 | 774.7 | 0 |
+| slow process, 1.14 V, 70 C | 1.07e-3 | 5.1e-5 | 17.8 | 0 |
+
 Every figure meets its row's limit (or, for the project's own rows, is above 0) at the three
-crossings with nominal devices. Mismatch was not run at the crossings; the locked corners carry
-it. The leakage bench at the crossings: see below once run.
+crossings with nominal devices, so no crossing became a row of its own. Mismatch was not run at
+the crossings; the locked corners carry it.
