@@ -28,7 +28,8 @@ release); later runs are named where they are used.
      - half_select's first write moves CLE, RWLS, DRN and WWLS to one instant (row half_select,
        five corners, 40 samples); bench interlock, nominal, row interlock_dip (at least 75 % of
        VDDA); planted fault tests/faults/no_clei_interlock.patch must fail interlock_dip. Run A:
-       0 flips in 200 samples, interlock_dip 94.3 % at worst, fault caught.
+       0 flips in 200 samples, interlock_dip 94.3 % at worst, fault caught. Run C (second
+       release): 0 flips in 200 samples, interlock_dip 93.99 % (ss_cold), fault caught.
    * - R2
      - DRN rises before LD is valid at sf_cold or ss_cold with a slow mismatch sample: the LSBD
        drives a half-selected cell's high side low.
@@ -127,8 +128,12 @@ release); later runs are named where they are used.
        VDDA.
      - serious
      - Replica paths with margin under mismatch (doc/plan-changes.md, C5).
-     - Project rows on half_select's ldr_margin_ns and wwl_to_drn_ns, more than 0 in every
-       sample at every corner. Status: see signoff/pending.
+     - Project rows ldr_margin and wwl_before_drni on half_select's ldr_margin_ns and
+       wwl_to_drn_ns, more than 0 in every sample at every corner. Run C (signoff run on commit
+       614b8cc, 2026-12-23): LDR before the slowest LD in 4 of 200 samples (worst -0.349 ns,
+       ss_cold; first release -1.05 ns), DRNI before WWL0 closed in 4 of 40 at ss_cold (worst
+       -2.24 ns), no cell flipped, lowest high node 69.5 % of VDDA. Not met: signoff/pending,
+       with F9 (the ss_cold strobe window) and the self-timed write as the next step.
    * - R13
      - CI on a 2-core machine within 120 minutes: the sign-off took about 220 core-minutes.
      - serious
@@ -169,8 +174,11 @@ release); later runs are named where they are used.
      - moderate
      - The model bench also prints its own read access, held at 10 ns; the read-path fault is
        aimed at read_access and at that row.
-     - Planted read-path fault against read_access (tests/faults). The model's row waits for
-       the third release.
+     - Planted read-path fault tests/faults/slow_rwl_driver.patch (the read-wordline driver's
+       pMOS at 1.50 um for 0.15 um): 17.4 ns and a missed read at ss_cold on a patched copy,
+       caught by read_access in run C's fault check. A slower GRBL stack (its LD device at
+       0.42/1.50) moved ss_cold only to 6.6 ns and was not taken: the high-trip sense needs
+       little GRBL swing. The model's row waits for the third release.
    * - R19
      - A core schematic with zeroed wire capacitors fails LVS; the cut's 5 % check cannot read
        another configuration's extraction.
@@ -192,7 +200,9 @@ release); later runs are named where they are used.
        wordline closes at WWLSI, not DRNI, so a late LD still has the drive time to turn
        (doc/plan-changes.md, C2, C5).
      - half_select's ldr_margin_ns at every corner, 40 samples (project row ldr_margin, more
-       than 0 in every sample). Status: see signoff/pending.
+       than 0 in every sample). Built with a ratio of about 1.7, not the 2.5 to 3.5 that P1
+       asks at ss_cold: that replica missed the ss_cold strobe window (doc/failures.md, F9).
+       Run C: 4 of 200 samples below 0, worst -0.349 ns; signoff/pending, ldr_margin.
    * - P2
      - The plan's interlock text names only RWLS and RWLR for the LRBL precharge; with the read
        wordline closing early, a precharge on RWLS and RWLR alone would start 1 ns before WWL

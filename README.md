@@ -33,7 +33,8 @@ the leakage bench measures the settled state. The layout is not drawn yet.
 
 Pins: `tobline_macro RA0..RA3 CA0 CA1 DIN0..DIN3 CLE DRN RDE WWLS RWLS DOUT0..DOUT3 VDD VDDA VSS`
 (VDDA feeds the bitcells alone). Inside, the write orders itself: LD valid (replica LDR), LSBD
-drives, WWL opens; WWL closes (replica WWLR), LSBD stops, then equalize and precharge.
+drives, WWL opens and the read wordline closes; WWL closes (replica WWLR), LSBD stops, then
+equalize and precharge.
 
 ## Results
 

@@ -85,3 +85,14 @@ Makefile still gives signoff one worker per 5.5 GB.
 - half_select at ss_cold with nominal devices fails on the working tree of 2026-12-23 (WWL0
   never opens) with ideal pins as well as with the drivers (runs hs_old_ss, hs_ss): a change
   of the circuits under way, not of the pins.
+
+## After these runs
+
+- write_energy now holds Tobline alone (one macro, 2.6 GB); the static reference moved to the
+  bench static_reference, which no row reads, so the sign-off run leaves it out. Run
+  `signoff sim signoff/tobline.toml write_energy --corner tt --out build/lead/we_tt`
+  (2026-12-23, loaded machine): energy_pj 1.131, errors 0.
+- Run C, `signoff run signoff/tobline.toml -j 7` on commit 614b8cc (2026-12-23, with one other
+  ngspice run beside it at its start): the rows' simulations took 2,256 s (37.6 min) of wall
+  time on 7 workers, the planted faults 202 s; energy_vs_writeback (two macros) was the last
+  run to end, at about 29 minutes of its own.
