@@ -15,8 +15,9 @@ the checkerboard is written to 16 words, then the inverse to the same 16: 32 wri
 review R13; doc/run-times.md has the run that puts them within 1 % of the 128 writes over all
 64 words). The 16 words are those of rows 0, 1, 8 and 9 in address order, so both array halves
 (PCHBT and PCHBB) and a change of the high row bits are in the sequence.
-Each deck holds both macros (5.3 GB); the plan asks for one at a time (design review R17), and
-doc/run-times.md says why these decks do not yet.
+write_energy holds Tobline alone (2.6 GB); energy_vs_writeback and static_reference hold two
+macros (5.3 GB), where the plan asks for one at a time (design review R17): doc/run-times.md
+says why they do not yet, and static_reference, which no row reads, stays out of the sign-off.
 
 Run from the project's root: python3 tools/gen_energy.py [--words N] [--pairs N] [--out DIR]
 (--words 64 writes the 128-write sequence over all 64 words, for the comparison with the
