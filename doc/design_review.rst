@@ -240,3 +240,81 @@ release); later runs are named where they are used.
        wordline's tail, so the access device cuts itself off. The measure is to move to the
        far-end WWL at 0.1 VDD; the drawn cell decides the wordline's layer.
      - Listed in signoff/pending (review_cases).
+   * - P6
+     - Review of plan change C6, the self-timed write (one reviewer with the specification and
+       the changed plan only; single-cell and latch decks of its own in the kit, 30 to 50
+       mismatch samples). ss_cold, a 1 to 0 write: Q reaches 50 % 167 ps after WWL's 50 % (at
+       most 180), but the shortest wordline pulse that still writes is 338 ps (at most 350): a
+       wordline that closes 250 ps after opening passes a "Q at 50 %" margin and every cell
+       flips back. The planned delay line, sized at twice the slowest Q-at-50 % time, had no
+       margin for 1 to 0 writes.
+     - serious
+     - A cell counts as written once its new high node stands half VDDA above its new low node
+       (far past the latch's trip and its mismatch), both write directions. No delay line: DONE is WWLR, and the decoder's
+       round trip holds the wordline open beyond the regenerated point (doc/plan-changes.md,
+       C6; doc/failures.md, F11).
+     - half_select's write_done_ns, project row write_done_margin (more than 0 in each of 40
+       samples at every corner).
+   * - P7
+     - W is set by the level of DRN and WWLS: a glitch of 200 to 250 ps at ss_cold (80 to 100
+       ps at ff_hot) on both pins in a read cycle sets W, and with LDR already high from the
+       read a whole write of DIN into the word follows, with no abort.
+     - moderate
+     - None in the macro: DRN and WWLS are to come straight from the sequencer's flip-flops,
+       with no gate between (a pin rule in doc/plan-changes.md, C6). A set qualified by a
+       delayed copy of the strobes would cost energy and time on every write.
+     - Open until the sequencer exists (third release): its flow is to check that DRN and WWLS
+       are flip-flop outputs (signoff/pending, tobline_seq). No glitch bench is run.
+   * - P8
+     - W and A have no defined state at power-up; from W high the macro runs one write of the
+       addressed row with LD from discharged LRBLs. A retention mode (VDDA held while VDD
+       cycles) would corrupt kept data; a bench that leaves W and A to the operating point can
+       overwrite its own .ic pattern.
+     - moderate
+     - Every bench sets W and A low with .ic (doc/failures.md, F12: at ss_cold the operating
+       point put W at mid-rail). No retention mode in this release (VDDA is tied to VDD on the
+       chip); such a mode would need a reset input for both latches.
+     - The benches' .ic; the first access after power-up is one cycle late (datasheet, third
+       release). Not run: a start from W high.
+   * - P9
+     - 40 samples of four cells see a one-in-740 failure with probability 0.2 only; the planned
+       row saw neither the write's direction, nor the restore half's slack, nor the write's end
+       against the next cycle, nor a second wordline pulse.
+     - moderate
+     - Rows on the written cell in both directions (P6), on the write's end (DRNI falls at most
+       19 ns into the cycle) and on extra wordline pulses; the margins' mean and sigma are
+       printed by signoff for each corner, so mean less 4.5 sigma can be read.
+     - Project rows write_done_margin, write_end and wordline_pulses (half_select, 40 samples,
+       five corners).
+   * - P10
+     - A delay line of long-gate inverters follows the nMOS, while the 0 to 1 write's
+       completion follows the cell's weak pMOS: the line's ratio to the slowest flip spreads
+       1.6 to 1.9 times across corners, with fs_hot the binding corner.
+     - moderate
+     - No delay line (P6, F11): DONE is WWLR, and the write's length beyond it is the decoder's
+       own delay, which the rows hold at every corner.
+     - Project row write_done_margin at fs_hot and the other corners.
+   * - P11
+     - The address and the data must be held until DRNI falls (about 17 ns into the cycle at
+       ss_cold), which the pin table's "valid from 0" does not say.
+     - minor
+     - The pins are held for the whole cycle (doc/plan-changes.md, C6); the benches already
+       hold them; the sequencer and the timed model (third release) are to state it.
+     - Benches hold RA, CA and DIN to the next cycle. Not run: an address change at 10 ns.
+   * - P12
+     - C6 relies on orderings it did not build in: A's clear from other nodes than W's set and
+       RWLSI's gate lets a skew of about three gate delays set W again or open RWL again at the
+       strobes' fall; WWLSI may fall before A sets.
+     - minor
+     - A's reset takes RWLS at the node that feeds RWLSI's gate (two inverters on) and DRN at
+       the node that feeds W's set; DONEB gates RWLSI directly, one stage before WWLSI falls
+       (tobline_colsel).
+     - Project row wordline_pulses (extra_pulses 0), the same-instant first write of
+       half_select at every corner.
+   * - P13
+     - In a write after a write the equalizer has about 5 to 6 ns at ss_cold, not 7 ns: it
+       stops at the next cycle's CLE fall.
+     - minor
+     - None: an equalizer that stops short costs energy, not data (the LSBD drives every pair
+       before WWL opens); the energy figures are at tt, where the equalizer finishes.
+     - The function benches at ss_cold (writes back to back).

@@ -3,12 +3,16 @@
 *   SELj  = (CA1:CA0 == j)                          static, drives 4 LSBD slices
 *   RDEj  = RDE and SELj                            4 columns' GRBL pull-down gates
 *   RDES  = RDE, buffered                           the sense stages' GRBL precharge
-*   DRNI  = (DRN and LDR) or WWLR                   write enable, needs valid LD (replica)
+*   W     = SR latch: set by DRN and WWLS and not A, reset by DONE (the write, self-timed)
+*   A     = SR latch: set by DONE, reset while DRN and RWLS are both low (this write is done)
+*           (RWLS as it reaches RWLSI's gate, two inverters on)
+*   DONE  = WWLR, buffered                           the write row is open to its far end
+*   DRNI  = (W and LDR) or WWLR                     write enable, needs valid LD (replica)
 *   DRNB  = not DRNI, driven across the strip       the LSBD slices' enable (active low)
-*   WWLSI = WWLS and DRNI, a few gates later: the LSBD drives before WWL opens
-*   RWLSI = RWLS and not WWLSI, a few gates later: the row address settles first,
+*   WWLSI = W and DRNI and not DONE, a few gates later: the LSBD drives before WWL opens
+*   RWLSI = (RWLS or W) and not A and not DONE and not WWLSI, a few gates later: the row address settles first,
 *           and the read ends as the write wordline opens
-*   CLEI  = CLE and not DRNI and not WWLR           equalize only with driver off, row closed
+*   CLEI  = CLE and not DRNI and not W              equalize only with driver off, write over
 *   POFF  = RWLS or RWLR or WWLR or DRNI            precharge held off while any is high
 *   PCHBT = POFF and not RA3, PCHBB = POFF and RA3  (high = precharge of that half off)
 *   PCHBR = POFF                                    replica LRBL's precharge
@@ -50,21 +54,25 @@ XE3  RDE3 E3N VDD VSS tobline_colsel_buf
 *     its complement, is driven across the strip to 16 slices x 2 NOR2 inputs and 88 um of
 *     wire (~60 fF). Active low, so that a slice's enable is one NOR2 stage, not NAND2 + INV ---
 XDP1 DX  WWLR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDP2 DRB DRN  DX  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDP2 DRB W    DX  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XDP3 DRB LDR  DX  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDN1 DRB DRN  DY  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XDN1 DRB W    DY  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XDN2 DY  LDR  VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XDN3 DRB WWLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDRI DRNI DRB VDD VSS tobline_colsel_buf
+* DRNI drives about 10 fF of interlock gates and the DRNB driver; its fall ends the
+* self-timed write (C6), so a line driver
+XDRI DRNI DRB VDD VSS tobline_colsel_drv
 XDRV DRNB DRNI VDD VSS tobline_colsel_drv
 
-* --- WWLSI = WWLS and DRNI: NAND2 and one buffer inverter (WWLSI also closes the read
-*     wordline, C2, and carries 25 um of wire). With the decoder behind it (AND3, row NAND2 +
-*     driver), WWL opens about five gate delays after DRNI, while the LSBD drives after two:
-*     a few hundred ps of drive, where 0.25 ns already holds a half-selected high node above
-*     94 % VDD. No slow stages: the whole read-before-write, with the replica's margin
-*     (C5), must fit in the strobe window at ss_cold (doc/failures.md, F6, F9) ---
-XWN  WN WWLS DRNI VDD VSS tobline_colsel_nand2
+* --- WWLSI = W and DRNI and not DONE: NAND3 and one buffer inverter (WWLSI also closes the
+*     read wordline, C2, and carries 25 um of wire). With the decoder behind it (AND3, row
+*     NAND2 + driver), WWL opens about five gate delays after DRNI, while the LSBD drives after
+*     two: a few hundred ps of drive, where 0.25 ns already holds a half-selected high node
+*     above 94 % VDD. No slow stages: at ss_cold the write's wordline pulse is the decoder's
+*     delay there and back, and the restore half must follow it (doc/failures.md, F6, F9) ---
+* DONEB also closes WWLSI directly, one latch delay ahead of W's reset: at ss_cold every
+* 0.1 ns of wordline pulse beyond the cells' flip deepens the half-selected cells' dip
+XWN  WN W DRNI DONEB VDD VSS tobline_colsel_nand3
 XWDO WWLSI WN VDD VSS tobline_colsel_buf
 
 * --- RWLSI = RWLS and not WWLSI: RWLS after three minimum inverters and a NOR2, three gate
@@ -77,19 +85,70 @@ XWDO WWLSI WN VDD VSS tobline_colsel_buf
 *     is a strong one: RWLSI drives five NAND3 inputs and 25 um of wire ---
 XRD1 RD1 RWLS VDD VSS tobline_colsel_inv
 XRD2 RD2 RD1  VDD VSS tobline_colsel_inv
-XRD3 RD3 RD2  VDD VSS tobline_colsel_inv
+* RD3 = not((RD2 or W) and not A and not DONE): in a write the read wordline stays open past
+* the RWLS pin's fall until WWLSI rises, and once the write is done it does not open again
+* (plan change C6). DONEB is here as well as A: DONEB reaches RD3 in one stage, before WWLSI
+* falls (DONEB, the NAND3, its buffer), while A takes two more (design review P12)
+XRD3P1 RD3 RD2 R3M  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRD3P2 R3M W   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRD3P3 RD3 AN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRD3P4 RD3 DONEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRD3N1 RD3 RD2 R3N  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRD3N2 RD3 W   R3N  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRD3N3 R3N AN  R3K  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRD3N4 R3K DONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRDO RWLSI RD3 WWLSI VDD VSS tobline_colsel_nor2b
 
-* --- CLEI = NOR3(not CLE, DRNI, WWLR), then a driver for 16 equalizer gates and 88 um ---
+* --- CLEI = NOR3(not CLE, DRNI, W), then a driver for 16 equalizer gates and 88 um ---
 XCLB CLB CLE VDD VSS tobline_colsel_inv
 XQP1 QX  CLB  VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XQP2 QY  DRNI QX  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
-XQP3 CQ  WWLR QY  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XQP3 CQ  W    QY  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XQN1 CQ  CLB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQN2 CQ  DRNI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XQN3 CQ  WWLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQN3 CQ  W    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCQB CQB CQ VDD VSS tobline_colsel_inv
 XCLD CLEI CQB VDD VSS tobline_colsel_drv
+
+* --- the self-timed write (plan change C6): the pins start a write, the macro ends it ---
+* DONE = WWLR, buffered: the replica write row's far end has risen, so every cell of the real
+* row has its wordline open. No delay line: the path back from DONE through W, WWLSI and the
+* decoder to WWL's fall (about 1.9 ns at tt, 3 ns at ss_cold) already holds WWL0 open about
+* three times a selected cell's flip at tt and twice its slowest (3 sigma) flip at ss_cold
+* (flip 0.66 ns tt, 1.4 to 1.8 ns ss_cold: trial runs c6_dbg_tt, hsf_ss, 2026-12-23); a
+* four-stage line of cell-sized inverters added 3.6 ns at ss_cold and pushed the write's end
+* into the next cycle (trial run c6_dbg_ss)
+XDNN DONEB WWLR VDD VSS tobline_colsel_inv
+XDNI DONE DONEB VDD VSS tobline_colsel_inv
+* W: WQB = not((DRN and WWLS and AN) or W) and DONEB), W = not WQB; reset dominant (DONE opens
+* the pull-up and cuts the pull-down whatever the set inputs are). Minimum devices and a
+* minimum inverter for W's 8 fF of local gates: W's edges are on no critical path (DONEB closes
+* WWLSI and RWLSI itself; W falls some 2 ns before WWLR, which holds DRNI), and W and its
+* complement swing on every write (about 20 fJ a write between them at tt)
+XWP1 WQB  DONEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XWP2 WPM W     VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XWP3 WQB  DRN   WPM VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XWP4 WQB  WWLS  WPM VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XWP5 WQB  AN    WPM VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XWN1 WQB  DONEB WNM VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XWN2 WNM W     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWN3 WNM DRN   WS1 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XWN4 WS1 WWLS  WS2 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XWN5 WS2 AN    VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XWI  W   WQB    VDD VSS tobline_colsel_inv
+* A: AN = not((DRN or RD2) and (DONE or A)), A = not AN; reset dominant (both strobes low
+* open a pull-up path and cut the pull-down). RD2 is RWLS two inverters on, the very node
+* that feeds RWLSI's gate: A clears only once that input has fallen, so RWLSI cannot pulse
+* at the strobes' fall (design review P12); DRN is the node that feeds W's set
+XAP1 AQ1 DRN   VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XAP2 AN  RD2   AQ1 VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XAP3 AQ2 DONE  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAP4 AN  A     AQ2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAN1 AN  DRN   AM  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAN2 AN  RD2   AM  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAN3 AM  DONE  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAN4 AM  A     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAI  A   AN    VDD VSS tobline_colsel_inv
 
 * --- POFF = (RWLS or RWLR) or (WWLR or DRNI) ---
 XPO1 PO1 RWLS RWLR VDD VSS tobline_colsel_nor2

@@ -103,16 +103,17 @@ XLWW VSS WWLRL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 m=8 ad=0.1218 as=0.
 CLWW WWLRL VSS 4.4f
 XRPR  VDD VDD RWLS PBRR VDD VSS tobline_wldrv_and3
 XRPR2 VDD PBRR RWLRW VDD VSS tobline_wldrv_rwlq
-* a quarter of a read wordline: 4 read gates (0.42/0.15: two here, two in the replica read
+* a quarter of a read wordline: 4 read gates (0.42/0.15: one here, three in the replica read
 * stack of tobline_lreplica, which RWLRW drives) and 4 cells of wire
-XLRW VSS RWLRW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLRW VSS RWLRW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 CLRW RWLRW VSS 4.4f
 * far-end buffers (two inverters): square edges for the interlock logic, and a little extra
 * delay, so that WWLR/RWLR never fall before the real far-end wordline. WWLR's first pMOS is
-* long (0.42/0.60): WWLRB rises slowly, so WWLR falls well after the slowest real WWL under
-* mismatch and DRNI, which WWLR holds, falls after the wordline has closed [R12]; WWLR's rise
-* (the nMOS path) keeps its speed
-XBW1P WWLRB WWLRL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.60 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the minimum 0.42 against a 0.63 elsewhere, so WWLRB rises a little slower and WWLR falls
+* after the slowest real WWL under mismatch: DRNI, which WWLR holds, falls after the wordline
+* has closed [R12]. No longer gate: the self-timed write (plan change C6) ends with WWLR's fall,
+* DRNI's fall and the LRBL precharge, which must fit the restore half at ss_cold
+XBW1P WWLRB WWLRL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBW1N WWLRB WWLRL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBW2P WWLR WWLRB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XBW2N WWLR WWLRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -137,7 +138,9 @@ XIN Y N VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.8
 .subckt tobline_wldrv_and3 A B C Y VDD VSS
 XP1 N A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP2 N B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP3 N C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the strobe input C closes the line: its pMOS is 0.84, so that the strobe-gated lines fall
+* (and the wordlines close) about as fast as they open at ss_cold
+XP3 N C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN1 N A M1  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN2 M1 B M2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN3 M2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -148,7 +151,9 @@ XIN Y N VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.8
 * Write-wordline row driver: NAND2 + inverter for ~60 fF in about 0.3 ns at tt
 .subckt tobline_wldrv_wwl A B WL VDD VSS
 XP1 N A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2 N B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the strobe-gated input B (PBW) closes the row: 0.84 um, so that at ss_cold the row closes
+* within the self-timed write (plan change C6) about as fast as it opens
+XP2 N B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN1 N A M   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN2 M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * driver: pMOS 2.5 um rises 60 fF in ~0.3 ns; nMOS 1 um closes the row quickly enough
@@ -170,7 +175,8 @@ XIN WL N VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.
 * quarter of the row driver's pMOS (the nMOS at the kit's minimum, 0.42)
 .subckt tobline_wldrv_wwlq A B WL VDD VSS
 XP1 N A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2 N B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the strobe input closes the replica row as the real row closes (0.84 um, as tobline_wldrv_wwl)
+XP2 N B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN1 N A M   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN2 M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIP WL N VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84

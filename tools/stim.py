@@ -173,6 +173,14 @@ def cell_ic(prefix, value_of):
     return out
 
 
+def latch_ic(macro):
+    """.ic line for the power-up state of the self-timed write's latches in tobline_colsel
+    (instance xcs of the macro instance given): W and A low (doc/plan-changes.md, C6;
+    doc/failures.md, F12: their loop has a mid-rail operating point of its own)."""
+    x = f"{macro}.xcs"
+    return [f".ic v({x}.w)=0 v({x}.wqb)={{vdd}} v({x}.a)=0 v({x}.an)={{vdd}}"]
+
+
 def word_of(pattern_bit):
     """4-bit word whose bits all equal pattern_bit."""
     return 0xF if pattern_bit else 0x0

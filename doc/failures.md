@@ -115,11 +115,13 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
   one buffer; the replica's ratio cut to about 1.7 (four cell read devices in series on 0.85
   times a real LRBL). At ss_cold nominal: DRNI at t0 + 6.9 ns, WWL opens at t0 + 9.2 ns,
   ldr_margin_ns 0.90 (`signoff sim build/lead/trial.toml dbg2 --corner ss_cold`, same date).
-- Open: a ratio of 1.7 is short of what mismatch wants at ss_cold; the margins under mismatch
-  stand in signoff/pending (ldr_margin, wwl_before_drni). A write whose end is timed by the
-  macro (not cut by the strobes' fall at t0 + 10 ns) would give both the window and the ratio;
-  it is an architecture change, to be reviewed before it is built (signoff/pending,
-  self_timed_write).
+- Then: a ratio of 1.7 was short of what mismatch wants at ss_cold (run C: ldr_margin and
+  wwl_before_drni missed in 4 samples each). The write whose end the macro times itself, plan
+  change C6 (reviewed, design review P6 to P13), gave both the window and the ratio: with the
+  replica back at about three times a real discharge, 12 mismatch samples at each corner had
+  ldr_margin_ns 0.19 to 2.75 and wwl_to_drn_ns 0.26 to 2.46, no flip (`signoff sim
+  build/lead/trial.toml hs6 --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 12`, a trial
+  copy of the half_select deck with the latches' .ic, run hs6b_all, 2026-12-23).
 
 ## F10. The leakage bench measured the floating write bitlines settling, not leakage
 - Seen: the first release's leakage bench read 0.18 nA a bit at tt, above ff_hot's 0.015 nA
@@ -139,3 +141,40 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
 - Learned: an ngspice `.if` in a deck turns off the removal of unused models, and the kit's
   typical rescap files lack parameters that those models name: the deck died at 4.3 GB while
   parsing. The bench uses one circuit and alterparam instead.
+
+## F11. A delay line of cell-sized inverters pushed the self-timed write into the next cycle
+- Seen: the first cut of plan change C6 (DONE = WWLR and WWLR through four inverters of the
+  cell's device sizes, nMOS 0.42/0.30 and pMOS 0.42/0.50) wrote at tt but at ss_cold, nominal
+  devices, WWL0 opened 11.2 ns after the cycle started and DONE came 3.6 ns after WWLR; WWL0
+  closed after the next cycle had begun and its write flipped four cells the wrong way
+  (`signoff sim build/lead/trial.toml dbg3 --corner ss_cold`, trial run c6_dbg_ss,
+  2026-12-23; a trial copy of the half_select deck with the nodes' crossing times).
+- Cause: long-gate devices are slow at ss_cold beyond the cell's own flip (1.4 to 1.8 ns over
+  20 mismatch samples there), and the path back from DONE through W, WWLSI and the decoder to
+  WWL0's fall already took about 3 ns at ss_cold: the delay line doubled a margin that was
+  already there.
+- Fix: no delay line. DONE is WWLR buffered; the decoder's closing edge was made about as fast
+  as its opening edge (the strobe input's pMOS of the predecoder AND3 and the row NAND2, and
+  of the replica row's NAND2, 0.84 um); DONEB closes WWLSI directly (a NAND3), one latch delay
+  ahead of W; WWLR's slow-falling buffer went back to a minimum pMOS of 0.15 um. At ss_cold,
+  20 mismatch samples: WWL0 stays open 1.2 to 2.5 ns beyond the last selected cell's flip, and
+  DRNI falls about 17 ns after the cycle starts, so the LRBL precharge ends before the next
+  cycle's read wordline (trial run c6c_hs_ss).
+- Also seen in the same work: the first netlist of the W latch named its complement WN, a node
+  that tobline_colsel already had (WWLSI's NAND output); W never set and WWL never opened
+  (trial run c6_ss0). The latch's complement is WQB.
+
+## F12. The self-timed write's loop has an operating point at mid-rail
+- Seen: at ss_cold, sample 1, the half-select deck's operating point put W at 0.59 V, WWLSI at
+  0.54 V and DONE at 0.58 V; the transient kept them there, no wordline opened cleanly and 11
+  cells were wrong (trial run c6_dbg5c, 2026-12-23). At tt the same deck's operating point had
+  W at 0.
+- Cause: W's reset (DONE) depends on W itself through the read, the replica, DRNI, WWLSI, the
+  decoder and the replica write row: a loop of negative feedback around the latch. Solved all
+  at once, it has a mid-rail equilibrium beside the latch's two stable states, and with no
+  noise the transient never leaves it. In silicon, any departure from that point grows (the
+  latch regenerates, and from W high the loop ends in DONE, which clears W), so the macro
+  settles at W low within one self-timed write after power-up.
+- Fix: every bench sets the power-up state of the two latches (W and A low) with `.ic`, as it
+  sets the cells and the pins; the datasheet states that the first access follows power-up by
+  one cycle.

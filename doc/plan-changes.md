@@ -70,6 +70,66 @@ more than 0.30 um ones, and an inverter's trip does not track a NAND's):
   LD) and wwl_to_drn_ns (WWL0 fall to DRNI fall); each must be more than 0 in each of the 40
   samples at every corner.
 
+## C6. The write ends when the macro has written it (self-timed write; R12, F9)
+
+Until now the strobes' fall at the pins (DRN and WWLS at 10 ns) ended the write: WWLSI = WWLS
+and DRNI. At ss_cold the read before write, the replica's margin and the decoder then fill the
+access half: WWL0 opens about 9.2 ns after the cycle starts (RWLS to RWL0 2.5 ns, real LD 1.3 ns
+later, LDR at 6.3 ns, DRNI 6.9 ns, DRNI to WWL0 2.3 ns), so the replica's ratio cannot exceed
+about 1.7 and mismatch still beats it (ldr_margin, wwl_before_drni open; doc/failures.md F9).
+From this change the pins start a write and the macro ends it. As built, after the review of
+this change (design review P6 to P13; the reviewed text had a delay line in DONE, removed
+after trial runs, doc/failures.md F11):
+
+- W, the write state, an SR latch in tobline_colsel: set while DRN and WWLS are high and A is
+  low; reset (reset dominant) by DONE.
+- A, "this cycle's write is done", a second SR latch: set by DONE, reset (reset dominant) while
+  DRN and RWLS are both low, RWLS taken two inverters on, at the very node that feeds RWLSI's
+  gate (P12). A keeps W from setting again, and the read wordline from opening again, when
+  DONE comes while the pins are still high (the fast corners).
+- DONE = WWLR, buffered: the replica write row's far end has risen. No delay line: the path
+  back from DONE through WWLSI and the decoder to WWL's fall holds WWL0 open well beyond the
+  cells' regeneration at every corner (row write_done_margin); a line of cell-sized inverters
+  added 3.6 ns at ss_cold and ran the write into the next cycle (F11).
+- RWLSI = (RWLS or W) and not A and not DONE and not WWLSI: in a write the read wordline stays
+  open past the RWLS pin's fall until the write wordline opens, and does not open again at the
+  write's end; in a read (W, A and DONE low) RWLSI = RWLS as before.
+- DRNI = (W and LDR) or WWLR, as before with W for DRN.
+- WWLSI = W and DRNI and not DONE (a NAND3: DONE closes the wordline one latch delay ahead of
+  W's reset).
+- The decoder's closing edge is about as fast as its opening edge at ss_cold: the strobe input
+  of the predecoder AND3 and of the row NAND2 (and of the replica row's NAND2) has a 0.84 um
+  pMOS; WWLR's far-end buffer is no longer slowed by a long-gate pMOS; DRNI has a line driver.
+- Order at the end: DONE closes WWLSI and resets W; WWL closes; WWLR falls after the real WWL;
+  DRNI, held by WWLR, falls; then CLEI and the precharge.
+- CLEI = CLE and not W and not DRNI: the equalizer waits for the whole self-timed write, which
+  may run past the CLE pin's rise at 10 ns at the slow corners.
+- POFF (precharge off) = RWLS or RWLR or WWLR or DRNI, unchanged: W keeps RWLSI and so RWLR
+  high from the start of the write until DRNI rises.
+- The replica's ratio goes back to about 3 (C5 as first reviewed: six of the cell's read devices
+  in series on about one real LRBL's capacitance), since the write no longer has to fit the
+  strobe window.
+- Power-up: W and A have no defined state; from W high the macro runs one self-timed write of
+  the addressed row and clears. Every bench sets W and A low with `.ic`, as it sets the cells
+  and the pins (F12). A retention mode (VDDA kept while VDD cycles, not in this release) would
+  need a reset input for both latches (P8).
+- Pins: the pin table is unchanged, but RA, CA and DIN must now be held until the next cycle
+  starts (the write may end up to about 17 ns into the cycle at ss_cold), and DRN and WWLS must
+  come glitch-free from the sequencer's flip-flops, since W is set by their level (P7, P11).
+
+Timing, measured (trial runs on copies of the half_select deck, 2026-12-23): at tt the write
+ends (DRNI falls) about 8.7 ns after the cycle starts instead of after 10 ns; at ss_cold WWL0
+opens about 11.5 ns after the cycle starts and closes about 15 ns, and DRNI falls about 17 ns.
+
+Rows (R12, and the equivalent rows for the self-timed end): ldr_margin and wwl_before_drni as
+before, and, from half_select, more than 0 (or 0 extra pulses) in each of the 40 samples at
+every corner: write_done_margin (WWL0's fall after the last selected cell's new high node
+stands half VDDA above its new low node, both write directions: a latch far past its trip,
+not Q at 50 %, P6); write_end (DRNI's fall at most 19 ns into the cycle: LDR falls 2.8 ns
+after DRNI at ss_cold and the next write's W sets 2.9 ns into its cycle, which leaves 1 ns); wordline_pulses (no second WWL0 or RWL0 pulse
+in a write cycle, P9, P12). Energy: the two latches and DONE cost about 45 fJ a write at tt
+(net ledger, doc/energy.md).
+
 ## Budget after these changes (estimate, to be measured)
 
 From the first release's 1,143 fJ (32 writes, Tobline alone): C1 measured +56 fJ (1,199 fJ);
