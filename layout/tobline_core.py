@@ -167,11 +167,199 @@ def bitcell():
         c.label(lay, t, x, y)
     return c.cell
 
+# ------------------------------------------------------------------------------------------
+# tobline_lsbd: the slice on the cell's pitch (3.135 um), drawn as a column of rows 0.385 um
+# apart (a gate row, then a contact row): P devices on the left (x 0.30), N on the right
+# (x 1.55), every gate contacted in the lane between them (x 1.25). The slice's nwell keeps
+# 1.27 um from both edges (the bitcells' VDDA nwell ends there), so its top and bottom hold
+# only nMOS: the pull-ups to VDD-Vtn and the equalizer above, the pull-downs below.
+# VDD runs on a li spine at the P-side edge (shared with the mirrored slice), VSS on a li
+# spine right of N; met1 rails VDD, VSS and the lines CLEI, DRNB cross the slice; met2 tracks
+# carry WBL, WBLB (through), SEL, G1 and the local nets; G0 (top to bottom) runs on met3.
+# ------------------------------------------------------------------------------------------
+PITCH = 0.385
+NROWS = 64
+LS_M = 0.58                          # edge to the first and last row
+LS_H = 2 * LS_M + (NROWS - 1) * PITCH
+LPX0 = 0.30                          # P column left edge (W 0.42, 0.63 in the NORs)
+LNX0, LNX1 = 1.55, 1.97              # N column (W 0.42)
+PLX, NLX, MID = 0.425, 1.76, 1.25    # P and N contact x, gate-contact lane x
+T_P1, T_P2, T_C, T_R1, T_R2 = 0.40, 0.85, 1.25, 2.40, 2.85   # met2 tracks
+VSX0, VSX1 = 2.30, 2.47              # VSS li spine
+
+
+def ry(i):
+    return LS_H - LS_M - i * PITCH
+
+
+def lsbd():
+    c = Cell("tobline_lsbd")
+    b = c.box
+
+    def via(x, y):                    # via1 with its met1 and met2 pads
+        c.sq(VIA, x, y, 0.075)
+        b(M1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        b(M2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+    def via3(x, y):                   # via1 + via2 stack onto the met3 G0 line
+        via(x, y)
+        b(M2, x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+        c.sq((69, 44), x, y, 0.1)
+
+    def m1bar(y, mc=(), vias=(), x0=None, x1=None):
+        xs = [x - 0.145 for x in mc] + [x - 0.16 for x in vias]
+        xe = [x + 0.145 for x in mc] + [x + 0.16 for x in vias]
+        lo, hi = min(xs + ([x0] if x0 is not None else [])), max(xe + ([x1] if x1 is not None else []))
+        b(M1, lo, y - 0.115, hi, y + 0.115)
+        for x in mc:
+            c.sq(MCON, x, y)
+        for x in vias:
+            via(x, y)
+
+    # --- diffusion: (first row, last row, width) ---
+    psegs = [(9, 13, 0.42), (15, 19, 0.42), (21, 29, 0.42), (31, 35, 0.63), (37, 43, 0.42),
+             (45, 53, 0.42), (55, 57, 0.42)]
+    nsegs = [(0, 6), (21, 29), (31, 43), (45, 53), (55, 57), (59, 63)]
+    for (i0, i1, w) in psegs:
+        b(DIFF, LPX0, ry(i1) - 0.145, LPX0 + w, ry(i0) + 0.145)
+    b(DIFF, LPX0, ry(41) + 0.06, LPX0 + 0.63, ry(37) + 0.145)     # G0 NOR's pMOS, W 0.63
+    for (i0, i1) in nsegs:
+        b(DIFF, LNX0, ry(i1) - 0.145, LNX1, ry(i0) + 0.145)
+    # --- wells, taps, implants ---
+    b(NWELL, -0.305, ry(59) - 0.385, LPX0 + 0.63 + 0.18, ry(7) + 0.385)
+    for i in (7, 59):                 # ntaps under the VDD spine
+        b(TAP, -0.125, ry(i) - 0.205, 0.125, ry(i) + 0.205)
+        b(NSDM, -0.25, ry(i) - 0.33, 0.25, ry(i) + 0.33)
+        c.sq(LICON, 0.0, ry(i))
+    for i in (14, 46):                # ptaps under the VSS spine
+        b(TAP, VSX0 - 0.04, ry(i) - 0.205, VSX1 + 0.04, ry(i) + 0.205)
+        b(PSDM, VSX0 - 0.165, ry(i) - 0.33, VSX1 + 0.165, ry(i) + 0.33)
+        c.sq(LICON, (VSX0 + VSX1) / 2, ry(i))
+    b(PSDM, 0.0, ry(57) - 0.27, LPX0 + 0.63 + 0.125, ry(9) + 0.27)
+    b(NSDM, LNX0 - 0.125, ry(63) - 0.27, LNX1 + 0.125, ry(0) + 0.27)
+    # --- gates: (row, columns, net); every gate 0.15 long ---
+    gates = [(1, "N", "G0"), (3, "N", "G1"), (5, "N", "CLEI"),
+             (10, "P", "P1B"), (12, "P", "P1B"), (16, "P", "P0B"), (18, "P", "P0B"),
+             (22, "PN", "G1"), (24, "PN", "SEL"), (26, "PN", "SEL"), (28, "PN", "G0"),
+             (32, "PN", "XB"), (34, "PN", "DRNB"), (38, "PN", "DRNB"), (40, "PN", "X"),
+             (42, "PN", "XB"), (46, "PN", "DIN"), (48, "PN", "SEL"), (50, "PN", "SELB"),
+             (52, "PN", "LD"), (56, "PN", "SEL"), (60, "N", "G0"), (62, "N", "G1")]
+    for (i, cols, net) in gates:
+        x0 = LPX0 - 0.13 if "P" in cols else MID - 0.165
+        x1 = LNX1 + 0.13 if "N" in cols else MID + 0.165
+        b(POLY, x0, ry(i) - 0.075, x1, ry(i) + 0.075)
+    for (i0, i1) in [(10, 12), (16, 18), (24, 26)]:      # gate pairs joined by their contact
+        b(POLY, MID - 0.165, ry(i1) - 0.075, MID + 0.165, ry(i0) + 0.075)
+    b(POLY, MID - 0.075, ry(38), MID + 0.075, ry(34))    # the two DRNB gates
+    # --- gate contacts in the lane, and where each goes ---
+    pads = [(1, "G0"), (3, "G1"), (5, "CLEI"), (11, "P1B"), (17, "P0B"), (22, "G1"), (25, "SEL"),
+            (28, "G0"), (32, "XB"), (36, "DRNB"), (40, "X"), (42, "XB"), (46, "DIN"),
+            (48, "SEL"), (50, "SELB"), (52, "LD"), (56, "SEL"), (60, "G0"), (62, "G1")]
+    for (i, net) in pads:
+        y = ry(i)
+        b(POLY, MID - 0.165, y - 0.135, MID + 0.165, y + 0.135)
+        c.sq(LICON, MID, y)
+        b(NPC, MID - 0.185, y - 0.185, MID + 0.185, y + 0.185)
+        b(LI, MID - 0.165, y - 0.085, MID + 0.165, y + 0.085)
+        c.sq(MCON, MID, y)
+        if net == "G0":
+            via3(MID - (0.10 if i == 60 else 0.0), y)     # clear of the WBL via above
+            b(M1, MID - 0.16, y - 0.13, MID + 0.16, y + 0.13)
+        elif net == "G1":
+            m1bar(y, vias=(T_R1,), x0=MID - 0.145)
+        elif net == "SEL":
+            m1bar(y, vias=(T_R2,), x0=MID - 0.145)
+        elif net in ("P0B", "XB"):
+            m1bar(y, vias=(T_P1,), x1=MID + 0.145)
+        elif net in ("P1B", "X"):
+            m1bar(y, vias=(T_P2,), x1=MID + 0.145)
+        elif net in ("DIN", "SELB"):
+            via(MID, y)
+        elif net in ("CLEI", "DRNB"):
+            b(M1, -0.15, y - 0.115, BW + 0.15, y + 0.115)
+        else:                         # LD: a met1 pin
+            b(M1, MID - 0.25, y - 0.115, MID + 0.25, y + 0.115)
+    # --- diffusion contacts: (row, column, net) ---
+    cons = [(0, "N", "WBLB"), (2, "N", "VDD"), (4, "N", "WBL"), (6, "N", "WBLB"),
+            (9, "P", "WBL"), (11, "P", "VDD"), (13, "P", "WBL"),
+            (15, "P", "WBLB"), (17, "P", "VDD"), (19, "P", "WBLB"),
+            (21, "P", "VDD"), (21, "N", "P1B"), (23, "P", "P1B"), (25, "P", "VDD"), (25, "N", "VSS"),
+            (27, "P", "P0B"), (29, "P", "VDD"), (29, "N", "P0B"),
+            (31, "P", "VDD"), (31, "N", "VSS"), (33, "N", "G1"), (35, "P", "G1"), (35, "N", "VSS"),
+            (37, "P", "G0"), (37, "N", "VSS"), (39, "N", "G0"), (41, "P", "VDD"), (41, "N", "VSS"),
+            (43, "P", "X"), (43, "N", "X"),
+            (45, "P", "AX"), (45, "N", "VSS"), (47, "P", "VDD"), (49, "P", "AX"), (49, "N", "XB"),
+            (51, "P", "XB"), (53, "P", "AX"), (53, "N", "VSS"),
+            (55, "P", "VDD"), (55, "N", "VSS"), (57, "P", "SELB"), (57, "N", "SELB"),
+            (59, "N", "WBL"), (61, "N", "VSS"), (63, "N", "WBLB")]
+    for (i, col, net) in cons:
+        y = ry(i)
+        x = PLX if col == "P" else NLX
+        c.sq(LICON, x, y)
+        if net == "VDD":
+            b(LI, -0.085, y - 0.085, x + 0.165, y + 0.085)
+        elif net == "VSS":
+            b(LI, x - 0.165, y - 0.085, VSX1, y + 0.085)
+        else:
+            b(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    # met1 and vias of the contacts
+    m1bar(ry(0), mc=(NLX,), vias=(XBLB,))
+    m1bar(ry(4), mc=(NLX,), vias=(XBL,))
+    m1bar(ry(6), mc=(NLX,), vias=(XBLB,))
+    for i in (9, 13):
+        m1bar(ry(i), mc=(PLX,), vias=(XBL,))
+    for i in (15, 19):
+        m1bar(ry(i), mc=(PLX,), vias=(XBLB,))
+    m1bar(ry(21), mc=(NLX,), vias=(T_P2,))
+    m1bar(ry(23), mc=(PLX,), vias=(T_P2,))
+    m1bar(ry(27), mc=(PLX,), vias=(T_P1,))
+    m1bar(ry(29), mc=(NLX,), vias=(T_P1,))
+    m1bar(ry(33), mc=(NLX,), vias=(T_R1,))
+    m1bar(ry(35), mc=(PLX,), vias=(T_R1,))
+    m1bar(ry(37), mc=(PLX,), x1=2.28)                # G0: P contact, via to met3, jog to N
+    via3(MID, ry(37))
+    b(M1, 2.05, ry(39) - 0.115, 2.28, ry(37) + 0.115)
+    m1bar(ry(39), mc=(NLX,), x1=2.28)
+    m1bar(ry(43), mc=(PLX, NLX), vias=(T_P2,))
+    for i in (45, 49, 53):
+        m1bar(ry(i), mc=(PLX,), vias=(T_P2,))
+    m1bar(ry(49), mc=(NLX,), x1=2.28)                # XB: N contact, jog to the P contact
+    b(M1, 2.05, ry(51) - 0.115, 2.28, ry(49) + 0.115)
+    m1bar(ry(51), mc=(PLX,), vias=(T_P1,), x1=2.28)
+    m1bar(ry(57), mc=(PLX, NLX), vias=(T_C,))
+    m1bar(ry(59), mc=(NLX,), vias=(XBL,))
+    m1bar(ry(63), mc=(NLX,), vias=(XBLB,))
+    # --- supplies: li spines, met1 rails ---
+    b(LI, -0.085, ry(59) - 0.165, 0.085, ry(2) + 0.085)       # VDD
+    b(LI, VSX0, ry(61) - 0.085, VSX1, ry(14) + 0.165)         # VSS
+    b(M1, -0.15, ry(20) - 0.115, BW + 0.15, ry(20) + 0.115)   # VDD rail
+    c.sq(MCON, 0.0, ry(20))
+    b(M1, -0.15, ry(44) - 0.115, BW + 0.15, ry(44) + 0.115)   # VSS rail
+    c.sq(MCON, (VSX0 + VSX1) / 2, ry(44))
+    # --- met2: bitlines through, tracks; met3: G0 ---
+    for x in (XBL, XBLB):
+        b(M2, x - 0.07, 0.0, x + 0.07, LS_H)
+    for (x, i0, i1) in [(T_P1, 17, 29), (T_P1, 32, 51), (T_P2, 11, 23), (T_P2, 40, 43),
+                        (T_P2, 45, 53), (T_C, 50, 57), (T_R1, 3, 62), (T_R2, 25, 56)]:
+        b(M2, x - 0.07, ry(i1), x + 0.07, ry(i0))
+    b((70, 20), MID - 0.265, ry(60) - 0.165, MID + 0.165, ry(1) + 0.165)
+    c.flush()
+    for (t, lay, x, y) in [("WBL", M2LBL, XBL, LS_H / 2), ("WBLB", M2LBL, XBLB, LS_H / 2),
+                           ("SEL", M2LBL, T_R2, ry(40)), ("DIN", M2LBL, T_C, ry(46)),
+                           ("LD", M1LBL, MID, ry(52)), ("CLEI", M1LBL, BW / 2, ry(5)),
+                           ("DRNB", M1LBL, BW / 2, ry(36)), ("VDD", M1LBL, BW / 2, ry(20)),
+                           ("VSS", M1LBL, BW / 2, ry(44))]:
+        c.label(lay, t, x, y)
+    return c.cell
+
+
 
 def main():
     os.makedirs("build/gds", exist_ok=True)
     bitcell()
-    ly.write("build/gds/tobline_bitcell.gds")
+    lsbd()
+    for name in ("tobline_bitcell", "tobline_lsbd"):
+        ly.cell(name).write("build/gds/%s.gds" % name)
 
 
 if __name__ == "__main__":
