@@ -115,6 +115,8 @@ def bitcell():
     for (x, y) in pcs:
         c.sq(LICON, x, y)
         b(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    for s in (1, -1):                                # WWL contacts' npc meets the next row's
+        b(NPC, GX - 0.185, s * 1.085, GX + 0.185, s * HY)
     # --- diffusion and tap contacts ---
     dcs = [(0.0, 0.0), (PC, 0.0), (PC, 0.90), (PC, -0.90),           # ntap; P: VDDA, Q, QB
            (NVC, 0.0), (NC, 0.90), (NC, -0.90), (NC, HY), (NC, -HY),  # N: VSS, Q, QB, WBL, WBLB
@@ -236,7 +238,7 @@ def lsbd():
         b(PSDM, VSX0 - 0.165, ry(i) - 0.33, VSX1 + 0.165, ry(i) + 0.33)
         c.sq(LICON, (VSX0 + VSX1) / 2, ry(i))
     b(PSDM, 0.0, ry(57) - 0.27, LPX0 + 0.63 + 0.125, ry(9) + 0.27)
-    b(NSDM, LNX0 - 0.125, ry(63) - 0.27, LNX1 + 0.125, ry(0) + 0.27)
+    b(NSDM, LNX0 - 0.125, 0.0, LNX1 + 0.125, LS_H)        # meets the cells' nsdm
     # --- gates: (row, columns, net); every gate 0.15 long ---
     gates = [(1, "N", "G0"), (3, "N", "G1"), (5, "N", "CLEI"),
              (10, "P", "P1B"), (12, "P", "P1B"), (16, "P", "P0B"), (18, "P", "P0B"),
@@ -354,12 +356,100 @@ def lsbd():
 
 
 
+# ------------------------------------------------------------------------------------------
+# tobline_core: rows 0-7 above the LSBD row, rows 8-15 below it, 16 columns. Columns mirror
+# about both side edges (even columns turned over), rows about their shared edges (row 7 and
+# row 8 face the slices with their WBL contacts). Met2 straps left of column 0 join the rows'
+# VDDA and VSS rails (and the slices' VSS rail). Pins: bitlines and local read bitlines on
+# met2, WWL on each row's strap in column 0, RWL on its met1 line, each slice's SEL, DIN and
+# LD as LSEL<c>, LDIN<c>, LD<c>, and CLEI, DRNB, VDD, VDDA, VSS.
+# ------------------------------------------------------------------------------------------
+ROWS, COLS = 16, 16
+XS_VDDA, XS_VSS = -0.60, -1.10      # met2 straps
+
+
+def row_y(r):
+    return LS_H + HY + (7 - r) * BH if r < 8 else -HY - (r - 8) * BH
+
+
+def core():
+    top = ly.create_cell("tobline_core")
+    bc, sl = ly.cell("tobline_bitcell"), ly.cell("tobline_lsbd")
+    c = Cell.__new__(Cell)
+    c.cell, c.reg = top, {}
+    b = c.box
+
+    def place(cell, col, y, flip_y):
+        mx = col % 2 == 0                       # even columns turned over (P side right)
+        rot = {(False, False): db.Trans.R0, (True, False): db.Trans.M90,
+               (False, True): db.Trans.M0, (True, True): db.Trans.R180}[(mx, flip_y)]
+        x = (col + 1) * BW if mx else col * BW
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rot, um(x), um(y))))
+
+    def xl(col, x):                             # a cell-frame x in column col
+        return (col + 1) * BW - x if col % 2 == 0 else col * BW + x
+
+    for r in range(ROWS):
+        flip = (r - 7) % 2 == 0 if r < 8 else (r - 8) % 2 == 1
+        for col in range(COLS):
+            place(bc, col, row_y(r), flip)
+    for col in range(COLS):
+        place(sl, col, 0.0, False)
+    # straps: the rows' VDDA and VSS rails (and the slices' VSS rail) reach left to them
+    y_lo, y_hi = row_y(15) - HY, row_y(0) + HY
+    for x in (XS_VDDA, XS_VSS):
+        b(M2, x - 0.07, y_lo, x + 0.07, y_hi)
+
+    def strap(y, x):
+        b(M1, x - 0.16, y - 0.115, -0.15, y + 0.115)
+        c.sq(VIA, x, y, 0.075)
+        b(M1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        b(M2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+    for r in range(ROWS):
+        flip = (r - 7) % 2 == 0 if r < 8 else (r - 8) % 2 == 1
+        y = row_y(r)
+        strap(y, XS_VDDA)
+        strap(y + (-0.46 if flip else 0.46), XS_VSS)
+    strap(ry(44), XS_VSS)
+    c.flush()
+    lab = c.label
+    lab(M2LBL, "VDDA", XS_VDDA, row_y(0))
+    lab(M2LBL, "VSS", XS_VSS, row_y(0))
+    lab(M1LBL, "VDD", 8 * BW, ry(20))
+    lab(M1LBL, "CLEI", 8 * BW, ry(5))
+    lab(M1LBL, "DRNB", 8 * BW, ry(36))
+    for col in range(COLS):
+        lab(M2LBL, "WBL%d" % col, xl(col, XBL), row_y(0))
+        lab(M2LBL, "WBLB%d" % col, xl(col, XBLB), row_y(0))
+        lab(M2LBL, "LRBLT%d" % col, xl(col, XLR), row_y(7))
+        lab(M2LBL, "LRBLB%d" % col, xl(col, XLR), row_y(8))
+        lab(M2LBL, "LSEL%d" % col, xl(col, T_R2), ry(40))
+        lab(M2LBL, "LDIN%d" % col, xl(col, T_C), ry(46))
+        lab(M1LBL, "LD%d" % col, xl(col, MID), ry(52))
+    for r in range(ROWS):
+        lab(M2LBL, "WWL%d" % r, xl(0, GX), row_y(r))
+        flip = (r - 7) % 2 == 0 if r < 8 else (r - 8) % 2 == 1
+        lab(M1LBL, "RWL%d" % r, xl(0, BW / 2), row_y(r) + (0.635 if flip else -0.635))
+    return top
+
+
+
 def main():
     os.makedirs("build/gds", exist_ok=True)
     bitcell()
     lsbd()
     for name in ("tobline_bitcell", "tobline_lsbd"):
         ly.cell(name).write("build/gds/%s.gds" % name)
+    core()
+    # the core's GDS: its children without their own pin labels (the core labels its pins)
+    out = db.Layout()
+    out.assign(ly)
+    for name in ("tobline_bitcell", "tobline_lsbd"):
+        cl = out.cell(name)
+        for lay in (M1LBL, M2LBL):
+            cl.shapes(out.layer(*lay)).clear()
+    out.cell("tobline_core").write("build/gds/tobline_core.gds")
 
 
 if __name__ == "__main__":

@@ -9,6 +9,8 @@
   spice/top/tobline_macro_cut.spice  the macro on the cut, for the one-write benches
   benches/ref/tobline_refmacro.spice  the write-back reference macro (bench part): the
                                   same, with tobline_refdrv in place of tobline_lsbd
+  spice/top/tobline_core.spice    the drawn core's schematic for LVS: 16 x 16 cells split
+                                  about the row of 16 LSBD slices, devices only
 
 Run from the project's root: python3 tools/gen_levels.py
 """
@@ -120,6 +122,29 @@ def macro(name, driver, about, core="tobline_array"):
     return "\n".join(out) + "\n"
 
 
+CORE_PORTS = (seq("WBL", COLS) + seq("WBLB", COLS) + seq("LRBLT", COLS) + seq("LRBLB", COLS)
+              + seq("WWL", ROWS) + seq("RWL", ROWS) + seq("LD", COLS) + seq("LDIN", COLS)
+              + seq("LSEL", COLS) + ["CLEI", "DRNB", "VDD", "VDDA", "VSS"])
+
+
+def core():
+    """The drawn core (layout/tobline_core.py) as LVS compares it: the array's cells and one
+    LSBD slice a column, no wire loads. Each slice's SEL, DIN and LD are pins of their own
+    (LSEL<c>, LDIN<c>, LD<c>); the macro joins them (slice c takes SEL(c mod 4), DIN(c div 4))."""
+    out = [HEAD.rstrip(),
+           "* tobline_core: the drawn core, rows 0-7, the LSBD row, rows 8-15; devices only (its",
+           "* wires are the layout's). The LVS schematic of signoff/tobline_core.toml.",
+           ".subckt tobline_core"] + wrap(CORE_PORTS)
+    for r in range(ROWS):
+        half = "LRBLT" if r < 8 else "LRBLB"
+        for c in range(COLS):
+            out.append(f"Xr{r}c{c} WBL{c} WBLB{c} {half}{c} WWL{r} RWL{r} VDDA VSS tobline_bitcell")
+    for c in range(COLS):
+        out.append(f"Xwd{c} WBL{c} WBLB{c} LD{c} LDIN{c} LSEL{c} CLEI DRNB VDD VSS tobline_lsbd")
+    out.append(".ends tobline_core")
+    return "\n".join(out) + "\n"
+
+
 def main():
     with open("spice/top/tobline_array.spice", "w") as f:
         f.write(array())
@@ -134,6 +159,8 @@ def main():
         f.write(macro("tobline_macro_cut", "tobline_lsbd", [
             "* tobline_macro_cut: tobline_macro on the cut (spice/top/tobline_cut.spice), for the",
             "* one-write benches."], core="tobline_cut"))
+    with open("spice/top/tobline_core.spice", "w") as f:
+        f.write(core())
     with open("benches/ref/tobline_refmacro.spice", "w") as f:
         f.write(macro("tobline_refmacro", "tobline_refdrv", [
             "* tobline_refmacro: bench part, not product. The write-back reference under the same load:",
