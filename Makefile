@@ -8,6 +8,10 @@ CONFIG := signoff/tobline.toml
 TT_BENCHES := checkerboard inverse write_energy energy_vs_writeback half_select write_margin \
               read_access leakage power
 PYTHON ?= python3
+# the drawn core's script needs the klayout module (in $PYTHON_EXE on this machine)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+# the drawn blocks, each an analog configuration of its own (DRC, LVS, extraction, one row)
+DRAWN := signoff/tobline_bitcell.toml signoff/tobline_lsbd.toml signoff/tobline_core.toml
 # Workers for the sign-off: one a core, as many as memory holds. Every deck of the sign-off
 # holds one macro (about 2.7 GB in ngspice with the kit's continuous models) but
 # energy_vs_writeback, which holds Tobline and the write-back reference (5.1 GB): so one worker
@@ -15,7 +19,7 @@ PYTHON ?= python3
 # sign-off had runs killed for memory (doc/failures.md, F8).
 JOBS ?= $(shell $(PYTHON) -c "import os; m = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), 1 + int((m - 5.3) // 2.7))))")
 
-.PHONY: all tt test kit tools generated check-generated check-kit signoff pending clean
+.PHONY: all tt test kit tools gds generated check-generated check-kit signoff pending clean
 
 all: tt
 
@@ -26,6 +30,10 @@ kit:
 
 tools:
 	@for t in signoff ngspice $(PYTHON); do command -v $$t >/dev/null || { echo "error: $$t is not on PATH" >&2; exit 2; }; done
+
+# The drawn core (bitcell, LSBD slice, 16 x 16 core) from its script, into build/gds only.
+gds:
+	$(KLAYOUT_PYTHON) layout/tobline_core.py
 
 # The levels above the leaves and the bench decks are generated and committed; this remakes them.
 generated:
@@ -48,14 +56,17 @@ check-kit:
 	  if [ $$rc -ne 0 ] && echo "$$out" | grep -q "PDK_ROOT is not set"; then echo "check-kit: no PDK_ROOT stops with: $$out"; \
 	  else echo "check-kit: a missing PDK_ROOT did not stop with a clear error (rc=$$rc)" >&2; exit 1; fi
 
-tt: kit tools
+tt: kit tools gds
 	signoff sim $(CONFIG) $(TT_BENCHES) --corner tt -j $(JOBS) --out build/signoff/tt
 	@echo "== results at tt (schematic): build/signoff/tt/spec/table.md"; cat build/signoff/tt/spec/table.md
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off. The open list is printed
 # after it, whatever the verdict.
-signoff: kit tools
-	@echo "signoff run with $(JOBS) workers"; signoff run $(CONFIG) -j $(JOBS); rc=$$?; $(MAKE) -s pending; exit $$rc
+signoff: kit tools gds
+	@echo "signoff run with $(JOBS) workers"; signoff run $(CONFIG) -j $(JOBS); rc=$$?; \
+	  for c in $(DRAWN); do n=$$(basename $$c .toml); signoff run $$c -j $(JOBS) > build/$$n.log 2>&1 || rc=1; \
+	    echo "$$n: $$(tail -n 1 build/$$n.log)"; done; \
+	  $(MAKE) -s pending; exit $$rc
 
 pending:
 	@echo "== signoff/pending: every figure not met and every part not built yet"; cat signoff/pending

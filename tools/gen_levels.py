@@ -11,6 +11,8 @@
                                   same, with tobline_refdrv in place of tobline_lsbd
   spice/top/tobline_core.spice    the drawn core's schematic for LVS: 16 x 16 cells split
                                   about the row of 16 LSBD slices, devices only
+  benches/core_caps.sp            the drawn core's line capacitances a cell against the cut's
+                                  (LOAD below plus the wire loads C_BL, C_WL) [R19]
 
 Run from the project's root: python3 tools/gen_levels.py
 """
@@ -145,6 +147,79 @@ def core():
     return "\n".join(out) + "\n"
 
 
+def femto(v):
+    return float(v.rstrip("f"))
+
+
+def core_caps():
+    """The core's own bench (signoff/tobline_core.toml): each line of one interior column and
+    row of the extracted core is charged by a 0-to-VDD ramp while every other pin is held, and
+    the charge its source delivers gives its capacitance; a line's share a cell is set beside
+    the value the cut gives that cell (LOAD plus the wire load), and the worst error is printed."""
+    col, row, ramp, win = 7, 4, 0.5e-9, 2e-9
+    cut = {"wbl": femto(LOAD["WBL"]) + femto(C_BL), "wblb": femto(LOAD["WBL"]) + femto(C_BL),
+           "lrbl": femto(LOAD["LRBL"]) + femto(C_BL), "wwl": femto(LOAD["WWL"]) + femto(C_WL),
+           "rwl": femto(LOAD["RWL"]) + femto(C_WL)}
+    # line: (pin of the core, cells on it, the slice's own pin to subtract or None)
+    lines = [("wbl", f"WBL{col}", COLS, "SWBL"), ("wblb", f"WBLB{col}", COLS, "SWBLB"),
+             ("lrbl", f"LRBLT{col}", 8, None), ("wwl", f"WWL{row}", COLS, None),
+             ("rwl", f"RWL{row}", COLS, None)]
+    held = {}
+    for p in CORE_PORTS:
+        if p.startswith(("LRBL", "VDD")):
+            held[p] = "{vdd}"
+        elif p.startswith(("WBL", "WBLB")):
+            held[p] = "{vdd/2}"
+        elif p == "DRNB":
+            held[p] = "{vdd}"
+        else:
+            held[p] = "0"
+    out = [f"Tobline core line capacitances: the extracted core's lines a cell against the cut's",
+           HEAD.rstrip(),
+           "* Each line below (one interior column and row) is charged by a 0-to-VDD ramp of 0.5 ns",
+           "* in its own window while every other pin of the extracted tobline_core is held by a",
+           "* source (wordlines closed, LRBLs at VDD, write bitlines at VDD/2, the slices idle); the",
+           "* charge its source delivers over the window, over VDD, is its capacitance. A write",
+           "* bitline also carries its LSBD slice: an extracted slice alone, biased alike, has its",
+           "* WBL/WBLB charged in the same window and is subtracted. Per cell: the line over its",
+           "* cells (16, an LRBL 8). The cut's values are LOAD plus C_BL or C_WL of",
+           "* tools/gen_levels.py. worst_err_pct is the largest |extracted - cut| / cut (R19).",
+           "",
+           "Xcore"] + wrap([p.lower() if p in [l[1] for l in lines] else "h_" + p for p in CORE_PORTS]
+                        + ["tobline_core"])
+    out += ["Xs s_wbl s_wblb 0 0 0 0 h_DRNB h_VDD 0 tobline_lsbd"]
+    out += ["Vh_" + p + " h_" + p + " 0 " + v for p, v in held.items()
+            if p not in [l[1] for l in lines]]
+    t = 1e-9
+    meas = []
+    for k, (name, pin, n, sub) in enumerate(lines):
+        t0, t1 = t + k * win, t + k * win + 0.75 * win
+        out.append(f"V{name} {pin.lower()} 0 pwl(0 0 {t0:.3g} 0 {t0 + ramp:.3g} {{vdd}})")
+        meas.append(f"meas tran q_{name} integ i(V{name}) from={t0 - 0.1e-9:.3g} to={t1:.3g}")
+        if sub:
+            out.append(f"V{name}s s_{name} 0 pwl(0 0 {t0:.3g} 0 {t0 + ramp:.3g} {{vdd}})")
+            meas.append(f"meas tran qs_{name} integ i(V{name}s) from={t0 - 0.1e-9:.3g} to={t1:.3g}")
+    tend = t + len(lines) * win
+    out += ["", ".csparam vdd_v = {vdd}", f".save " + " ".join(f"i(V{l[0]})" for l in lines)
+            + " i(Vwbls) i(Vwblbs)", f".tran 10p {tend:.3g}", "", ".control", "run"] + meas
+    worst = []
+    for (name, pin, n, sub) in lines:
+        q = f"(q_{name} - qs_{name})" if sub else f"q_{name}"
+        out.append(f"let c_{name} = -1e15 * {q} / $&vdd_v / {n}")
+        out.append(f"let err_{name} = 100 * (c_{name} - {cut[name]:.4g}) / {cut[name]:.4g}")
+        out.append(f"let a_{name} = abs(err_{name})")
+        worst.append(f"a_{name}")
+    out.append("let worst = " + worst[0])
+    for w in worst[1:]:
+        out.append(f"let worst = worst * (worst ge {w}) + {w} * (worst lt {w})")
+    for (name, pin, n, sub) in lines:
+        out.append(f'echo "{name}_cell_ff = $&c_{name}"')
+        out.append(f'echo "{name}_cut_ff = {cut[name]:.4g}"')
+        out.append(f'echo "{name}_err_pct = $&err_{name}"')
+    out += ['echo "worst_err_pct = $&worst"', ".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+
 def main():
     with open("spice/top/tobline_array.spice", "w") as f:
         f.write(array())
@@ -161,6 +236,8 @@ def main():
             "* one-write benches."], core="tobline_cut"))
     with open("spice/top/tobline_core.spice", "w") as f:
         f.write(core())
+    with open("benches/core_caps.sp", "w") as f:
+        f.write(core_caps())
     with open("benches/ref/tobline_refmacro.spice", "w") as f:
         f.write(macro("tobline_refmacro", "tobline_refdrv", [
             "* tobline_refmacro: bench part, not product. The write-back reference under the same load:",
