@@ -76,7 +76,9 @@ QPX, QBPX = 1.135, 1.20      # x of the Q and QB gate contacts: 0.235 from P (li
 QV0, QV1 = 0.775, 0.945      # li riser of Q (from its gate contact up to the Q bar)
 QBV0, QBV1 = 1.39, 1.56      # li riser of QB (from the QB bar up to its gate contact)
 WL0, WL1 = 1.12, 1.42        # WWL poly lines (access gates, L 0.30)
-XBL, XBLB, XLR = NC - 0.175, NC + 0.175, RC   # met2 bitlines
+# met2 bitlines: WBL and WBLB 0.44 um apart (their coupling counts twice when they part), each
+# about 0.33 um from its other neighbour (the WWL strap, LRBL), so that both see the same
+XBL, XBLB, XLR = 1.60, 2.18, RC
 
 
 def bitcell():
@@ -149,7 +151,7 @@ def bitcell():
     b(M1, -0.15, -0.75, BW + 0.15, -0.52)            # RWL line
     b(M1, RC - 0.16, -1.205, RC + 0.16, -0.915)      # LRBL pad
     for s in (1, -1):
-        b(M1, GX - 0.16, s * 1.27 - 0.145, GX + 0.16, s * 1.27 + 0.145)     # WWL pads
+        b(M1, GX - 0.16, s * 1.27 - 0.13, GX + 0.16, s * 1.27 + 0.13)       # WWL pads
     b(M1, XBL - 0.16, HY - 0.145, NC + 0.115, HY + 0.145)                    # WBL pad
     b(M1, NC - 0.115, -HY - 0.145, XBLB + 0.16, -HY + 0.145)                # WBLB pad
     # --- via, met2 ---
@@ -186,7 +188,8 @@ LS_H = 2 * LS_M + (NROWS - 1) * PITCH
 LPX0 = 0.30                          # P column left edge (W 0.42, 0.63 in the NORs)
 LNX0, LNX1 = 1.55, 1.97              # N column (W 0.42)
 PLX, NLX, MID = 0.425, 1.76, 1.25    # P and N contact x, gate-contact lane x
-T_P1, T_P2, T_C, T_R1, T_R2 = 0.40, 0.85, 1.25, 2.40, 2.85   # met2 tracks
+# met2 tracks; G1 (which swings as WBLB falls) on the outer one, SEL (static in a write) between
+T_P1, T_P2, T_C, T_R1, T_R2 = 0.40, 0.85, 1.25, 2.92, 2.57
 VSX0, VSX1 = 2.30, 2.47              # VSS li spine
 
 
@@ -198,9 +201,12 @@ def lsbd():
     c = Cell("tobline_lsbd")
     b = c.box
 
-    def via(x, y):                    # via1 with its met1 and met2 pads
+    def via(x, y, tall=False):        # via1 with its met1 and met2 pads
         c.sq(VIA, x, y, 0.075)
-        b(M1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        if tall:                      # met1 long in y, where the next rows leave room
+            b(M1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        else:
+            b(M1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
         b(M2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
     def via3(x, y):                   # via1 + via2 stack onto the met3 G0 line
@@ -208,15 +214,16 @@ def lsbd():
         b(M2, x - 0.14, y - 0.185, x + 0.14, y + 0.185)
         c.sq((69, 44), x, y, 0.1)
 
-    def m1bar(y, mc=(), vias=(), x0=None, x1=None):
-        xs = [x - 0.145 for x in mc] + [x - 0.16 for x in vias]
-        xe = [x + 0.145 for x in mc] + [x + 0.16 for x in vias]
+    def m1bar(y, mc=(), vias=(), x0=None, x1=None, tall=False):
+        e = 0.13 if tall else 0.16
+        xs = [x - 0.145 for x in mc] + [x - e for x in vias]
+        xe = [x + 0.145 for x in mc] + [x + e for x in vias]
         lo, hi = min(xs + ([x0] if x0 is not None else [])), max(xe + ([x1] if x1 is not None else []))
         b(M1, lo, y - 0.115, hi, y + 0.115)
         for x in mc:
             c.sq(MCON, x, y)
         for x in vias:
-            via(x, y)
+            via(x, y, tall)
 
     # --- diffusion: (first row, last row, width) ---
     psegs = [(9, 13, 0.42), (15, 19, 0.42), (21, 29, 0.42), (31, 35, 0.63), (37, 43, 0.42),
@@ -264,11 +271,11 @@ def lsbd():
         b(NPC, MID - 0.185, y - 0.185, MID + 0.185, y + 0.185)
         b(LI, MID - 0.165, y - 0.085, MID + 0.165, y + 0.085)
         c.sq(MCON, MID, y)
+        b(M1, MID - 0.145, y - 0.115, MID + 0.145, y + 0.115)
         if net == "G0":
             via3(MID - (0.10 if i == 60 else 0.0), y)     # clear of the WBL via above
-            b(M1, MID - 0.16, y - 0.13, MID + 0.16, y + 0.13)
-        elif net == "G1":
-            m1bar(y, vias=(T_R1,), x0=MID - 0.145)
+        elif net == "G1":             # the slices' G1 vias face each other across the edge
+            m1bar(y, vias=(T_R1,), x0=MID - 0.145, tall=True)
         elif net == "SEL":
             m1bar(y, vias=(T_R2,), x0=MID - 0.145)
         elif net in ("P0B", "XB"):
@@ -276,7 +283,7 @@ def lsbd():
         elif net in ("P1B", "X"):
             m1bar(y, vias=(T_P2,), x1=MID + 0.145)
         elif net in ("DIN", "SELB"):
-            via(MID, y)
+            via(T_C, y)
         elif net in ("CLEI", "DRNB"):
             b(M1, -0.15, y - 0.115, BW + 0.15, y + 0.115)
         else:                         # LD: a met1 pin
@@ -316,10 +323,11 @@ def lsbd():
     m1bar(ry(23), mc=(PLX,), vias=(T_P2,))
     m1bar(ry(27), mc=(PLX,), vias=(T_P1,))
     m1bar(ry(29), mc=(NLX,), vias=(T_P1,))
-    m1bar(ry(33), mc=(NLX,), vias=(T_R1,))
-    m1bar(ry(35), mc=(PLX,), vias=(T_R1,))
+    m1bar(ry(33), mc=(NLX,), vias=(T_R1,), tall=True)      # G1: N contact, via, jog to P
+    b(M1, 2.05, ry(35) - 0.115, 2.28, ry(33) + 0.115)
+    m1bar(ry(35), mc=(PLX,), x1=2.28)
     m1bar(ry(37), mc=(PLX,), x1=2.28)                # G0: P contact, via to met3, jog to N
-    via3(MID, ry(37))
+    via3(T_C, ry(37))
     b(M1, 2.05, ry(39) - 0.115, 2.28, ry(37) + 0.115)
     m1bar(ry(39), mc=(NLX,), x1=2.28)
     m1bar(ry(43), mc=(PLX, NLX), vias=(T_P2,))
@@ -344,7 +352,10 @@ def lsbd():
     for (x, i0, i1) in [(T_P1, 17, 29), (T_P1, 32, 51), (T_P2, 11, 23), (T_P2, 40, 43),
                         (T_P2, 45, 53), (T_C, 50, 57), (T_R1, 3, 62), (T_R2, 25, 56)]:
         b(M2, x - 0.07, ry(i1), x + 0.07, ry(i0))
-    b((70, 20), MID - 0.265, ry(60) - 0.165, MID + 0.165, ry(1) + 0.165)
+    b((70, 20), MID - 0.15, ry(60), MID + 0.15, ry(1))       # G0, 0.30 wide
+    for i in (1, 28, 37, 60):                                  # its via2 landings
+        x = MID - 0.10 if i == 60 else MID
+        b((70, 20), x - 0.165, ry(i) - 0.165, max(x + 0.165, MID + 0.15), ry(i) + 0.165)
     c.flush()
     for (t, lay, x, y) in [("WBL", M2LBL, XBL, LS_H / 2), ("WBLB", M2LBL, XBLB, LS_H / 2),
                            ("SEL", M2LBL, T_R2, ry(40)), ("DIN", M2LBL, T_C, ry(46)),
