@@ -33,6 +33,7 @@ tools:
 
 # The drawn core (bitcell, LSBD slice, 16 x 16 core) from its script, into build/gds only.
 gds:
+	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { echo "error: $(KLAYOUT_PYTHON) has no klayout module; set PYTHON_EXE to a python that has it (pip install klayout)" >&2; exit 2; }
 	$(KLAYOUT_PYTHON) layout/tobline_core.py
 
 # The levels above the leaves and the bench decks are generated and committed; this remakes them.

@@ -6,8 +6,8 @@ two cases), of the review of the first release and of the second-release plan (R
 of the review of this release's plan changes (doc/plan-changes.md; findings P1 onwards): the
 failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 Rows named ``tobline:...`` are in ``signoff/tobline.toml`` and its locked limits; "run" names a
-``signoff sim`` or ``signoff run`` of this project. Every figure here is on the schematic: the
-layout is not drawn yet. Run A is ``bash .ci/run`` on a clean clone of 2026-12-22 (first
+``signoff sim`` or ``signoff run`` of this project. Every figure here is on the schematic but
+those of the drawn core (R19, L1), which are on the extracted cells of doc/layout.md. Run A is ``bash .ci/run`` on a clean clone of 2026-12-22 (first
 release); later runs are named where they are used.
 
 .. list-table::
@@ -160,7 +160,8 @@ release); later runs are named where they are used.
      - At 0.85 pJ on the schematic, extraction's 14.5 to 18.6 % gives 0.97 to 1.01 pJ.
      - serious
      - Schematic ceiling 0.82 pJ; 0.95 / (1 + g) once the drawn cell's growth g is measured.
-     - write_energy on the extracted cells. Open: the layout is not drawn yet.
+     - write_energy on the extracted cells. Open: the bitcell and the slice are drawn
+       (doc/layout.md) but write_energy was not run on them yet, so g is not measured.
    * - R17
      - Ten pattern runs, 200 half-select samples and two energy decks alone exceeded the CI
        budget.
@@ -183,9 +184,24 @@ release); later runs are named where they are used.
      - A core schematic with zeroed wire capacitors fails LVS; the cut's 5 % check cannot read
        another configuration's extraction.
      - moderate
-     - Drawn blocks lose their wire-load capacitors; the core's own row prints its extracted
-       line capacitances against the cut's.
-     - Open: the layout is not drawn yet (signoff/pending, layout).
+     - Drawn blocks lose their wire-load capacitors; the core's LVS schematic
+       (spice/top/tobline_core.spice, from tools/gen_levels.py) has devices only; the core's own
+       bench (benches/core_caps.sp) prints its extracted line capacitances a cell against the
+       cut's.
+     - Row tobline_core:spec:cut_capacitance (at most 5 % at tt); the core's DRC (KLayout,
+       Magic) and LVS pass (``signoff run signoff/tobline_core.toml -j 2``, 2026-12-23). Open:
+       the cut misses by 40.6 %: a cell gives WBL 0.952, WBLB 0.934, LRBL 1.018, WWL 2.862,
+       RWL 1.069 fF against 0.90, 0.90, 0.90, 2.7, 1.8 (doc/layout.md); the lead updates the
+       cut.
+   * - L1
+     - The drawn LSBD slice (25.4 um tall) at ss_cold: DRNB to the written pair's low side at
+       10 % of VDD takes 2.68 ns with extracted slice and cells, against the 2.3 ns from DRNI to
+       WWL open; without wires it takes 0.89 ns (doc/failures.md, F12).
+     - serious
+     - Open: G0 and G1 run the slice's height (5.2, 5.6 fF); the next slice puts both nMOS groups
+       next to the NORs and is shorter. Tried: bitlines spread, G1 away from WBLB (2.83 to
+       2.68 ns).
+     - Row tobline_lsbd:spec:drive_time (at most 2.3 ns at ss_cold), signoff/pending.
    * - P1
      - Review of the plan changes (one reviewer with the specification and the changed plan
        only; single-device and race decks of its own in the kit). ss_cold, a half-selected cell

@@ -13,7 +13,9 @@ The first release put the whole macro on transistors (hand-written SPICE). The s
 in progress, repairs what that release's review found: the write's self-timing and read path
 were changed for energy and margin (doc/plan-changes.md, reviewed before it was built), every
 net longer than a cell has its wire load, the pins are driven by the kit's standard cells, and
-the leakage bench measures the settled state. The layout is not drawn yet.
+the leakage bench measures the settled state. The core is drawn (bitcell, LSBD slice and the
+16 x 16 array split about the row of slices; doc/layout.md), DRC and LVS clean; the macro's
+benches below still simulate the schematic.
 
 ## Block diagram
 
@@ -115,5 +117,9 @@ than sky130A (`make PDK=nokit`), stops with a clear error.
   ledgers by block and by net (`energy.md`, `energy-nets.md`), the plan's changes in this
   release (`plan-changes.md`), the crossings (`crossings.md`), run times (`run-times.md`) and
   bench notes (`benches-rw.md`).
+- `layout/tobline_core.py`: the drawn core (klayout.db; `make gds` writes build/gds/), with
+  its configurations `signoff/tobline_bitcell.toml`, `signoff/tobline_lsbd.toml`,
+  `signoff/tobline_core.toml`; `doc/layout.md` and `doc/tobline_core.png`.
 - `tests/faults/`: planted faults (patches applied by the sign-off to a copy): the CLEI
-  interlock removed (R1) and a slow read-wordline driver (R18).
+  interlock removed (R1), a slow read-wordline driver (R18) and the bitcell's Q gate contact
+  left out of the drawing.

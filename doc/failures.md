@@ -139,3 +139,40 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
 - Learned: an ngspice `.if` in a deck turns off the removal of unused models, and the kit's
   typical rescap files lack parameters that those models name: the deck died at 4.3 GB while
   parsing. The bench uses one circuit and alterparam instead.
+
+## F11. The first drawing of the LSBD slice shorted G1 to G0
+- Seen: `signoff run signoff/tobline_lsbd.toml --only drc,lvs` (2026-12-23): "nfet_01v8: 18 in
+  the layout, 19 in the schematic", one layout net holding the gates and drains of both g1 and
+  g0.
+- Cause: in layout/tobline_core.py the two NORs' pMOS were one diffusion segment (rows 31-43),
+  so G1's and G0's drains sat on one unbroken strip with no gate between them.
+- Fix: two segments with a break row between the NORs; the two DRNB gates are joined by poly
+  through the break, where one contact meets the DRNB line. LVS then matched.
+
+## F12. The drawn LSBD slice misses its drive window at ss_cold
+- Seen: row drive_time of signoff/tobline_lsbd.toml, `signoff sim signoff/tobline_lsbd.toml
+  lsbd_drive --corner ss_cold` (2026-12-23): DRNB's fall to the written pair's low side at
+  10 % of VDD takes 2.83 ns
+  at ss_cold with the extracted slice and 16 extracted cells on each line, against the 2.3 ns
+  that DRNI leaves before WWL opens (F9). The schematic slice and cells, without wires, take
+  0.89 ns (`signoff sim signoff/tobline_lsbd.toml lsbd_drive --corner ss_cold --schematic`).
+- Cause: wire. G0 rises in 1.01 ns to half VDD, against 0.37 ns without wires: G0 and G1 run
+  the slice's whole 25 um (5.2 and 5.6 fF of extracted wire, each driven by two 0.63 um pMOS in
+  series), since the pull-ups to VDD-Vtn sit in the nwell-free top of the slice and the
+  pull-downs in its bottom. Each write bitline carries about 25 fF: 16 cells of 0.95 fF and
+  6 fF of met2 through the slice.
+- Attempts, each measured the same way at ss_cold: WBL and WBLB 0.44 um apart in place of
+  0.21 um, with symmetric neighbours (2.83 to 2.77 ns; WBL-WBLB coupling 0.32 to 0.22 fF a
+  cell); G1 moved to the outer met2 track, away from WBLB (it had 2.4 fF to WBLB), and G0's
+  met3 at its minimum width (2.77 to 2.68 ns; `signoff run signoff/tobline_lsbd.toml -j 2`
+  prints 2.68 ns).
+- Open (signoff/pending): a slice with both nMOS groups next to the NORs, so that G0 and G1 are
+  short, and a shorter slice for the bitlines; or stronger NOR pull-ups, a schematic change.
+
+## F13. The core failed KLayout's DRC though its cells passed alone
+- Seen: `signoff run signoff/tobline_core.toml --only drc,lvs` (2026-12-23): npc.2 (224) and
+  nsdm.1 (32); Magic found nothing.
+- Cause: where two mirrored rows meet, their WWL contacts' npc stood 0.21 um apart (0.27 um
+  wanted, or merged); the slice's nsdm stopped 0.04 um short of the cells' nsdm at the edges.
+- Fix: the WWL contacts' npc reaches the cell's edge, so the rows' npc merge; the slice's nsdm
+  spans the slice's whole height.

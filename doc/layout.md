@@ -1,0 +1,109 @@
+# The drawn core (second release)
+
+`layout/tobline_core.py` draws the core with klayout.db on the sky130 logic rules (no SRAM-core
+rules, no `areaid`): the bitcell by hand, the LSBD slice on the cell's column pitch, and the
+16 x 16 array split about the row of 16 slices. `make gds` runs it and writes
+`build/gds/tobline_bitcell.gds`, `build/gds/tobline_lsbd.gds` and `build/gds/tobline_core.gds`
+(nothing is committed but the script). The kit's KLayout PCells have no Python modules here,
+so every device is drawn from its layers, with the junctions it really has; Magic takes the
+areas from the drawing.
+
+![The core: rows 0-7 above the LSBD row, rows 8-15 below it](tobline_core.png)
+
+The figure is rendered by `doc/plot_layout.py` from `build/gds/tobline_core.gds` of the commit
+that carries it (`make gds && $PYTHON_EXE doc/plot_layout.py`, 2026-12-23): wells, diffusion,
+poly, li and met1 to met3, in the kit's colours.
+
+## Sizes
+
+| Block | Pitch (x by y) | Area | Note |
+|---|---|---|---|
+| tobline_bitcell | 3.135 x 3.12 um | 9.78 um2 | target 15 um2; its bounding box, with the contacts it shares across its edges, is 13.27 um2 (`tobline_bitcell.area_um2`) |
+| tobline_lsbd | 3.135 x 25.415 um | 79.7 um2 | one a column; bounding box 91.24 um2 |
+| tobline_core | 51.6 x 75.9 um (bounding box) | 3,915.5 um2 | `tobline_core.area_um2`, the straps included: 0.0039 mm2 against the 0.01 mm2 target |
+
+## How the rules were met
+
+- **Bitcell.** Three diffusion columns, narrow in the row direction: P (both latch pull-ups,
+  0.42/0.50, in an nwell column shared with the mirrored neighbour), N (WBL, AC1 0.42/0.30, Q,
+  PD1 0.65/0.15, VSS, PD2, QB, AC2, WBLB in one strip, so the latch is mirror-symmetric about
+  the VSS contact) and R (the read stack, 0.42/0.15 each, with a butted ptap). WWL is the access
+  gates' own poly, two lines across the row joined in each cell by a met2 strap; RWL, VDDA and
+  VSS run on met1; WBL, WBLB and LRBL on met2. Rows mirror about their edges, so the bitline
+  contacts are shared; columns mirror about both sides, so the ntap with the VDDA contact is
+  shared on the P side and the RWL contact on the R side. What set the width: the ntap 0.27 um
+  from every pFET (diff/tap.3), the poly contacts of Q and QB 0.235 um from P diffusion
+  (licon.9), two li risers side by side in the P-N gap (li.3), and the RWL contact 0.19 um from
+  R (licon.14). What set the height: the pull-ups' 0.50 um gates and the WWL poly 0.075 um
+  clear of the P diffusion. WBL and WBLB are 0.44 um apart (their coupling counts twice when
+  they part), each about 0.33 um from its other neighbour (the WWL strap, LRBL).
+- **LSBD slice.** A column of rows 0.385 um apart (a gate row, then a contact row): P devices on
+  the left, N on the right, every gate contacted in the lane between them. The 0.385 um pitch
+  is what lets a via's met1 pad sit beside a met1 bar on the next row. The two 0.84 um
+  pull-ups are two fingers of 0.42 um each (LVS merges parallel devices). The slice's nwell
+  (VDD) keeps 1.27 um from both edges, where the cells' VDDA nwell ends, so the top of the slice
+  holds only the pull-ups to VDD-Vtn and the equalizer, its bottom only the pull-downs. VDD
+  runs on a li spine at the P-side edge, VSS on a li spine right of N; met1 rails VDD and VSS
+  and the lines CLEI and DRNB cross the slice; WBL and WBLB pass through on met2; G0 runs on
+  met3, G1 and SEL on met2 tracks.
+- **Core.** Rows 0-7 above the slices and 8-15 below, each pair of rows mirrored about the edge
+  they share; rows 7 and 8 face the slices with their WBL contacts. Met2 straps left of column 0
+  join the rows' VDDA rails and VSS rails (and the slices' VSS rail). Pins are labelled on
+  metal in the top cell only (the cells' own labels are left out of the core's GDS): WBL<c>,
+  WBLB<c>, LRBLT<c>, LRBLB<c> on met2, WWL<r> on column 0's strap, RWL<r> on its met1 line,
+  each slice's SEL, DIN and LD as LSEL<c>, LDIN<c> (met2) and LD<c> (met1), and CLEI, DRNB,
+  VDD, VDDA, VSS. The macro joins LSEL<c> to SEL(c mod 4) and LDIN<c> to DIN(c div 4). Its LVS
+  schematic, `spice/top/tobline_core.spice`, is written by `tools/gen_levels.py` (devices only).
+
+## Runs (2026-12-23)
+
+| Command | Wall | Result |
+|---|---|---|
+| `signoff run signoff/tobline_bitcell.toml -j 2` | 4 s | SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matches, extraction; read_current 12.66 uA at ss_cold (at least 10.6), 26.76 uA at tt, 50.67 uA at ff_hot; the planted fault (below) caught by LVS |
+| `signoff run signoff/tobline_lsbd.toml -j 2` | 4 s | SIGNOFF FAIL on spec only: DRC, LVS and extraction pass for the slice and the cell; drive_time 2.68 ns at ss_cold against at most 2.3 ns (doc/failures.md, F12) |
+| `signoff run signoff/tobline_core.toml -j 2` | 55 s, 2.2 GB | SIGNOFF FAIL on spec only: DRC clean in KLayout and Magic, LVS matches (2,640 devices, 1,141 nets), extraction; cut_capacitance 40.6 % at tt against at most 5 % (below) |
+
+The core's bench, `benches/core_caps.sp` (written by `tools/gen_levels.py`), charges each line
+of column 7 and row 4 of the extracted core with a 0-to-VDD ramp of 0.5 ns while every other
+pin is held, and takes the charge its source delivers; a write bitline's slice is subtracted
+(an extracted slice alone, biased alike). One run at tt: 54 s, 2.2 GB.
+
+| Line | Extracted, a cell (fF) | The cut now: LOAD + wire load (fF) | Error |
+|---|---|---|---|
+| WBL | 0.952 | 0.35 + 0.55 = 0.90 | +5.7 % |
+| WBLB | 0.934 | 0.35 + 0.55 = 0.90 | +3.8 % |
+| LRBL | 1.018 | 0.35 + 0.55 = 0.90 | +13.1 % |
+| WWL | 2.862 | 1.6 + 1.1 = 2.7 | +6.0 % |
+| RWL | 1.069 | 0.7 + 1.1 = 1.8 | -40.6 % |
+
+The cut's values miss by more than 5 % on four lines; the bound is not eased. The values the
+drawn cell gives are the left column: once the drawn cells carry their own wires (the
+integration below), a load cell must carry all of it (LOAD WBL 0.95, LRBL 1.02, WWL 2.86,
+RWL 1.07 fF); the lead updates the cut. RWL is far lighter than planned: the cell is 3.135 um
+wide, not 5.5 um, and RWL is one met1 line. The write bitline is heavier: 1.0 fF a cell of
+which 0.22 fF couples WBL to WBLB and 0.26 fF to the WWL strap (the extraction of
+`signoff extract signoff/tobline_lsbd.toml tobline_bitcell`), and each write bitline also
+carries 25 um of met2 through the slice (about 6 fF; F12).
+
+## The planted layout fault
+
+`tests/faults/bitcell_missing_gate_contact.patch` drops the poly contact of the bitcell's Q
+gate from the script's list of contacts (a slip a designer can make): the gate of PU2, PD2 and
+the read device floats, and `signoff run signoff/tobline_bitcell.toml` reports it caught by
+LVS ("11 nets in the layout, 10 in the schematic ... unmatched nets of the schematic: q").
+
+## Integration with the macro
+
+The last commit of this branch gives tobline_bitcell and tobline_lsbd their layout keys in
+`signoff/tobline.toml` and removes the wire loads the drawn cells replace; its runs and what
+they print are in that commit's section below.
+
+## Not done
+
+- The slice is 25.4 um tall: every write bitline carries 6 fF of wire through it, and G0 and
+  G1 (5.2 and 5.6 fF of wire) run its whole height to reach the pull-ups above and the
+  pull-downs below, so the drive misses its window at ss_cold (F12). A shorter slice with both
+  nMOS groups next to the NORs is the next layout step.
+- No LEF, no density fill, no antenna check (signoff runs none for these blocks); the core has
+  no wordline driver, column select or local read drawn (second release: the core only).
+- write_energy, and so the growth g of R16, was not run on the extracted cells.
