@@ -175,22 +175,26 @@ def bitcell():
 # tobline_lsbd: the slice on the cell's pitch (3.135 um), drawn as a column of rows 0.385 um
 # apart (a gate row, then a contact row): P devices on the left (x 0.30), N on the right
 # (x 1.55), every gate contacted in the lane between them (x 1.25). The slice's nwell keeps
-# 1.27 um from both edges (the bitcells' VDDA nwell ends there), so its top and bottom hold
-# only nMOS: the pull-ups to VDD-Vtn and the equalizer above, the pull-downs below.
-# VDD runs on a li spine at the P-side edge (shared with the mirrored slice), VSS on a li
-# spine right of N; met1 rails VDD, VSS and the lines CLEI, DRNB cross the slice; met2 tracks
-# carry WBL, WBLB (through), SEL, G1 and the local nets; G0 (top to bottom) runs on met3.
+# 1.27 um from both edges (the bitcells' VDDA nwell ends there), so its top holds only nMOS:
+# the pull-ups to VDD-Vtn, the equalizer and the pull-downs, in one strip. The two NORs that
+# make G1 and G0 sit right below them and the NAND pair right below the NORs, so that G1 and
+# G0 (which swing in every slice on every write) stay short; then the pMOS pull-ups, the
+# data select and SEL's inverter. VDD runs on a li spine at the P-side edge (shared with the
+# mirrored slice), VSS on a li spine right of N; met1 rails VDD, VSS and the lines CLEI, DRNB
+# cross the slice; met2 tracks carry WBL, WBLB (through), G1, SEL and the local nets; G0 runs
+# on met3.
 # ------------------------------------------------------------------------------------------
 PITCH = 0.385
-NROWS = 64
-LS_M = 0.58                          # edge to the first and last row
-LS_H = 2 * LS_M + (NROWS - 1) * PITCH
+NROWS = 63                           # rows 0-62
+LS_M, LS_B = 0.58, 1.595             # top edge to row 0; row 62 to the bottom edge (nwell)
+LS_H = LS_M + (NROWS - 1) * PITCH + LS_B
 LPX0 = 0.30                          # P column left edge (W 0.42, 0.63 in the NORs)
 LNX0, LNX1 = 1.55, 1.97              # N column (W 0.42)
 PLX, NLX, MID = 0.425, 1.76, 1.25    # P and N contact x, gate-contact lane x
 # met2 tracks; G1 (which swings as WBLB falls) on the outer one, SEL (static in a write) between
-T_P1, T_P2, T_C, T_R1, T_R2 = 0.40, 0.85, 1.25, 2.92, 2.57
+T_P1, T_P2, T_C, T_R1, T_R2 = 0.40, 0.80, 1.25, 2.92, 2.57
 VSX0, VSX1 = 2.30, 2.47              # VSS li spine
+JX0, JX1 = 2.05, 2.28                # met1 jogs right of N (a net's N contact to its P contact)
 
 
 def ry(i):
@@ -213,6 +217,7 @@ def lsbd():
         via(x, y)
         b(M2, x - 0.14, y - 0.185, x + 0.14, y + 0.185)
         c.sq((69, 44), x, y, 0.1)
+        b((70, 20), x - 0.165, y - 0.165, max(x + 0.165, MID + 0.15), y + 0.165)
 
     def m1bar(y, mc=(), vias=(), x0=None, x1=None, tall=False):
         e = 0.13 if tall else 0.16
@@ -225,45 +230,49 @@ def lsbd():
         for x in vias:
             via(x, y, tall)
 
+    def jog(i0, i1):                  # met1 from row i0's bar down to row i1's, right of N
+        b(M1, JX0, ry(i1) - 0.115, JX1, ry(i0) + 0.115)
+
     # --- diffusion: (first row, last row, width) ---
-    psegs = [(9, 13, 0.42), (15, 19, 0.42), (21, 29, 0.42), (31, 35, 0.63), (37, 43, 0.42),
-             (45, 53, 0.42), (55, 57, 0.42)]
-    nsegs = [(0, 6), (21, 29), (31, 43), (45, 53), (55, 57), (59, 63)]
+    psegs = [(12, 16, 0.63), (18, 24, 0.42), (26, 34, 0.42), (36, 40, 0.42), (44, 48, 0.42),
+             (50, 58, 0.42), (60, 62, 0.42)]
+    nsegs = [(0, 10), (12, 24), (26, 34), (50, 58), (60, 62)]
     for (i0, i1, w) in psegs:
         b(DIFF, LPX0, ry(i1) - 0.145, LPX0 + w, ry(i0) + 0.145)
-    b(DIFF, LPX0, ry(41) + 0.06, LPX0 + 0.63, ry(37) + 0.145)     # G0 NOR's pMOS, W 0.63
+    b(DIFF, LPX0, ry(22) + 0.06, LPX0 + 0.63, ry(18) + 0.145)     # G0 NOR's pMOS, W 0.63
     for (i0, i1) in nsegs:
         b(DIFF, LNX0, ry(i1) - 0.145, LNX1, ry(i0) + 0.145)
     # --- wells, taps, implants ---
-    b(NWELL, -0.305, ry(59) - 0.385, LPX0 + 0.63 + 0.18, ry(7) + 0.385)
-    for i in (7, 59):                 # ntaps under the VDD spine
-        b(TAP, -0.125, ry(i) - 0.205, 0.125, ry(i) + 0.205)
-        b(NSDM, -0.25, ry(i) - 0.33, 0.25, ry(i) + 0.33)
-        c.sq(LICON, 0.0, ry(i))
-    for i in (14, 46):                # ptaps under the VSS spine
+    b(NWELL, -0.305, ry(62) - 0.325, LPX0 + 0.63 + 0.18, ry(12) + 0.325)
+    b(TAP, -0.125, ry(42) - 0.205, 0.125, ry(42) + 0.205)          # ntap under the VDD spine
+    b(NSDM, -0.25, ry(42) - 0.33, 0.25, ry(42) + 0.33)
+    c.sq(LICON, 0.0, ry(42))
+    for i in (11, 43):                # ptaps under the VSS spine
         b(TAP, VSX0 - 0.04, ry(i) - 0.205, VSX1 + 0.04, ry(i) + 0.205)
         b(PSDM, VSX0 - 0.165, ry(i) - 0.33, VSX1 + 0.165, ry(i) + 0.33)
         c.sq(LICON, (VSX0 + VSX1) / 2, ry(i))
-    b(PSDM, 0.0, ry(57) - 0.27, LPX0 + 0.63 + 0.125, ry(9) + 0.27)
+    b(PSDM, 0.0, ry(62) - 0.27, LPX0 + 0.63 + 0.125, ry(12) + 0.27)
+    c.cut(PSDM, -0.25, ry(42) - 0.33, 0.25, ry(42) + 0.33)
     b(NSDM, LNX0 - 0.125, 0.0, LNX1 + 0.125, LS_H)        # meets the cells' nsdm
     # --- gates: (row, columns, net); every gate 0.15 long ---
-    gates = [(1, "N", "G0"), (3, "N", "G1"), (5, "N", "CLEI"),
-             (10, "P", "P1B"), (12, "P", "P1B"), (16, "P", "P0B"), (18, "P", "P0B"),
-             (22, "PN", "G1"), (24, "PN", "SEL"), (26, "PN", "SEL"), (28, "PN", "G0"),
-             (32, "PN", "XB"), (34, "PN", "DRNB"), (38, "PN", "DRNB"), (40, "PN", "X"),
-             (42, "PN", "XB"), (46, "PN", "DIN"), (48, "PN", "SEL"), (50, "PN", "SELB"),
-             (52, "PN", "LD"), (56, "PN", "SEL"), (60, "N", "G0"), (62, "N", "G1")]
+    gates = [(1, "N", "G0"), (3, "N", "G1"), (5, "N", "CLEI"), (7, "N", "G1"), (9, "N", "G0"),
+             (13, "PN", "XB"), (15, "PN", "DRNB"), (19, "PN", "DRNB"), (21, "PN", "X"),
+             (23, "PN", "XB"),
+             (27, "PN", "G0"), (29, "PN", "SEL"), (31, "PN", "SEL"), (33, "PN", "G1"),
+             (37, "P", "P0B"), (39, "P", "P0B"), (45, "P", "P1B"), (47, "P", "P1B"),
+             (51, "PN", "DIN"), (53, "PN", "SEL"), (55, "PN", "SELB"), (57, "PN", "LD"),
+             (61, "PN", "SEL")]
     for (i, cols, net) in gates:
         x0 = LPX0 - 0.13 if "P" in cols else MID - 0.165
         x1 = LNX1 + 0.13 if "N" in cols else MID + 0.165
         b(POLY, x0, ry(i) - 0.075, x1, ry(i) + 0.075)
-    for (i0, i1) in [(10, 12), (16, 18), (24, 26)]:      # gate pairs joined by their contact
+    for (i0, i1) in [(37, 39), (45, 47), (29, 31)]:      # gate pairs joined by their contact
         b(POLY, MID - 0.165, ry(i1) - 0.075, MID + 0.165, ry(i0) + 0.075)
-    b(POLY, MID - 0.075, ry(38), MID + 0.075, ry(34))    # the two DRNB gates
+    b(POLY, MID - 0.075, ry(19), MID + 0.075, ry(15))    # the two DRNB gates
     # --- gate contacts in the lane, and where each goes ---
-    pads = [(1, "G0"), (3, "G1"), (5, "CLEI"), (11, "P1B"), (17, "P0B"), (22, "G1"), (25, "SEL"),
-            (28, "G0"), (32, "XB"), (36, "DRNB"), (40, "X"), (42, "XB"), (46, "DIN"),
-            (48, "SEL"), (50, "SELB"), (52, "LD"), (56, "SEL"), (60, "G0"), (62, "G1")]
+    pads = [(1, "G0"), (3, "G1"), (5, "CLEI"), (7, "G1"), (9, "G0"), (13, "XB"), (17, "DRNB"),
+            (21, "X"), (23, "XB"), (27, "G0"), (30, "SEL"), (33, "G1"), (38, "P0B"), (46, "P1B"),
+            (51, "DIN"), (53, "SEL"), (55, "SELB"), (57, "LD"), (61, "SEL")]
     for (i, net) in pads:
         y = ry(i)
         b(POLY, MID - 0.165, y - 0.135, MID + 0.165, y + 0.135)
@@ -272,35 +281,35 @@ def lsbd():
         b(LI, MID - 0.165, y - 0.085, MID + 0.165, y + 0.085)
         c.sq(MCON, MID, y)
         b(M1, MID - 0.145, y - 0.115, MID + 0.145, y + 0.115)
-        if net == "G0":
-            via3(MID - (0.10 if i == 60 else 0.0), y)     # clear of the WBL via above
+        if net == "G0":               # clear of a WBL via on the next row
+            via3(MID - (0.10 if i == 9 else 0.0), y)
         elif net == "G1":             # the slices' G1 vias face each other across the edge
             m1bar(y, vias=(T_R1,), x0=MID - 0.145, tall=True)
         elif net == "SEL":
             m1bar(y, vias=(T_R2,), x0=MID - 0.145)
-        elif net in ("P0B", "XB"):
+        elif net == "XB":
             m1bar(y, vias=(T_P1,), x1=MID + 0.145)
-        elif net in ("P1B", "X"):
+        elif net in ("X", "P0B"):
             m1bar(y, vias=(T_P2,), x1=MID + 0.145)
-        elif net in ("DIN", "SELB"):
+        elif net in ("DIN", "SELB", "P1B"):
             via(T_C, y)
         elif net in ("CLEI", "DRNB"):
             b(M1, -0.15, y - 0.115, BW + 0.15, y + 0.115)
         else:                         # LD: a met1 pin
             b(M1, MID - 0.25, y - 0.115, MID + 0.25, y + 0.115)
     # --- diffusion contacts: (row, column, net) ---
-    cons = [(0, "N", "WBLB"), (2, "N", "VDD"), (4, "N", "WBL"), (6, "N", "WBLB"),
-            (9, "P", "WBL"), (11, "P", "VDD"), (13, "P", "WBL"),
-            (15, "P", "WBLB"), (17, "P", "VDD"), (19, "P", "WBLB"),
-            (21, "P", "VDD"), (21, "N", "P1B"), (23, "P", "P1B"), (25, "P", "VDD"), (25, "N", "VSS"),
-            (27, "P", "P0B"), (29, "P", "VDD"), (29, "N", "P0B"),
-            (31, "P", "VDD"), (31, "N", "VSS"), (33, "N", "G1"), (35, "P", "G1"), (35, "N", "VSS"),
-            (37, "P", "G0"), (37, "N", "VSS"), (39, "N", "G0"), (41, "P", "VDD"), (41, "N", "VSS"),
-            (43, "P", "X"), (43, "N", "X"),
-            (45, "P", "AX"), (45, "N", "VSS"), (47, "P", "VDD"), (49, "P", "AX"), (49, "N", "XB"),
-            (51, "P", "XB"), (53, "P", "AX"), (53, "N", "VSS"),
-            (55, "P", "VDD"), (55, "N", "VSS"), (57, "P", "SELB"), (57, "N", "SELB"),
-            (59, "N", "WBL"), (61, "N", "VSS"), (63, "N", "WBLB")]
+    cons = [(0, "N", "WBLB"), (2, "N", "VDD"), (4, "N", "WBL"), (6, "N", "WBLB"), (8, "N", "VSS"),
+            (10, "N", "WBL"),
+            (12, "P", "VDD"), (12, "N", "VSS"), (14, "N", "G1"), (16, "P", "G1"), (16, "N", "VSS"),
+            (18, "P", "G0"), (18, "N", "VSS"), (20, "N", "G0"), (22, "P", "VDD"), (22, "N", "VSS"),
+            (24, "P", "X"), (24, "N", "X"),
+            (26, "P", "VDD"), (26, "N", "P0B"), (28, "P", "P0B"), (30, "P", "VDD"), (30, "N", "VSS"),
+            (32, "P", "P1B"), (34, "P", "VDD"), (34, "N", "P1B"),
+            (36, "P", "WBLB"), (38, "P", "VDD"), (40, "P", "WBLB"),
+            (44, "P", "WBL"), (46, "P", "VDD"), (48, "P", "WBL"),
+            (50, "P", "AX"), (50, "N", "VSS"), (52, "P", "VDD"), (54, "P", "AX"), (54, "N", "XB"),
+            (56, "P", "XB"), (58, "P", "AX"), (58, "N", "VSS"),
+            (60, "P", "VDD"), (60, "N", "VSS"), (62, "P", "SELB"), (62, "N", "SELB")]
     for (i, col, net) in cons:
         y = ry(i)
         x = PLX if col == "P" else NLX
@@ -312,56 +321,53 @@ def lsbd():
         else:
             b(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
     # met1 and vias of the contacts
-    m1bar(ry(0), mc=(NLX,), vias=(XBLB,))
-    m1bar(ry(4), mc=(NLX,), vias=(XBL,))
-    m1bar(ry(6), mc=(NLX,), vias=(XBLB,))
-    for i in (9, 13):
-        m1bar(ry(i), mc=(PLX,), vias=(XBL,))
-    for i in (15, 19):
+    for i in (0, 6):
+        m1bar(ry(i), mc=(NLX,), vias=(XBLB,))
+    for i in (4, 10):
+        m1bar(ry(i), mc=(NLX,), vias=(XBL,))
+    m1bar(ry(14), mc=(NLX,), vias=(T_R1,), tall=True)      # G1: N contact, via, jog to P
+    jog(14, 16)
+    m1bar(ry(16), mc=(PLX,), x1=JX1)
+    m1bar(ry(18), mc=(PLX,), x1=JX1)                      # G0: P contact, via, jog to N
+    via3(T_C, ry(18))
+    jog(18, 20)
+    m1bar(ry(20), mc=(NLX,), x1=JX1)
+    m1bar(ry(24), mc=(PLX, NLX), vias=(T_P2,))            # X
+    m1bar(ry(26), mc=(NLX,), x1=JX1)                      # P0B: N contact, jog to P, via
+    jog(26, 28)
+    m1bar(ry(28), mc=(PLX,), vias=(T_P2,), x1=JX1)
+    m1bar(ry(32), mc=(PLX,), vias=(T_C,))                 # P1B
+    m1bar(ry(34), mc=(NLX,), vias=(T_C,))
+    for i in (36, 40):
         m1bar(ry(i), mc=(PLX,), vias=(XBLB,))
-    m1bar(ry(21), mc=(NLX,), vias=(T_P2,))
-    m1bar(ry(23), mc=(PLX,), vias=(T_P2,))
-    m1bar(ry(27), mc=(PLX,), vias=(T_P1,))
-    m1bar(ry(29), mc=(NLX,), vias=(T_P1,))
-    m1bar(ry(33), mc=(NLX,), vias=(T_R1,), tall=True)      # G1: N contact, via, jog to P
-    b(M1, 2.05, ry(35) - 0.115, 2.28, ry(33) + 0.115)
-    m1bar(ry(35), mc=(PLX,), x1=2.28)
-    m1bar(ry(37), mc=(PLX,), x1=2.28)                # G0: P contact, via to met3, jog to N
-    via3(T_C, ry(37))
-    b(M1, 2.05, ry(39) - 0.115, 2.28, ry(37) + 0.115)
-    m1bar(ry(39), mc=(NLX,), x1=2.28)
-    m1bar(ry(43), mc=(PLX, NLX), vias=(T_P2,))
-    for i in (45, 49, 53):
+    for i in (44, 48):
+        m1bar(ry(i), mc=(PLX,), vias=(XBL,))
+    for i in (50, 54, 58):                                # AX
         m1bar(ry(i), mc=(PLX,), vias=(T_P2,))
-    m1bar(ry(49), mc=(NLX,), x1=2.28)                # XB: N contact, jog to the P contact
-    b(M1, 2.05, ry(51) - 0.115, 2.28, ry(49) + 0.115)
-    m1bar(ry(51), mc=(PLX,), vias=(T_P1,), x1=2.28)
-    m1bar(ry(57), mc=(PLX, NLX), vias=(T_C,))
-    m1bar(ry(59), mc=(NLX,), vias=(XBL,))
-    m1bar(ry(63), mc=(NLX,), vias=(XBLB,))
+    m1bar(ry(54), mc=(NLX,), x1=JX1)                      # XB: N contact, jog to P, via
+    jog(54, 56)
+    m1bar(ry(56), mc=(PLX,), vias=(T_P1,), x1=JX1)
+    m1bar(ry(62), mc=(PLX, NLX), vias=(T_C,))             # SELB
     # --- supplies: li spines, met1 rails ---
-    b(LI, -0.085, ry(59) - 0.165, 0.085, ry(2) + 0.085)       # VDD
-    b(LI, VSX0, ry(61) - 0.085, VSX1, ry(14) + 0.165)         # VSS
-    b(M1, -0.15, ry(20) - 0.115, BW + 0.15, ry(20) + 0.115)   # VDD rail
-    c.sq(MCON, 0.0, ry(20))
-    b(M1, -0.15, ry(44) - 0.115, BW + 0.15, ry(44) + 0.115)   # VSS rail
-    c.sq(MCON, (VSX0 + VSX1) / 2, ry(44))
+    b(LI, -0.085, ry(60) - 0.085, 0.085, ry(2) + 0.085)       # VDD
+    b(LI, VSX0, ry(60) - 0.085, VSX1, ry(8) + 0.085)          # VSS
+    b(M1, -0.15, ry(35) - 0.115, BW + 0.15, ry(35) + 0.115)   # VDD rail
+    c.sq(MCON, 0.0, ry(35))
+    b(M1, -0.15, ry(49) - 0.115, BW + 0.15, ry(49) + 0.115)   # VSS rail
+    c.sq(MCON, (VSX0 + VSX1) / 2, ry(49))
     # --- met2: bitlines through, tracks; met3: G0 ---
     for x in (XBL, XBLB):
         b(M2, x - 0.07, 0.0, x + 0.07, LS_H)
-    for (x, i0, i1) in [(T_P1, 17, 29), (T_P1, 32, 51), (T_P2, 11, 23), (T_P2, 40, 43),
-                        (T_P2, 45, 53), (T_C, 50, 57), (T_R1, 3, 62), (T_R2, 25, 56)]:
+    for (x, i0, i1) in [(T_R1, 3, 33), (T_R2, 30, 61), (T_P1, 13, 56), (T_P2, 21, 24),
+                        (T_P2, 28, 38), (T_P2, 50, 58), (T_C, 32, 46), (T_C, 55, 62)]:
         b(M2, x - 0.07, ry(i1), x + 0.07, ry(i0))
-    b((70, 20), MID - 0.15, ry(60), MID + 0.15, ry(1))       # G0, 0.30 wide
-    for i in (1, 28, 37, 60):                                  # its via2 landings
-        x = MID - 0.10 if i == 60 else MID
-        b((70, 20), x - 0.165, ry(i) - 0.165, max(x + 0.165, MID + 0.15), ry(i) + 0.165)
+    b((70, 20), MID - 0.15, ry(27), MID + 0.15, ry(1))       # G0, 0.30 wide
     c.flush()
     for (t, lay, x, y) in [("WBL", M2LBL, XBL, LS_H / 2), ("WBLB", M2LBL, XBLB, LS_H / 2),
-                           ("SEL", M2LBL, T_R2, ry(40)), ("DIN", M2LBL, T_C, ry(46)),
-                           ("LD", M1LBL, MID, ry(52)), ("CLEI", M1LBL, BW / 2, ry(5)),
-                           ("DRNB", M1LBL, BW / 2, ry(36)), ("VDD", M1LBL, BW / 2, ry(20)),
-                           ("VSS", M1LBL, BW / 2, ry(44))]:
+                           ("SEL", M2LBL, T_R2, ry(45)), ("DIN", M2LBL, T_C, ry(51)),
+                           ("LD", M1LBL, MID, ry(57)), ("CLEI", M1LBL, BW / 2, ry(5)),
+                           ("DRNB", M1LBL, BW / 2, ry(17)), ("VDD", M1LBL, BW / 2, ry(35)),
+                           ("VSS", M1LBL, BW / 2, ry(49))]:
         c.label(lay, t, x, y)
     return c.cell
 
@@ -422,22 +428,22 @@ def core():
         y = row_y(r)
         strap(y, XS_VDDA)
         strap(y + (-0.46 if flip else 0.46), XS_VSS)
-    strap(ry(44), XS_VSS)
+    strap(ry(49), XS_VSS)
     c.flush()
     lab = c.label
     lab(M2LBL, "VDDA", XS_VDDA, row_y(0))
     lab(M2LBL, "VSS", XS_VSS, row_y(0))
-    lab(M1LBL, "VDD", 8 * BW, ry(20))
+    lab(M1LBL, "VDD", 8 * BW, ry(35))
     lab(M1LBL, "CLEI", 8 * BW, ry(5))
-    lab(M1LBL, "DRNB", 8 * BW, ry(36))
+    lab(M1LBL, "DRNB", 8 * BW, ry(17))
     for col in range(COLS):
         lab(M2LBL, "WBL%d" % col, xl(col, XBL), row_y(0))
         lab(M2LBL, "WBLB%d" % col, xl(col, XBLB), row_y(0))
         lab(M2LBL, "LRBLT%d" % col, xl(col, XLR), row_y(7))
         lab(M2LBL, "LRBLB%d" % col, xl(col, XLR), row_y(8))
-        lab(M2LBL, "LSEL%d" % col, xl(col, T_R2), ry(40))
-        lab(M2LBL, "LDIN%d" % col, xl(col, T_C), ry(46))
-        lab(M1LBL, "LD%d" % col, xl(col, MID), ry(52))
+        lab(M2LBL, "LSEL%d" % col, xl(col, T_R2), ry(45))
+        lab(M2LBL, "LDIN%d" % col, xl(col, T_C), ry(51))
+        lab(M1LBL, "LD%d" % col, xl(col, MID), ry(57))
     for r in range(ROWS):
         lab(M2LBL, "WWL%d" % r, xl(0, GX), row_y(r))
         flip = (r - 7) % 2 == 0 if r < 8 else (r - 8) % 2 == 1
