@@ -191,17 +191,17 @@ release); later runs are named where they are used.
      - Row tobline_core:spec:cut_capacitance (at most 5 % at tt); the core's DRC (KLayout,
        Magic) and LVS pass (``signoff run signoff/tobline_core.toml -j 2``, 2026-12-23). Open:
        the cut misses by 40.6 %: a cell gives WBL 0.952, WBLB 0.934, LRBL 1.018, WWL 2.862,
-       RWL 1.069 fF against 0.90, 0.90, 0.90, 2.7, 1.8 (doc/layout.md); the lead updates the
-       cut.
+       RWL 1.069 fF against 0.90, 0.90, 0.90, 2.7, 1.8 (doc/layout.md; WBL 0.950, WBLB
+       0.932 with the final slice); the lead updates the cut.
    * - L1
-     - The drawn LSBD slice (25.4 um tall) at ss_cold: DRNB to the written pair's low side at
-       10 % of VDD takes 2.68 ns with extracted slice and cells, against the 2.3 ns from DRNI to
-       WWL open; without wires it takes 0.89 ns (doc/failures.md, F12).
+     - The first drawn LSBD slice (25.4 um tall) at ss_cold: DRNB to the written pair's low side
+       at 10 % of VDD took 2.83 ns with extracted slice and cells, against the 2.3 ns from DRNI
+       to WWL open; without wires it takes 0.89 ns (doc/failures.md, F12).
      - serious
-     - Open: G0 and G1 run the slice's height (5.2, 5.6 fF); the next slice puts both nMOS groups
-       next to the NORs and is shorter. Tried: bitlines spread, G1 away from WBLB (2.83 to
-       2.68 ns).
-     - Row tobline_lsbd:spec:drive_time (at most 2.3 ns at ss_cold), signoff/pending.
+     - G0 and G1 ran the slice's height (5.2, 5.6 fF): the nMOS groups now sit together next to
+       the NORs (3.2, 4.0 fF); the write bitlines spread apart and G1 moved off WBLB's side.
+     - Row tobline_lsbd:spec:drive_time (at most 2.3 ns at ss_cold): 2.20 ns
+       (``signoff run signoff/tobline_lsbd.toml -j 2``, 2026-12-23), 0.1 ns in hand.
    * - P1
      - Review of the plan changes (one reviewer with the specification and the changed plan
        only; single-device and race decks of its own in the kit). ss_cold, a half-selected cell

@@ -149,7 +149,7 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
 - Fix: two segments with a break row between the NORs; the two DRNB gates are joined by poly
   through the break, where one contact meets the DRNB line. LVS then matched.
 
-## F12. The drawn LSBD slice misses its drive window at ss_cold
+## F12. The first drawn LSBD slice missed its drive window at ss_cold
 - Seen: row drive_time of signoff/tobline_lsbd.toml, `signoff sim signoff/tobline_lsbd.toml
   lsbd_drive --corner ss_cold` (2026-12-23): DRNB's fall to the written pair's low side at
   10 % of VDD takes 2.83 ns
@@ -166,8 +166,12 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
   cell); G1 moved to the outer met2 track, away from WBLB (it had 2.4 fF to WBLB), and G0's
   met3 at its minimum width (2.77 to 2.68 ns; `signoff run signoff/tobline_lsbd.toml -j 2`
   prints 2.68 ns).
-- Open (signoff/pending): a slice with both nMOS groups next to the NORs, so that G0 and G1 are
-  short, and a shorter slice for the bitlines; or stronger NOR pull-ups, a schematic change.
+- Fix: the slice reordered: the nMOS pull-ups, equalizer and pull-downs in one strip at its
+  nwell-free top, the NORs right below and the NAND pair below them, so that G0 and G1 run a
+  third of the slice (3.2 and 4.0 fF of wire). Then 2.20 ns at ss_cold, 1.03 ns at tt
+  (`signoff run signoff/tobline_lsbd.toml -j 2`, 2026-12-23), inside the 2.3 ns window by
+  0.1 ns; the slice grew from 25.4 to 26.0 um. G0 and G1 swing in all 16 slices on every
+  write, so the shorter wires also save about 40 fJ a write (1.8 fF less a slice, at 1.2 V).
 
 ## F13. The core failed KLayout's DRC though its cells passed alone
 - Seen: `signoff run signoff/tobline_core.toml --only drc,lvs` (2026-12-23): npc.2 (224) and

@@ -19,8 +19,8 @@ poly, li and met1 to met3, in the kit's colours.
 | Block | Pitch (x by y) | Area | Note |
 |---|---|---|---|
 | tobline_bitcell | 3.135 x 3.12 um | 9.78 um2 | target 15 um2; its bounding box, with the contacts it shares across its edges, is 13.27 um2 (`tobline_bitcell.area_um2`) |
-| tobline_lsbd | 3.135 x 25.415 um | 79.7 um2 | one a column; bounding box 91.24 um2 |
-| tobline_core | 51.6 x 75.9 um (bounding box) | 3,915.5 um2 | `tobline_core.area_um2`, the straps included: 0.0039 mm2 against the 0.01 mm2 target |
+| tobline_lsbd | 3.135 x 26.045 um | 81.7 um2 | one a column; bounding box 93.50 um2 |
+| tobline_core | 51.6 x 76.5 um (bounding box) | 3,948 um2 | `tobline_core.area_um2`, the straps included: 0.0039 mm2 against the 0.01 mm2 target |
 
 ## How the rules were met
 
@@ -42,10 +42,14 @@ poly, li and met1 to met3, in the kit's colours.
   is what lets a via's met1 pad sit beside a met1 bar on the next row. The two 0.84 um
   pull-ups are two fingers of 0.42 um each (LVS merges parallel devices). The slice's nwell
   (VDD) keeps 1.27 um from both edges, where the cells' VDDA nwell ends, so the top of the slice
-  holds only the pull-ups to VDD-Vtn and the equalizer, its bottom only the pull-downs. VDD
-  runs on a li spine at the P-side edge, VSS on a li spine right of N; met1 rails VDD and VSS
-  and the lines CLEI and DRNB cross the slice; WBL and WBLB pass through on met2; G0 runs on
-  met3, G1 and SEL on met2 tracks.
+  holds only nMOS: the pull-ups to VDD-Vtn, the equalizer and the pull-downs, in one strip.
+  The NORs that make G1 and G0 sit right below that strip and the NAND pair right below the
+  NORs, so that G1 and G0, which swing in every slice on every write, stay short (3.2 and
+  4.0 fF of extracted wire; 5.2 and 5.6 fF when the pull-downs sat at the slice's bottom,
+  F12); then the pMOS pull-ups, the data select and SEL's inverter, and 1.6 um of slice
+  without nwell at the bottom. VDD runs on a li spine at the P-side edge, VSS on a li spine
+  right of N; met1 rails VDD and VSS and the lines CLEI and DRNB cross the slice; WBL and WBLB
+  pass through on met2; G0 runs on met3, G1, SEL and the local nets on met2 tracks.
 - **Core.** Rows 0-7 above the slices and 8-15 below, each pair of rows mirrored about the edge
   they share; rows 7 and 8 face the slices with their WBL contacts. Met2 straps left of column 0
   join the rows' VDDA rails and VSS rails (and the slices' VSS rail). Pins are labelled on
@@ -60,30 +64,30 @@ poly, li and met1 to met3, in the kit's colours.
 | Command | Wall | Result |
 |---|---|---|
 | `signoff run signoff/tobline_bitcell.toml -j 2` | 4 s | SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matches, extraction; read_current 12.66 uA at ss_cold (at least 10.6), 26.76 uA at tt, 50.67 uA at ff_hot; the planted fault (below) caught by LVS |
-| `signoff run signoff/tobline_lsbd.toml -j 2` | 4 s | SIGNOFF FAIL on spec only: DRC, LVS and extraction pass for the slice and the cell; drive_time 2.68 ns at ss_cold against at most 2.3 ns (doc/failures.md, F12) |
-| `signoff run signoff/tobline_core.toml -j 2` | 55 s, 2.2 GB | SIGNOFF FAIL on spec only: DRC clean in KLayout and Magic, LVS matches (2,640 devices, 1,141 nets), extraction; cut_capacitance 40.6 % at tt against at most 5 % (below) |
+| `signoff run signoff/tobline_lsbd.toml -j 2` | 4 s | SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matches, extraction, for the slice and the cell; drive_time 2.20 ns at ss_cold (at most 2.3 ns; the selected high side reaches 90 % of VDD at 3.12 ns); 1.03 ns at tt |
+| `signoff run signoff/tobline_core.toml -j 2` | 43 s, 2.2 GB | SIGNOFF OPEN (spec on the open list): DRC clean in KLayout and Magic, LVS matches (2,640 devices, 1,141 nets), extraction; cut_capacitance 40.6 % at tt against at most 5 % (below) |
 
 The core's bench, `benches/core_caps.sp` (written by `tools/gen_levels.py`), charges each line
 of column 7 and row 4 of the extracted core with a 0-to-VDD ramp of 0.5 ns while every other
 pin is held, and takes the charge its source delivers; a write bitline's slice is subtracted
-(an extracted slice alone, biased alike). One run at tt: 54 s, 2.2 GB.
+(an extracted slice alone, biased alike). One run at tt: 43 s, 2.2 GB.
 
 | Line | Extracted, a cell (fF) | The cut now: LOAD + wire load (fF) | Error |
 |---|---|---|---|
-| WBL | 0.952 | 0.35 + 0.55 = 0.90 | +5.7 % |
-| WBLB | 0.934 | 0.35 + 0.55 = 0.90 | +3.8 % |
+| WBL | 0.950 | 0.35 + 0.55 = 0.90 | +5.5 % |
+| WBLB | 0.932 | 0.35 + 0.55 = 0.90 | +3.6 % |
 | LRBL | 1.018 | 0.35 + 0.55 = 0.90 | +13.1 % |
 | WWL | 2.862 | 1.6 + 1.1 = 2.7 | +6.0 % |
 | RWL | 1.069 | 0.7 + 1.1 = 1.8 | -40.6 % |
 
 The cut's values miss by more than 5 % on four lines; the bound is not eased. The values the
 drawn cell gives are the left column: once the drawn cells carry their own wires (the
-integration below), a load cell must carry all of it (LOAD WBL 0.95, LRBL 1.02, WWL 2.86,
-RWL 1.07 fF); the lead updates the cut. RWL is far lighter than planned: the cell is 3.135 um
+integration below), a load cell must carry all of it (LOAD WBL 0.95, WBLB 0.93, LRBL 1.02,
+WWL 2.86, RWL 1.07 fF); the lead updates the cut. RWL is far lighter than planned: the cell is 3.135 um
 wide, not 5.5 um, and RWL is one met1 line. The write bitline is heavier: 1.0 fF a cell of
 which 0.22 fF couples WBL to WBLB and 0.26 fF to the WWL strap (the extraction of
 `signoff extract signoff/tobline_lsbd.toml tobline_bitcell`), and each write bitline also
-carries 25 um of met2 through the slice (about 6 fF; F12).
+carries 26 um of met2 through the slice (5.6 fF of extracted wire).
 
 ## The planted layout fault
 
@@ -100,10 +104,10 @@ they print are in that commit's section below.
 
 ## Not done
 
-- The slice is 25.4 um tall: every write bitline carries 6 fF of wire through it, and G0 and
-  G1 (5.2 and 5.6 fF of wire) run its whole height to reach the pull-ups above and the
-  pull-downs below, so the drive misses its window at ss_cold (F12). A shorter slice with both
-  nMOS groups next to the NORs is the next layout step.
+- The slice is 26 um tall, as tall as half the array: every write bitline carries 5.6 fF of
+  wire through it (about a quarter of its load), and the drive meets its ss_cold window by
+  0.1 ns only. A shorter slice (the nwell-free 1.6 um at its bottom, the two pull-up fingers
+  as one 0.84 um device beside an empty N column) is the next layout step.
 - No LEF, no density fill, no antenna check (signoff runs none for these blocks); the core has
   no wordline driver, column select or local read drawn (second release: the core only).
 - write_energy, and so the growth g of R16, was not run on the extracted cells.
