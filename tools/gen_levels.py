@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes the levels above the leaf blocks, which the decks include:
 
-  spice/top/tobline_array.spice   16 x 16 tobline_bitcell with wire loads per cell
+  spice/top/tobline_array.spice   16 x 16 tobline_bitcell (drawn: their wires are extracted)
   spice/top/tobline_macro.spice   the macro: array, wordline driver, column select,
                                   16 local reads and LSBD slices, replica, 4 sense stages
   spice/top/tobline_cut.spice     the cut: the written row (0) and the judged column (15)
@@ -12,16 +12,14 @@
   spice/top/tobline_core.spice    the drawn core's schematic for LVS: 16 x 16 cells split
                                   about the row of 16 LSBD slices, devices only
   benches/core_caps.sp            the drawn core's line capacitances a cell against the cut's
-                                  (LOAD below plus the wire loads C_BL, C_WL) [R19]
+                                  (its load cell, LOAD below) [R19]
 
 Run from the project's root: python3 tools/gen_levels.py
 """
 
 ROWS, COLS, GROUPS = 16, 16, 4
-# wire load per cell and line, from the planned cell of about 5.5 um x 2.7 um (15 um2)
-# at about 0.2 fF/um for a minimum metal line with its neighbours
-C_BL = "0.55f"    # 2.7 um of write or local read bitline per cell
-C_WL = "1.1f"     # 5.5 um of wordline per cell
+# The bitcell and the LSBD slice are drawn (layout/tobline_core.py) and simulated extracted, so
+# the array has no wire loads of its own: each cell's wires are in its extracted netlist.
 # long lines of the middle strip: 16 columns x 5.5 um = 88 um; a group is 22 um
 C_ROWLINE = "17.6f"
 C_GROUP = "4.4f"
@@ -41,10 +39,11 @@ def seq(prefix, n):
     return [f"{prefix}{k}" for k in range(n)]
 
 
-# A load cell keeps the capacitance that a cell puts on its ports, from the device sizes of
-# tobline_bitcell: junction and overlap of a 0.42 um access device on each WBL, of a 0.42 um
-# read device on LRBL (about 0.34 fF each at tt); two access gates (0.42/0.30) on WWL, one
-# read gate (0.42/0.15) on RWL.
+# A load cell keeps the capacitance that a cell puts on its ports. These values were set from
+# the device sizes of tobline_bitcell before it was drawn (junction and overlap of a 0.42 um
+# access device on each WBL, of a 0.42 um read device on LRBL; two access gates on WWL, one
+# read gate on RWL), with no wire: the drawn cell's values, wire included, are in doc/layout.md
+# (benches/core_caps.sp measures them) and replace these when the cut is updated.
 LOAD = {"WBL": "0.35f", "LRBL": "0.35f", "WWL": "1.6f", "RWL": "0.7f"}
 CUT_ROW, CUT_COL = 0, 15   # farthest from the LSBD row and from the wordline driver
 
@@ -54,19 +53,14 @@ def array(name="tobline_array", full=lambda r, c: True):
              + seq("WWL", ROWS) + seq("RWL", ROWS) + ["VDDA", "VSS"])
     out = [HEAD.rstrip(),
            "* tobline_array: 16 rows x 16 columns of tobline_bitcell, each its own instance (one",
-           "* mismatch draw each), with wire loads per cell. Rows 0-7 read into LRBLT<c>, rows",
-           "* 8-15 into LRBLB<c>.",
+           "* mismatch draw each; the cells are drawn, so their wires come with their extracted",
+           "* netlists. Rows 0-7 read into LRBLT<c>, rows 8-15 into LRBLB<c>.",
            f".subckt {name}"] + wrap(ports)
     for r in range(ROWS):
         half = "LRBLT" if r < 8 else "LRBLB"
         for c in range(COLS):
             cell = "tobline_bitcell" if full(r, c) else "tobline_loadcell"
             out.append(f"Xr{r}c{c} WBL{c} WBLB{c} {half}{c} WWL{r} RWL{r} VDDA VSS {cell}")
-            out.append(f"Cb{r}_{c} WBL{c} VSS {C_BL}")
-            out.append(f"Cbb{r}_{c} WBLB{c} VSS {C_BL}")
-            out.append(f"Cr{r}_{c} {half}{c} VSS {C_BL}")
-            out.append(f"Cw{r}_{c} WWL{r} VSS {C_WL}")
-            out.append(f"Crw{r}_{c} RWL{r} VSS {C_WL}")
     out.append(f".ends {name}")
     return "\n".join(out) + "\n"
 
@@ -106,8 +100,12 @@ def macro(name, driver, about, core="tobline_array"):
         out.append(f"Xwd{c} WBL{c} WBLB{c} LD{c} DIN{g} SEL{p} CLEI DRNB VDD VSS {driver}")
     for g in range(GROUPS):
         out.append(f"Xsa{g} GRBL{g} RDES DOUT{g} VDD VSS tobline_sense")
-    out.append("* wire loads of the strip's long lines (88 um) and of each group's lines (22 um)")
-    for net in seq("SEL", 4) + seq("RDEC", 4) + ["RDES", "CLEI", "DRNB", "PCHBT", "PCHBB"]:
+    out.append("* wire loads of the strip's long lines (88 um) and of each group's lines (22 um);")
+    out.append("* CLEI and DRNB are drawn across the LSBD slices" if driver == "tobline_lsbd"
+               else "* (CLEI and DRNB drawn in Tobline's slices, not in this driver's)")
+    drawn = ["CLEI", "DRNB"] if driver == "tobline_lsbd" else []
+    for net in [n for n in seq("SEL", 4) + seq("RDEC", 4) + ["RDES", "CLEI", "DRNB", "PCHBT", "PCHBB"]
+                if n not in drawn]:
         out.append(f"Cw_{net} {net} VSS {C_ROWLINE}")
     for net in seq("GRBL", GROUPS) + seq("DIN", GROUPS):
         out.append(f"Cw_{net} {net} VSS {C_GROUP}")
@@ -155,11 +153,10 @@ def core_caps():
     """The core's own bench (signoff/tobline_core.toml): each line of one interior column and
     row of the extracted core is charged by a 0-to-VDD ramp while every other pin is held, and
     the charge its source delivers gives its capacitance; a line's share a cell is set beside
-    the value the cut gives that cell (LOAD plus the wire load), and the worst error is printed."""
+    the value the cut gives that cell (its load cell, LOAD), and the worst error is printed."""
     col, row, ramp, win = 7, 4, 0.5e-9, 2e-9
-    cut = {"wbl": femto(LOAD["WBL"]) + femto(C_BL), "wblb": femto(LOAD["WBL"]) + femto(C_BL),
-           "lrbl": femto(LOAD["LRBL"]) + femto(C_BL), "wwl": femto(LOAD["WWL"]) + femto(C_WL),
-           "rwl": femto(LOAD["RWL"]) + femto(C_WL)}
+    cut = {"wbl": femto(LOAD["WBL"]), "wblb": femto(LOAD["WBL"]), "lrbl": femto(LOAD["LRBL"]),
+           "wwl": femto(LOAD["WWL"]), "rwl": femto(LOAD["RWL"])}
     # line: (pin of the core, cells on it, the slice's own pin to subtract or None)
     lines = [("wbl", f"WBL{col}", COLS, "SWBL"), ("wblb", f"WBLB{col}", COLS, "SWBLB"),
              ("lrbl", f"LRBLT{col}", 8, None), ("wwl", f"WWL{row}", COLS, None),
@@ -182,7 +179,7 @@ def core_caps():
            "* charge its source delivers over the window, over VDD, is its capacitance. A write",
            "* bitline also carries its LSBD slice: an extracted slice alone, biased alike, has its",
            "* WBL/WBLB charged in the same window and is subtracted. Per cell: the line over its",
-           "* cells (16, an LRBL 8). The cut's values are LOAD plus C_BL or C_WL of",
+           "* cells (16, an LRBL 8). The cut's values are its load cell's, LOAD of",
            "* tools/gen_levels.py. worst_err_pct is the largest |extracted - cut| / cut (R19).",
            "",
            "Xcore"] + wrap([p.lower() if p in [l[1] for l in lines] else "h_" + p for p in CORE_PORTS]

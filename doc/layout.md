@@ -99,8 +99,26 @@ LVS ("11 nets in the layout, 10 in the schematic ... unmatched nets of the schem
 ## Integration with the macro
 
 The last commit of this branch gives tobline_bitcell and tobline_lsbd their layout keys in
-`signoff/tobline.toml` and removes the wire loads the drawn cells replace; its runs and what
-they print are in that commit's section below.
+`signoff/tobline.toml` (so every bench of the macro simulates them extracted) and removes from
+`tools/gen_levels.py` the wire loads they replace: the array's and the cut's per-cell
+capacitors (Cb, Cbb, Cr, Cw, Crw) and the strip capacitors of CLEI and DRNB (the write-back
+reference keeps its own, its driver is not drawn). `make generated` then rewrites the levels
+and decks. Runs on that commit, nominal devices, 2026-12-23, beside the same runs on the commit
+before it (schematic cells with wire loads):
+
+| Command | Wall, memory | Prints (integrated) | Before |
+|---|---|---|---|
+| `signoff sim signoff/tobline.toml half_select --corner tt --samples 0 --out build/layout/hs` | 11 s, 1.2 GB | flips 0, flips_skew 0, dip_pct 90.77 (1089.3 mV), ldr_margin_ns 0.504, drn_to_wwl_ns 1.280, wwl_to_drn_ns 1.264, drn_to_eq_ns 0.656, wwl_to_pch_ns 1.983 | flips 0, flips_skew 0, dip_pct 96.62, ldr_margin_ns 0.343, drn_to_wwl_ns 1.222, wwl_to_drn_ns 1.305 |
+| `signoff sim signoff/tobline.toml write_margin --corner tt --samples 0 --out build/layout/wm` | 1.4 s, 0.1 GB | margin_mv 444.84 (margin1 445.03, margin0 444.84) | margin_mv 445.24 |
+| the half_select run at `--corner ss_cold` (not asked for; `--out build/layout/hs_ss`) | 12 s, 1.2 GB | flips 0, flips_skew 0, dip_pct 83.12, ldr_margin_ns 1.292, drn_to_wwl_ns 2.391 | flips 0, dip_pct 93.99, ldr_margin_ns 0.911 |
+
+The half-selected cells' high node dips further with the drawn cells (90.8 % of VDDA at tt,
+83.1 % at ss_cold, against the 75 % of the row interlock_dip): the drawn bitlines are heavier
+and the pull-downs take longer to hold the low side. The whole sign-off was not run on the
+integration; with the cut's load cells still at their schematic values (0.35 fF a bitline,
+no wire), the core's row reads 190.7 % (WBL 0.95, LRBL 1.02, WWL 2.86, RWL 1.07 fF a cell
+against LOAD 0.35, 0.35, 1.6, 0.7 fF; `signoff run signoff/tobline_core.toml -j 2`, 42 s), so
+the cut under-loads every line it does not draw in full until LOAD takes the drawn values.
 
 ## Not done
 
