@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes the levels above the leaf blocks, which the decks include:
 
-  spice/top/tobline_array.spice   16 x 16 tobline_bitcell with wire loads per cell
+  spice/top/tobline_array.spice   16 x 16 tobline_bitcell (drawn: their wires are extracted)
   spice/top/tobline_macro.spice   the macro: array, wordline driver, column select,
                                   16 local reads and LSBD slices, replica, 4 sense stages
   spice/top/tobline_cut.spice     the cut: the written row (0) and the judged column (15)
@@ -9,15 +9,17 @@
   spice/top/tobline_macro_cut.spice  the macro on the cut, for the one-write benches
   benches/ref/tobline_refmacro.spice  the write-back reference macro (bench part): the
                                   same, with tobline_refdrv in place of tobline_lsbd
+  spice/top/tobline_core.spice    the drawn core's schematic for LVS: 16 x 16 cells split
+                                  about the row of 16 LSBD slices, devices only
+  benches/core_caps.sp            the drawn core's line capacitances a cell against the cut's
+                                  (its load cell, LOAD below) [R19]
 
 Run from the project's root: python3 tools/gen_levels.py
 """
 
 ROWS, COLS, GROUPS = 16, 16, 4
-# wire load per cell and line, from the planned cell of about 5.5 um x 2.7 um (15 um2)
-# at about 0.2 fF/um for a minimum metal line with its neighbours
-C_BL = "0.55f"    # 2.7 um of write or local read bitline per cell
-C_WL = "1.1f"     # 5.5 um of wordline per cell
+# The bitcell and the LSBD slice are drawn (layout/tobline_core.py) and simulated extracted, so
+# the array has no wire loads of its own: each cell's wires are in its extracted netlist.
 # long lines of the middle strip: 16 columns x 5.5 um = 88 um; a group is 22 um
 C_ROWLINE = "17.6f"
 C_GROUP = "4.4f"
@@ -37,10 +39,11 @@ def seq(prefix, n):
     return [f"{prefix}{k}" for k in range(n)]
 
 
-# A load cell keeps the capacitance that a cell puts on its ports, from the device sizes of
-# tobline_bitcell: junction and overlap of a 0.42 um access device on each WBL, of a 0.42 um
-# read device on LRBL (about 0.34 fF each at tt); two access gates (0.42/0.30) on WWL, one
-# read gate (0.42/0.15) on RWL.
+# A load cell keeps the capacitance that a cell puts on its ports. These values were set from
+# the device sizes of tobline_bitcell before it was drawn (junction and overlap of a 0.42 um
+# access device on each WBL, of a 0.42 um read device on LRBL; two access gates on WWL, one
+# read gate on RWL), with no wire: the drawn cell's values, wire included, are in doc/layout.md
+# (benches/core_caps.sp measures them) and replace these when the cut is updated.
 LOAD = {"WBL": "0.35f", "LRBL": "0.35f", "WWL": "1.6f", "RWL": "0.7f"}
 CUT_ROW, CUT_COL = 0, 15   # farthest from the LSBD row and from the wordline driver
 
@@ -50,19 +53,14 @@ def array(name="tobline_array", full=lambda r, c: True):
              + seq("WWL", ROWS) + seq("RWL", ROWS) + ["VDDA", "VSS"])
     out = [HEAD.rstrip(),
            "* tobline_array: 16 rows x 16 columns of tobline_bitcell, each its own instance (one",
-           "* mismatch draw each), with wire loads per cell. Rows 0-7 read into LRBLT<c>, rows",
-           "* 8-15 into LRBLB<c>.",
+           "* mismatch draw each; the cells are drawn, so their wires come with their extracted",
+           "* netlists. Rows 0-7 read into LRBLT<c>, rows 8-15 into LRBLB<c>.",
            f".subckt {name}"] + wrap(ports)
     for r in range(ROWS):
         half = "LRBLT" if r < 8 else "LRBLB"
         for c in range(COLS):
             cell = "tobline_bitcell" if full(r, c) else "tobline_loadcell"
             out.append(f"Xr{r}c{c} WBL{c} WBLB{c} {half}{c} WWL{r} RWL{r} VDDA VSS {cell}")
-            out.append(f"Cb{r}_{c} WBL{c} VSS {C_BL}")
-            out.append(f"Cbb{r}_{c} WBLB{c} VSS {C_BL}")
-            out.append(f"Cr{r}_{c} {half}{c} VSS {C_BL}")
-            out.append(f"Cw{r}_{c} WWL{r} VSS {C_WL}")
-            out.append(f"Crw{r}_{c} RWL{r} VSS {C_WL}")
     out.append(f".ends {name}")
     return "\n".join(out) + "\n"
 
@@ -102,8 +100,12 @@ def macro(name, driver, about, core="tobline_array"):
         out.append(f"Xwd{c} WBL{c} WBLB{c} LD{c} DIN{g} SEL{p} CLEI DRNB VDD VSS {driver}")
     for g in range(GROUPS):
         out.append(f"Xsa{g} GRBL{g} RDES DOUT{g} VDD VSS tobline_sense")
-    out.append("* wire loads of the strip's long lines (88 um) and of each group's lines (22 um)")
-    for net in seq("SEL", 4) + seq("RDEC", 4) + ["RDES", "CLEI", "DRNB", "PCHBT", "PCHBB"]:
+    out.append("* wire loads of the strip's long lines (88 um) and of each group's lines (22 um);")
+    out.append("* CLEI and DRNB are drawn across the LSBD slices" if driver == "tobline_lsbd"
+               else "* (CLEI and DRNB drawn in Tobline's slices, not in this driver's)")
+    drawn = ["CLEI", "DRNB"] if driver == "tobline_lsbd" else []
+    for net in [n for n in seq("SEL", 4) + seq("RDEC", 4) + ["RDES", "CLEI", "DRNB", "PCHBT", "PCHBB"]
+                if n not in drawn]:
         out.append(f"Cw_{net} {net} VSS {C_ROWLINE}")
     for net in seq("GRBL", GROUPS) + seq("DIN", GROUPS):
         out.append(f"Cw_{net} {net} VSS {C_GROUP}")
@@ -117,6 +119,101 @@ def macro(name, driver, about, core="tobline_array"):
     for net in ["LDR", "WWLR", "RWLR"]:
         out.append(f"Cw_{net} {net} VSS {C_REPOUT}")
     out.append(f".ends {name}")
+    return "\n".join(out) + "\n"
+
+
+CORE_PORTS = (seq("WBL", COLS) + seq("WBLB", COLS) + seq("LRBLT", COLS) + seq("LRBLB", COLS)
+              + seq("WWL", ROWS) + seq("RWL", ROWS) + seq("LD", COLS) + seq("LDIN", COLS)
+              + seq("LSEL", COLS) + ["CLEI", "DRNB", "VDD", "VDDA", "VSS"])
+
+
+def core():
+    """The drawn core (layout/tobline_core.py) as LVS compares it: the array's cells and one
+    LSBD slice a column, no wire loads. Each slice's SEL, DIN and LD are pins of their own
+    (LSEL<c>, LDIN<c>, LD<c>); the macro joins them (slice c takes SEL(c mod 4), DIN(c div 4))."""
+    out = [HEAD.rstrip(),
+           "* tobline_core: the drawn core, rows 0-7, the LSBD row, rows 8-15; devices only (its",
+           "* wires are the layout's). The LVS schematic of signoff/tobline_core.toml.",
+           ".subckt tobline_core"] + wrap(CORE_PORTS)
+    for r in range(ROWS):
+        half = "LRBLT" if r < 8 else "LRBLB"
+        for c in range(COLS):
+            out.append(f"Xr{r}c{c} WBL{c} WBLB{c} {half}{c} WWL{r} RWL{r} VDDA VSS tobline_bitcell")
+    for c in range(COLS):
+        out.append(f"Xwd{c} WBL{c} WBLB{c} LD{c} LDIN{c} LSEL{c} CLEI DRNB VDD VSS tobline_lsbd")
+    out.append(".ends tobline_core")
+    return "\n".join(out) + "\n"
+
+
+def femto(v):
+    return float(v.rstrip("f"))
+
+
+def core_caps():
+    """The core's own bench (signoff/tobline_core.toml): each line of one interior column and
+    row of the extracted core is charged by a 0-to-VDD ramp while every other pin is held, and
+    the charge its source delivers gives its capacitance; a line's share a cell is set beside
+    the value the cut gives that cell (its load cell, LOAD), and the worst error is printed."""
+    col, row, ramp, win = 7, 4, 0.5e-9, 2e-9
+    cut = {"wbl": femto(LOAD["WBL"]), "wblb": femto(LOAD["WBL"]), "lrbl": femto(LOAD["LRBL"]),
+           "wwl": femto(LOAD["WWL"]), "rwl": femto(LOAD["RWL"])}
+    # line: (pin of the core, cells on it, the slice's own pin to subtract or None)
+    lines = [("wbl", f"WBL{col}", COLS, "SWBL"), ("wblb", f"WBLB{col}", COLS, "SWBLB"),
+             ("lrbl", f"LRBLT{col}", 8, None), ("wwl", f"WWL{row}", COLS, None),
+             ("rwl", f"RWL{row}", COLS, None)]
+    held = {}
+    for p in CORE_PORTS:
+        if p.startswith(("LRBL", "VDD")):
+            held[p] = "{vdd}"
+        elif p.startswith(("WBL", "WBLB")):
+            held[p] = "{vdd/2}"
+        elif p == "DRNB":
+            held[p] = "{vdd}"
+        else:
+            held[p] = "0"
+    out = [f"Tobline core line capacitances: the extracted core's lines a cell against the cut's",
+           HEAD.rstrip(),
+           "* Each line below (one interior column and row) is charged by a 0-to-VDD ramp of 0.5 ns",
+           "* in its own window while every other pin of the extracted tobline_core is held by a",
+           "* source (wordlines closed, LRBLs at VDD, write bitlines at VDD/2, the slices idle); the",
+           "* charge its source delivers over the window, over VDD, is its capacitance. A write",
+           "* bitline also carries its LSBD slice: an extracted slice alone, biased alike, has its",
+           "* WBL/WBLB charged in the same window and is subtracted. Per cell: the line over its",
+           "* cells (16, an LRBL 8). The cut's values are its load cell's, LOAD of",
+           "* tools/gen_levels.py. worst_err_pct is the largest |extracted - cut| / cut (R19).",
+           "",
+           "Xcore"] + wrap([p.lower() if p in [l[1] for l in lines] else "h_" + p for p in CORE_PORTS]
+                        + ["tobline_core"])
+    out += ["Xs s_wbl s_wblb 0 0 0 0 h_DRNB h_VDD 0 tobline_lsbd"]
+    out += ["Vh_" + p + " h_" + p + " 0 " + v for p, v in held.items()
+            if p not in [l[1] for l in lines]]
+    t = 1e-9
+    meas = []
+    for k, (name, pin, n, sub) in enumerate(lines):
+        t0, t1 = t + k * win, t + k * win + 0.75 * win
+        out.append(f"V{name} {pin.lower()} 0 pwl(0 0 {t0:.3g} 0 {t0 + ramp:.3g} {{vdd}})")
+        meas.append(f"meas tran q_{name} integ i(V{name}) from={t0 - 0.1e-9:.3g} to={t1:.3g}")
+        if sub:
+            out.append(f"V{name}s s_{name} 0 pwl(0 0 {t0:.3g} 0 {t0 + ramp:.3g} {{vdd}})")
+            meas.append(f"meas tran qs_{name} integ i(V{name}s) from={t0 - 0.1e-9:.3g} to={t1:.3g}")
+    tend = t + len(lines) * win
+    out += ["", ".csparam vdd_v = {vdd}", f".save " + " ".join(f"i(V{l[0]})" for l in lines)
+            + " i(Vwbls) i(Vwblbs)", f".tran 10p {tend:.3g}", "", ".control", "run"] + meas
+    worst = []
+    for (name, pin, n, sub) in lines:
+        q = f"(q_{name} - qs_{name})" if sub else f"q_{name}"
+        out.append(f"let c_{name} = -1e15 * {q} / $&vdd_v / {n}")
+        out.append(f"let err_{name} = 100 * (c_{name} - {cut[name]:.4g}) / {cut[name]:.4g}")
+        out.append(f"let a_{name} = abs(err_{name})")
+        worst.append(f"a_{name}")
+    out.append("let worst = " + worst[0])
+    for w in worst[1:]:
+        out.append(f"let worst = worst * (worst ge {w}) + {w} * (worst lt {w})")
+    for (name, pin, n, sub) in lines:
+        out.append(f'echo "{name}_cell_ff = $&c_{name}"')
+        out.append(f'echo "{name}_cut_ff = {cut[name]:.4g}"')
+        out.append(f'echo "{name}_err_pct = $&err_{name}"')
+    out += ['echo "worst_err_pct = $&worst"', ".endc", ".end"]
     return "\n".join(out) + "\n"
 
 
@@ -134,6 +231,10 @@ def main():
         f.write(macro("tobline_macro_cut", "tobline_lsbd", [
             "* tobline_macro_cut: tobline_macro on the cut (spice/top/tobline_cut.spice), for the",
             "* one-write benches."], core="tobline_cut"))
+    with open("spice/top/tobline_core.spice", "w") as f:
+        f.write(core())
+    with open("benches/core_caps.sp", "w") as f:
+        f.write(core_caps())
     with open("benches/ref/tobline_refmacro.spice", "w") as f:
         f.write(macro("tobline_refmacro", "tobline_refdrv", [
             "* tobline_refmacro: bench part, not product. The write-back reference under the same load:",
