@@ -189,10 +189,10 @@ release); later runs are named where they are used.
        bench (benches/core_caps.sp) prints its extracted line capacitances a cell against the
        cut's.
      - Row tobline_core:spec:cut_capacitance (at most 5 % at tt); the core's DRC (KLayout,
-       Magic) and LVS pass (``signoff run signoff/tobline_core.toml -j 2``, 2026-12-23). Open:
-       the cut misses by 40.6 %: a cell gives WBL 0.952, WBLB 0.934, LRBL 1.018, WWL 2.862,
-       RWL 1.069 fF against 0.90, 0.90, 0.90, 2.7, 1.8 (doc/layout.md; WBL 0.950, WBLB
-       0.932 with the final slice); the lead updates the cut.
+       Magic) and LVS pass (``signoff run signoff/tobline_core.toml -j 2``, 2026-12-23). The
+       planned cut missed by 40.6 % (RWL: the drawn cell is 3.135 um wide, not 5.5 um); with
+       the load cell set to the drawn cell's values (WBL and WBLB 0.94, LRBL 1.018, WWL 2.862,
+       RWL 1.069 fF) the worst error is 1.04 % (WBL), the same command, tt, 2026-12-23.
    * - L1
      - The first drawn LSBD slice (25.4 um tall) at ss_cold: DRNB to the written pair's low side
        at 10 % of VDD took 2.83 ns with extracted slice and cells, against the 2.3 ns from DRNI

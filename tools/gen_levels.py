@@ -39,12 +39,12 @@ def seq(prefix, n):
     return [f"{prefix}{k}" for k in range(n)]
 
 
-# A load cell keeps the capacitance that a cell puts on its ports. These values were set from
-# the device sizes of tobline_bitcell before it was drawn (junction and overlap of a 0.42 um
-# access device on each WBL, of a 0.42 um read device on LRBL; two access gates on WWL, one
-# read gate on RWL), with no wire: the drawn cell's values, wire included, are in doc/layout.md
-# (benches/core_caps.sp measures them) and replace these when the cut is updated.
-LOAD = {"WBL": "0.35f", "LRBL": "0.35f", "WWL": "1.6f", "RWL": "0.7f"}
+# A load cell keeps the capacitance that a cell puts on its ports: the drawn cell's, wire
+# included, as benches/core_caps.sp measures it on the extracted core at tt (charge over swing
+# of each line over its 16 cells, or 8 for an LRBL; doc/layout.md, 2026-12-23): WBL 0.950,
+# WBLB 0.932, LRBL 1.018, WWL 2.862, RWL 1.069 fF a cell. WBL and WBLB share 0.94 fF (each
+# within 1.1 %).
+LOAD = {"WBL": "0.94f", "LRBL": "1.018f", "WWL": "2.862f", "RWL": "1.069f"}
 CUT_ROW, CUT_COL = 0, 15   # farthest from the LSBD row and from the wordline driver
 
 

@@ -83,7 +83,10 @@ pin is held, and takes the charge its source delivers; a write bitline's slice i
 The cut's values miss by more than 5 % on four lines; the bound is not eased. The values the
 drawn cell gives are the left column: once the drawn cells carry their own wires (the
 integration below), a load cell must carry all of it (LOAD WBL 0.95, WBLB 0.93, LRBL 1.02,
-WWL 2.86, RWL 1.07 fF); the lead updates the cut. RWL is far lighter than planned: the cell is 3.135 um
+WWL 2.86, RWL 1.07 fF). The cut now carries them (LOAD in tools/gen_levels.py: WBL and WBLB
+0.94, LRBL 1.018, WWL 2.862, RWL 1.069 fF): the core's row then reads a worst error of 1.04 %
+(WBL; WBLB -0.84 %, the others under 0.05 %) (`signoff run signoff/tobline_core.toml -j 2`,
+tt, 2026-12-23, SIGNOFF PASS but for the open-list row it then removed). RWL is far lighter than planned: the cell is 3.135 um
 wide, not 5.5 um, and RWL is one met1 line. The write bitline is heavier: 1.0 fF a cell of
 which 0.22 fF couples WBL to WBLB and 0.26 fF to the WWL strap (the extraction of
 `signoff extract signoff/tobline_lsbd.toml tobline_bitcell`), and each write bitline also
