@@ -160,8 +160,12 @@ release); later runs are named where they are used.
      - At 0.85 pJ on the schematic, extraction's 14.5 to 18.6 % gives 0.97 to 1.01 pJ.
      - serious
      - Schematic ceiling 0.82 pJ; 0.95 / (1 + g) once the drawn cell's growth g is measured.
-     - write_energy on the extracted cells. Open: the bitcell and the slice are drawn
-       (doc/layout.md) but write_energy was not run on them yet, so g is not measured.
+     - write_energy on the extracted cells: 1,502.6 fJ at tt against 1,002.5 fJ with the
+       bitcell and the slice as schematics with no wire (``signoff sim signoff/tobline.toml
+       write_energy --corner tt``, with and without ``--schematic``, commit af2b149,
+       2026-12-23): g = 0.50, so the schematic ceiling 0.95 / (1 + g) is 0.63 pJ. The first
+       drawn slice (26 um tall on the 3.1 um pitch) puts most of it in the slice's switching
+       wires (doc/energy.md). Not met: signoff/pending, write_energy.
    * - R17
      - Ten pattern runs, 200 half-select samples and two energy decks alone exceeded the CI
        budget.

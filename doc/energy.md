@@ -121,6 +121,31 @@ and the read before write (about 150 fJ of LRBLs). The next structural steps are
 enable and data select (fewer swinging gate inputs), the drawn cell's width, and a write whose
 end the macro times itself (F9), each to be reviewed before it is built.
 
+## Second release: the self-timed write and the drawn cells
+
+Each is `signoff sim signoff/tobline.toml write_energy --corner tt` (Tobline alone, the 32-write
+sequence, pins through the kit's cells: the row's own bench), or a trial copy of that deck
+with the self-timed write's latches set by `.ic` (`build/lead/trial.toml`, bench we_c6, same
+sequence), 2026-12-23. 0 errors and 128 flips in each.
+
+| Design | e_tobline_fj | Run |
+|---|---|---|
+| C1 to C5 on the schematic with wire loads (run C, the sign-off) | 1,131 | run C, commit 614b8cc |
+| C6, the self-timed write: W and A latches, DONE, replica at three times a real discharge, the decoder's closing edge | 1,172.9 | trial we_c6b |
+| C6 as reviewed (DONEB in RD3 and WWLSI's NAND3, A cleared from RD2, W at minimum) | 1,183.4 | trial we_c6c |
+| the same with the bitcell and the LSBD slice drawn and extracted, their wire loads removed | 1,502.6 | we_ext (commit af2b149) |
+| the same netlist with the bitcell and the slice as schematics, no wire on them (`--schematic`) | 1,002.5 | we_sch (commit af2b149) |
+
+Reading it: C6 costs about 50 fJ a write (the net ledger of run nl_c6c, against the same
+ledger on commit b006340: W 12.5 fJ, DONEB 9.0, AN 7.7, WQB 5.4, RD3's inputs 5.1, and the
+strobe lines' larger pMOS), bought for the margins of design review R12 (doc/failures.md, F9).
+The drawn cells grow the write by 50 % over their schematics (g = 0.50, design review R16,
+against the 16 % the plan allowed): the LSBD slice is 26 um tall on the cell's 3.1 um pitch,
+so every switching net of the slice runs most of that height (a slice's extracted wire: WBL
+and WBLB 5.7 fF each, XB 4.1, G1 4.0, SEL 3.8, G0 3.2, P1B and P0B 2.1, DRNB 1.4 fF), and G1,
+G0, XB, X, P1B and P0B swing in all 16 slices on every write. The ceiling 0.95 pJ / (1 + g)
+is then 0.63 pJ on the schematic. A compact slice is the next attempt.
+
 ## Two access orders: where the technique wins (design review R9)
 
 Energy of a write, fJ, at tt, on the netlist of commit a00fd41 (after C1, C2, C3, C5), one
