@@ -20,9 +20,15 @@ Run from the project's root: python3 tools/gen_levels.py
 ROWS, COLS, GROUPS = 16, 16, 4
 # The bitcell and the LSBD slice are drawn (layout/tobline_core.py) and simulated extracted, so
 # the array has no wire loads of its own: each cell's wires are in its extracted netlist.
-# long lines of the middle strip: 16 columns x 5.5 um = 88 um; a group is 22 um
-C_ROWLINE = "17.6f"
-C_GROUP = "4.4f"
+# long lines of the middle strip at about 0.2 fF/um: 16 columns of the drawn 3.135 um pitch,
+# 50 um (10 fF); a group's lines 4 columns, 12.5 um (2.5 fF). The plan's 5.5 um cell gave 88 um
+# and 17.6 fF before the cell was drawn.
+C_ROWLINE = "10f"
+C_GROUP = "2.5f"
+# The write-back reference's driver is not drawn: its write bitlines get the run across the
+# driver row that the drawn LSBD slice gives Tobline's (the slice's extracted WBL wire), so
+# both macros carry the same load (architecture, Write-back reference).
+C_WBL_STRIP = "5.7f"
 # shorter nets of more than a cell (design review R9: every such net has its wire load)
 C_STROBE = "5f"   # WWLSI, RWLSI: 25 um from the control end of the strip into the driver
 C_LD = "1.2f"     # LD: 6 um across the strip, local read to LSBD slice
@@ -100,7 +106,7 @@ def macro(name, driver, about, core="tobline_array"):
         out.append(f"Xwd{c} WBL{c} WBLB{c} LD{c} DIN{g} SEL{p} CLEI DRNB VDD VSS {driver}")
     for g in range(GROUPS):
         out.append(f"Xsa{g} GRBL{g} RDES DOUT{g} VDD VSS tobline_sense")
-    out.append("* wire loads of the strip's long lines (88 um) and of each group's lines (22 um);")
+    out.append("* wire loads of the strip's long lines (50 um) and of each group's lines (12.5 um);")
     out.append("* CLEI and DRNB are drawn across the LSBD slices" if driver == "tobline_lsbd"
                else "* (CLEI and DRNB drawn in Tobline's slices, not in this driver's)")
     drawn = ["CLEI", "DRNB"] if driver == "tobline_lsbd" else []
@@ -109,6 +115,10 @@ def macro(name, driver, about, core="tobline_array"):
         out.append(f"Cw_{net} {net} VSS {C_ROWLINE}")
     for net in seq("GRBL", GROUPS) + seq("DIN", GROUPS):
         out.append(f"Cw_{net} {net} VSS {C_GROUP}")
+    if driver != "tobline_lsbd":
+        out.append("* the write bitlines' run across the driver row, as in Tobline's drawn slice")
+        for net in seq("WBL", COLS) + seq("WBLB", COLS):
+            out.append(f"Cs_{net} {net} VSS {C_WBL_STRIP}")
     out.append("* the strobes from the strip's left end into the driver (25 um), each column's LD")
     out.append("* across the strip to its LSBD slice (6 um), the replica outputs into the")
     out.append("* interlock logic (10 um)")

@@ -19,7 +19,10 @@ Wire at about 0.2 fF/um, from the planned cell of 5.5 um x 2.7 um and the floorp
 | replica outputs LDR, WWLR, RWLR into the interlock logic | about 10 um | 2 fF each |
 
 The lines already loaded (bitlines and wordlines per cell, the strip's 88 um lines, GRBL, DIN)
-keep their loads.
+keep their loads. Once the bitcell and the slice were drawn (doc/layout.md), the cells carry
+their own wires, the strip's lines are 16 drawn pitches long (50 um, 10 fF; a group's 12.5 um,
+2.5 fF), CLEI and DRNB are drawn across the slices, and the write-back reference's write
+bitlines get the run across the driver row that the drawn slice gives Tobline's (5.7 fF).
 
 ## C2. The read ends as the write wordline opens
 
