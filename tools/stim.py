@@ -160,8 +160,9 @@ def checker(r, c):
 
 
 def cell_ic(prefix, value_of):
-    """.ic lines that set every cell: value_of(row, col) -> 0/1 for Q."""
-    out = []
+    """.ic lines that set every cell: value_of(row, col) -> 0/1 for Q. Where prefix is a
+    macro's array (MACRO.xarr), the macro's self-timed write latches are set too (latch_ic)."""
+    out = latch_ic(prefix[:-len(".xarr")]) if prefix.endswith(".xarr") else []
     for r in range(16):
         words = []
         for c in range(16):
