@@ -172,205 +172,366 @@ def bitcell():
     return c.cell
 
 # ------------------------------------------------------------------------------------------
-# tobline_lsbd: the slice on the cell's pitch (3.135 um), drawn as a column of rows 0.385 um
-# apart (a gate row, then a contact row): P devices on the left (x 0.30), N on the right
-# (x 1.55), every gate contacted in the lane between them (x 1.25). The slice's nwell keeps
-# 1.27 um from both edges (the bitcells' VDDA nwell ends there), so its top holds only nMOS:
-# the pull-ups to VDD-Vtn, the equalizer and the pull-downs, in one strip. The two NORs that
-# make G1 and G0 sit right below them and the NAND pair right below the NORs, so that G1 and
-# G0 (which swing in every slice on every write) stay short; then the pMOS pull-ups, the
-# data select and SEL's inverter. VDD runs on a li spine at the P-side edge (shared with the
-# mirrored slice), VSS on a li spine right of N; met1 rails VDD, VSS and the lines CLEI, DRNB
-# cross the slice; met2 tracks carry WBL, WBLB (through), G1, SEL and the local nets; G0 runs
-# on met3.
+# tobline_lsbd: the slice on the cell's pitch (3.135 um) and 13.0 um tall, drawn as strips
+# across the slice (gates run along the column, the way the cells' bitlines run), so that a
+# strip holds up to six devices side by side and every write-switching net stays inside a
+# few um. From the top (row 7's WBL contacts) down:
+#   A   nMOS  ND0 (WBL, G0) and NU1 (WBL, G1), the WBL contact under the WBL line
+#   B   nMOS  ND1 (WBLB, G1) and NU0 (WBLB, G0), the WBLB contact under the WBLB line
+#   C   nMOS  SEL's inverter and the equalizer between the two bitline contacts
+#   P0  pMOS  SEL's inverter and the two 0.84 um pull-ups, again under the bitlines
+#   P1  pMOS / N1 nMOS: the two NANDs (P1B, P0B), their outputs right above the pull-ups
+#   N2  nMOS / P2 pMOS: the two NORs (G1, G0) and X's inverter
+#   P3  pMOS / N3 nMOS: the AOI22 (XB)
+# Each bitline contact is a stack (licon to met2) right under its line, so the write bitlines
+# carry no wire of their own in the slice but the line across it. The slice's VSS runs on a
+# met2 line on its left edge and VDD on one on its right edge, both shared with the mirrored
+# neighbour; sources on those edges are shared with the neighbour too. Rails across (met1):
+# CLEI, VDD (twice), VSS (on a ptap strip), DRNB, VSS (N3). Local nets: li and met1; G1, G0,
+# SEL, SELB and XB run down met2 tracks at x 0.40, 2.60, 0.80, 1.20 and 0.40.
+# The drawing is in depth d from the top edge; y = LS_H - d.
 # ------------------------------------------------------------------------------------------
-PITCH = 0.385
-NROWS = 63                           # rows 0-62
-LS_M, LS_B = 0.58, 1.595             # top edge to row 0; row 62 to the bottom edge (nwell)
-LS_H = LS_M + (NROWS - 1) * PITCH + LS_B
-LPX0 = 0.30                          # P column left edge (W 0.42, 0.63 in the NORs)
-LNX0, LNX1 = 1.55, 1.97              # N column (W 0.42)
-PLX, NLX, MID = 0.425, 1.76, 1.25    # P and N contact x, gate-contact lane x
-# met2 tracks; G1 (which swings as WBLB falls) on the outer one, SEL (static in a write) between
-T_P1, T_P2, T_C, T_R1, T_R2 = 0.40, 0.80, 1.25, 2.92, 2.57
-VSX0, VSX1 = 2.30, 2.47              # VSS li spine
-JX0, JX1 = 2.05, 2.28                # met1 jogs right of N (a net's N contact to its P contact)
-
-
-def ry(i):
-    return LS_H - LS_M - i * PITCH
+LS_H = 13.02
+XBL_S, XBLB_S = XBL, XBLB            # the bitlines pass straight through (cell's x)
+TK_G1, TK_SEL, TK_SELB, TK_G0 = 0.40, 0.80, 1.20, 2.60   # met2 tracks (XB reuses TK_G1 low)
+# rails (depth of their centre line), used by the core for its labels and straps
+D_CLEI, D_VDD1, D_VSS, D_DRNB, D_VDD2 = 3.505, 4.985, 7.57, 10.345, 10.765
+D_SEL_PIN, D_DIN_PIN, D_LD_PIN = 6.0, 12.56, 12.56
+X_DIN_PIN, X_LD_PIN = 0.25, 2.24
 
 
 def lsbd():
     c = Cell("tobline_lsbd")
-    b = c.box
+    H = LS_H
 
-    def via(x, y, tall=False):        # via1 with its met1 and met2 pads
-        c.sq(VIA, x, y, 0.075)
-        if tall:                      # met1 long in y, where the next rows leave room
-            b(M1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    def R(layer, x0, d0, x1, d1):     # a rectangle in (x, depth)
+        c.box(layer, x0, H - max(d0, d1), x1, H - min(d0, d1))
+
+    def cut(layer, x0, d0, x1, d1):
+        c.cut(layer, x0, H - max(d0, d1), x1, H - min(d0, d1))
+
+    def sq(layer, x, d, h=0.085):
+        R(layer, x - h, d - h, x + h, d + h)
+
+    def diff(x0, x1, d0, d1):
+        R(DIFF, x0, d0, x1, d1)
+
+    def gate(x, d0, d1):              # a vertical poly line, 0.15 (the gate length)
+        R(POLY, x - 0.075, d0, x + 0.075, d1)
+
+    def lipad(x, d, o):               # li around a licon: 'h' long in x, 'v' long in d
+        if o == "h":
+            R(LI, x - 0.165, d - 0.085, x + 0.165, d + 0.085)
         else:
-            b(M1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-        b(M2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+            R(LI, x - 0.085, d - 0.165, x + 0.085, d + 0.165)
 
-    def via3(x, y):                   # via1 + via2 stack onto the met3 G0 line
-        via(x, y)
-        b(M2, x - 0.14, y - 0.185, x + 0.14, y + 0.185)
-        c.sq((69, 44), x, y, 0.1)
-        b((70, 20), x - 0.165, y - 0.165, max(x + 0.165, MID + 0.15), y + 0.165)
+    def dcon(x, d, o="v"):            # diffusion or tap contact with its li
+        sq(LICON, x, d)
+        lipad(x, d, o)
 
-    def m1bar(y, mc=(), vias=(), x0=None, x1=None, tall=False):
-        e = 0.13 if tall else 0.16
-        xs = [x - 0.145 for x in mc] + [x - e for x in vias]
-        xe = [x + 0.145 for x in mc] + [x + e for x in vias]
-        lo, hi = min(xs + ([x0] if x0 is not None else [])), max(xe + ([x1] if x1 is not None else []))
-        b(M1, lo, y - 0.115, hi, y + 0.115)
-        for x in mc:
-            c.sq(MCON, x, y)
-        for x in vias:
-            via(x, y, tall)
+    def pcon(x, d, o="v"):            # poly contact: pad, licon, li (npc drawn per row)
+        R(POLY, x - 0.135, d - 0.165, x + 0.135, d + 0.165)
+        sq(LICON, x, d)
+        lipad(x, d, o)
 
-    def jog(i0, i1):                  # met1 from row i0's bar down to row i1's, right of N
-        b(M1, JX0, ry(i1) - 0.115, JX1, ry(i0) + 0.115)
-
-    # --- diffusion: (first row, last row, width) ---
-    psegs = [(12, 16, 0.63), (18, 24, 0.42), (26, 34, 0.42), (36, 40, 0.42), (44, 48, 0.42),
-             (50, 58, 0.42), (60, 62, 0.42)]
-    nsegs = [(0, 10), (12, 24), (26, 34), (50, 58), (60, 62)]
-    for (i0, i1, w) in psegs:
-        b(DIFF, LPX0, ry(i1) - 0.145, LPX0 + w, ry(i0) + 0.145)
-    b(DIFF, LPX0, ry(22) + 0.06, LPX0 + 0.63, ry(18) + 0.145)     # G0 NOR's pMOS, W 0.63
-    for (i0, i1) in nsegs:
-        b(DIFF, LNX0, ry(i1) - 0.145, LNX1, ry(i0) + 0.145)
-    # --- wells, taps, implants ---
-    b(NWELL, -0.305, ry(62) - 0.325, LPX0 + 0.63 + 0.18, ry(12) + 0.325)
-    b(TAP, -0.125, ry(42) - 0.205, 0.125, ry(42) + 0.205)          # ntap under the VDD spine
-    b(NSDM, -0.25, ry(42) - 0.33, 0.25, ry(42) + 0.33)
-    c.sq(LICON, 0.0, ry(42))
-    for i in (11, 43):                # ptaps under the VSS spine
-        b(TAP, VSX0 - 0.04, ry(i) - 0.205, VSX1 + 0.04, ry(i) + 0.205)
-        b(PSDM, VSX0 - 0.165, ry(i) - 0.33, VSX1 + 0.165, ry(i) + 0.33)
-        c.sq(LICON, (VSX0 + VSX1) / 2, ry(i))
-    b(PSDM, 0.0, ry(62) - 0.27, LPX0 + 0.63 + 0.125, ry(12) + 0.27)
-    c.cut(PSDM, -0.25, ry(42) - 0.33, 0.25, ry(42) + 0.33)
-    b(NSDM, LNX0 - 0.125, 0.0, LNX1 + 0.125, LS_H)        # meets the cells' nsdm
-    # --- gates: (row, columns, net); every gate 0.15 long ---
-    gates = [(1, "N", "G0"), (3, "N", "G1"), (5, "N", "CLEI"), (7, "N", "G1"), (9, "N", "G0"),
-             (13, "PN", "XB"), (15, "PN", "DRNB"), (19, "PN", "DRNB"), (21, "PN", "X"),
-             (23, "PN", "XB"),
-             (27, "PN", "G0"), (29, "PN", "SEL"), (31, "PN", "SEL"), (33, "PN", "G1"),
-             (37, "P", "P0B"), (39, "P", "P0B"), (45, "P", "P1B"), (47, "P", "P1B"),
-             (51, "PN", "DIN"), (53, "PN", "SEL"), (55, "PN", "SELB"), (57, "PN", "LD"),
-             (61, "PN", "SEL")]
-    for (i, cols, net) in gates:
-        x0 = LPX0 - 0.13 if "P" in cols else MID - 0.165
-        x1 = LNX1 + 0.13 if "N" in cols else MID + 0.165
-        b(POLY, x0, ry(i) - 0.075, x1, ry(i) + 0.075)
-    for (i0, i1) in [(37, 39), (45, 47), (29, 31)]:      # gate pairs joined by their contact
-        b(POLY, MID - 0.165, ry(i1) - 0.075, MID + 0.165, ry(i0) + 0.075)
-    b(POLY, MID - 0.075, ry(19), MID + 0.075, ry(15))    # the two DRNB gates
-    # --- gate contacts in the lane, and where each goes ---
-    pads = [(1, "G0"), (3, "G1"), (5, "CLEI"), (7, "G1"), (9, "G0"), (13, "XB"), (17, "DRNB"),
-            (21, "X"), (23, "XB"), (27, "G0"), (30, "SEL"), (33, "G1"), (38, "P0B"), (46, "P1B"),
-            (51, "DIN"), (53, "SEL"), (55, "SELB"), (57, "LD"), (61, "SEL")]
-    for (i, net) in pads:
-        y = ry(i)
-        b(POLY, MID - 0.165, y - 0.135, MID + 0.165, y + 0.135)
-        c.sq(LICON, MID, y)
-        b(NPC, MID - 0.185, y - 0.185, MID + 0.185, y + 0.185)
-        b(LI, MID - 0.165, y - 0.085, MID + 0.165, y + 0.085)
-        c.sq(MCON, MID, y)
-        b(M1, MID - 0.145, y - 0.115, MID + 0.145, y + 0.115)
-        if net == "G0":               # clear of a WBL via on the next row
-            via3(MID - (0.10 if i == 9 else 0.0), y)
-        elif net == "G1":             # the slices' G1 vias face each other across the edge
-            m1bar(y, vias=(T_R1,), x0=MID - 0.145, tall=True)
-        elif net == "SEL":
-            m1bar(y, vias=(T_R2,), x0=MID - 0.145)
-        elif net == "XB":
-            m1bar(y, vias=(T_P1,), x1=MID + 0.145)
-        elif net in ("X", "P0B"):
-            m1bar(y, vias=(T_P2,), x1=MID + 0.145)
-        elif net in ("DIN", "SELB", "P1B"):
-            via(T_C, y)
-        elif net in ("CLEI", "DRNB"):
-            b(M1, -0.15, y - 0.115, BW + 0.15, y + 0.115)
-        else:                         # LD: a met1 pin
-            b(M1, MID - 0.25, y - 0.115, MID + 0.25, y + 0.115)
-    # --- diffusion contacts: (row, column, net) ---
-    cons = [(0, "N", "WBLB"), (2, "N", "VDD"), (4, "N", "WBL"), (6, "N", "WBLB"), (8, "N", "VSS"),
-            (10, "N", "WBL"),
-            (12, "P", "VDD"), (12, "N", "VSS"), (14, "N", "G1"), (16, "P", "G1"), (16, "N", "VSS"),
-            (18, "P", "G0"), (18, "N", "VSS"), (20, "N", "G0"), (22, "P", "VDD"), (22, "N", "VSS"),
-            (24, "P", "X"), (24, "N", "X"),
-            (26, "P", "VDD"), (26, "N", "P0B"), (28, "P", "P0B"), (30, "P", "VDD"), (30, "N", "VSS"),
-            (32, "P", "P1B"), (34, "P", "VDD"), (34, "N", "P1B"),
-            (36, "P", "WBLB"), (38, "P", "VDD"), (40, "P", "WBLB"),
-            (44, "P", "WBL"), (46, "P", "VDD"), (48, "P", "WBL"),
-            (50, "P", "AX"), (50, "N", "VSS"), (52, "P", "VDD"), (54, "P", "AX"), (54, "N", "XB"),
-            (56, "P", "XB"), (58, "P", "AX"), (58, "N", "VSS"),
-            (60, "P", "VDD"), (60, "N", "VSS"), (62, "P", "SELB"), (62, "N", "SELB")]
-    for (i, col, net) in cons:
-        y = ry(i)
-        x = PLX if col == "P" else NLX
-        c.sq(LICON, x, y)
-        if net == "VDD":
-            b(LI, -0.085, y - 0.085, x + 0.165, y + 0.085)
-        elif net == "VSS":
-            b(LI, x - 0.165, y - 0.085, VSX1, y + 0.085)
+    def mcon(x, d, o="h"):            # mcon with its met1 (0.06 on the long sides' ends)
+        sq(MCON, x, d)
+        if o == "h":
+            R(M1, x - 0.145, d - 0.115, x + 0.145, d + 0.115)
         else:
-            b(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
-    # met1 and vias of the contacts
-    for i in (0, 6):
-        m1bar(ry(i), mc=(NLX,), vias=(XBLB,))
-    for i in (4, 10):
-        m1bar(ry(i), mc=(NLX,), vias=(XBL,))
-    m1bar(ry(14), mc=(NLX,), vias=(T_R1,), tall=True)      # G1: N contact, via, jog to P
-    jog(14, 16)
-    m1bar(ry(16), mc=(PLX,), x1=JX1)
-    m1bar(ry(18), mc=(PLX,), x1=JX1)                      # G0: P contact, via, jog to N
-    via3(T_C, ry(18))
-    jog(18, 20)
-    m1bar(ry(20), mc=(NLX,), x1=JX1)
-    m1bar(ry(24), mc=(PLX, NLX), vias=(T_P2,))            # X
-    m1bar(ry(26), mc=(NLX,), x1=JX1)                      # P0B: N contact, jog to P, via
-    jog(26, 28)
-    m1bar(ry(28), mc=(PLX,), vias=(T_P2,), x1=JX1)
-    m1bar(ry(32), mc=(PLX,), vias=(T_C,))                 # P1B
-    m1bar(ry(34), mc=(NLX,), vias=(T_C,))
-    for i in (36, 40):
-        m1bar(ry(i), mc=(PLX,), vias=(XBLB,))
-    for i in (44, 48):
-        m1bar(ry(i), mc=(PLX,), vias=(XBL,))
-    for i in (50, 54, 58):                                # AX
-        m1bar(ry(i), mc=(PLX,), vias=(T_P2,))
-    m1bar(ry(54), mc=(NLX,), x1=JX1)                      # XB: N contact, jog to P, via
-    jog(54, 56)
-    m1bar(ry(56), mc=(PLX,), vias=(T_P1,), x1=JX1)
-    m1bar(ry(62), mc=(PLX, NLX), vias=(T_C,))             # SELB
-    # --- supplies: li spines, met1 rails ---
-    b(LI, -0.085, ry(60) - 0.085, 0.085, ry(2) + 0.085)       # VDD
-    b(LI, VSX0, ry(60) - 0.085, VSX1, ry(8) + 0.085)          # VSS
-    b(M1, -0.15, ry(35) - 0.115, BW + 0.15, ry(35) + 0.115)   # VDD rail
-    c.sq(MCON, 0.0, ry(35))
-    b(M1, -0.15, ry(49) - 0.115, BW + 0.15, ry(49) + 0.115)   # VSS rail
-    c.sq(MCON, (VSX0 + VSX1) / 2, ry(49))
-    # --- met2: bitlines through, tracks; met3: G0 ---
-    for x in (XBL, XBLB):
-        b(M2, x - 0.07, 0.0, x + 0.07, LS_H)
-    for (x, i0, i1) in [(T_R1, 3, 33), (T_R2, 30, 61), (T_P1, 13, 56), (T_P2, 21, 24),
-                        (T_P2, 28, 38), (T_P2, 50, 58), (T_C, 32, 46), (T_C, 55, 62)]:
-        b(M2, x - 0.07, ry(i1), x + 0.07, ry(i0))
-    b((70, 20), MID - 0.15, ry(27), MID + 0.15, ry(1))       # G0, 0.30 wide
+            R(M1, x - 0.115, d - 0.145, x + 0.115, d + 0.145)
+
+    def via(x, d):                    # via1 with its met1 and met2 pads (long in d)
+        sq(VIA, x, d, 0.075)
+        R(M1, x - 0.13, d - 0.16, x + 0.13, d + 0.16)
+        R(M2, x - 0.13, d - 0.16, x + 0.13, d + 0.16)
+
+    def stack(x, d):                  # a contact straight up to met2
+        dcon(x, d, "v")
+        mcon(x, d, "v")
+        via(x, d)
+
+    def rail(layer, d, w=0.23):       # a line across the slice, met by the neighbours'
+        R(layer, -0.15, d - w / 2, BW + 0.15, d + w / 2)
+
+    E0, E1 = -0.125, BW + 0.125       # diffusion shared with a neighbour across an edge
+
+    # ---------------- A: ND0 (VSS-G0-WBL), NU1 (WBL-G1-VDD); W 0.42 -----------------------
+    dA = 0.66
+    diff(E0, E1, 0.45, 0.87)
+    stack(0.0, dA)                   # VSS, on the left edge
+    stack(XBL_S, dA)                 # WBL
+    stack(BW, dA)                    # VDD, on the right edge
+    gate(1.385, 0.32, 1.73)          # G0, down to its contact in row x
+    gate(1.815, 0.32, 1.22)          # G1, down to the G1 bar
+    # ---------------- gate contacts between A and B ---------------------------------------
+    dy, dx = 1.145, 1.565
+    R(POLY, 1.74, dy - 0.075, 2.04, dy + 0.075)      # G1 bar: A's and B's G1 gates
+    pcon(1.89, dy, "v")
+    mcon(1.89, dy, "h")
+    R(M1, TK_G1, dy - 0.115, 1.89, dy + 0.115)
+    via(TK_G1, dy)                                   # G1 down its track
+    pcon(1.385, dx, "h")                             # A's G0
+    pcon(2.395, dx, "h")                             # B's G0
+    R(LI, 1.22, dx - 0.085, TK_G0 + 0.085, dx + 0.085)
+    mcon(TK_G0, dx, "v")
+    via(TK_G0, dx)                                   # G0 down its track
+    R(NPC, 1.20, dy - 0.185, 2.58, dx + 0.185)
+    # ---------------- B: ND1 (VSS-G1-WBLB), NU0 (WBLB-G0-VDD); W 0.42 ---------------------
+    dB = 2.05
+    diff(E0, E1, 1.84, 2.26)
+    stack(0.0, dB)
+    stack(XBLB_S, dB)
+    stack(BW, dB)
+    gate(1.965, dy, 2.39)            # G1, up to the bar
+    gate(2.395, dx, 2.39)            # G0, up to its contact
+    # ---------------- SEL's gate contact between B and C ---------------------------------
+    ds = 2.535
+    pcon(0.30, ds, "h")
+    mcon(0.30, ds, "h")
+    R(M1, 0.30, ds - 0.115, TK_SEL, ds + 0.115)
+    via(TK_SEL, ds)                                  # SEL: from here down its track
+    R(NPC, 0.0, ds - 0.185, 0.485, ds + 0.185)      # meets the neighbour's
+    # ---------------- C: SIN (VSS-SEL-SELB), EQ (WBL-CLEI-WBLB); W 0.42 ------------------
+    dC = 3.02
+    diff(E0, 0.64, 2.81, 3.23)
+    diff(1.475, 2.305, 2.81, 3.23)
+    stack(0.0, dC)                   # VSS
+    dcon(0.515, dC, "v")             # SELB, li down to P0's SELB
+    mcon(0.515, dC, "h")
+    R(M1, 0.515, dC - 0.115, TK_SELB, dC + 0.115)
+    via(TK_SELB, dC)                 # SELB down its track
+    stack(XBL_S, dC)
+    stack(XBLB_S, dC)
+    gate(0.30, ds, 4.375)            # SEL: SIN and SIP
+    gate(1.89, 2.68, 3.67)           # CLEI
+    # ---------------- CLEI's contact and line --------------------------------------------
+    pcon(1.89, D_CLEI, "v")
+    mcon(1.89, D_CLEI, "h")
+    rail(M1, D_CLEI)
+    R(NPC, 1.705, D_CLEI - 0.185, 2.075, D_CLEI + 0.185)
+    # ---------------- P0: SIP (W 0.42), PU1 and PU0 (W 0.84) -------------------------------
+    dP0, dP0s = 4.245, 4.035
+    diff(E0, 0.64, 3.825, 4.245)     # SIP: VDD (left edge) - SEL - SELB
+    diff(1.045, 1.725, 3.825, 4.665)  # PU1: VDD - P1B - WBL
+    diff(2.055, E1, 3.825, 4.665)     # PU0: WBLB - P0B - VDD (right edge)
+    dcon(0.0, dP0s, "v")             # VDD, li down the edge to the VDD line
+    dcon(0.515, dP0s, "v")           # SELB
+    R(LI, 0.43, dC, 0.60, dP0s)      # SELB: C to P0
+    dcon(1.17, dP0, "v")             # PU1's VDD, met1 down to the VDD line
+    mcon(1.17, dP0, "v")
+    R(M1, 1.055, dP0, 1.285, D_VDD1)
+    stack(XBL_S, dP0)
+    stack(XBLB_S, dP0)
+    stack(BW, dP0)
+    gate(1.385, 3.695, D_VDD1 + 0.165)   # P1B, down to its contact
+    gate(2.395, 3.695, D_VDD1)           # P0B, down to its contact (offset right)
+    # ---------------- between P0 and P1: P1B, P0B contacts, ntap, VDD line -----------------
+    pcon(1.385, D_VDD1, "v")
+    R(POLY, 2.32, D_VDD1 - 0.075, 2.50, D_VDD1 + 0.075)
+    pcon(2.50, D_VDD1, "v")
+    R(NPC, 1.20, D_VDD1 - 0.185, 2.685, D_VDD1 + 0.185)
+    R(TAP, -0.125, 4.515, 0.125, 4.925)  # ntap on the left edge (shared)
+    sq(LICON, 0.0, 4.72)
+    R(LI, -0.085, dP0s - 0.165, 0.085, D_VDD1 + 0.085)
+    mcon(0.0, D_VDD1, "h")
+    rail(M1, D_VDD1)
+    via(BW, D_VDD1)
+    # ---------------- P1 / N1: the NANDs --------------------------------------------------
+    # P1: P1B -G1- VDD -SEL- P1B | P0B -SEL- VDD -G0- P0B          (W 0.42)
+    # N1: P1B -G1- P1M -SEL- VSS -SEL- P0M -G0- P0B                  (W 0.42)
+    dP1, dN1, dp = 5.70, 6.64, 7.125
+    diff(0.175, 1.285, 5.49, 5.91)
+    diff(1.555, 2.665, 5.49, 5.91)
+    diff(0.175, 2.665, 6.43, 6.85)
+    for x in (0.515, 0.945, 1.895, 2.325):
+        gate(x, 5.36, dp)
+    for x in (0.30, 1.16, 1.68, 2.54):               # P1B, P1B, P0B, P0B
+        dcon(x, dP1, "v")
+        mcon(x, dP1, "h")
+    R(M1, 0.30, dP1 - 0.115, 1.16, dP1 + 0.115)      # P1B
+    R(M1, 1.68, dP1 - 0.115, 2.54, dP1 + 0.115)      # P0B
+    for x in (0.73, 2.11):                           # VDD, li up to the VDD line
+        dcon(x, dP1, "v")
+        R(LI, x - 0.085, D_VDD1 - 0.085, x + 0.085, dP1)
+        mcon(x, D_VDD1, "h")
+    # P1B: the R01 contact to P1 (left), P1 to N1; P0B likewise
+    R(LI, 1.30, D_VDD1, 1.47, 5.35)
+    R(LI, 1.075, 5.18, 1.47, 5.35)
+    R(LI, 1.075, 5.18, 1.245, dP1)
+    R(LI, 2.415, D_VDD1, 2.625, dP1)
+    for x in (0.30, 1.42, 2.54):                     # N1: P1B, VSS, P0B
+        dcon(x, dN1, "h")
+    R(LI, 0.215, dP1, 0.385, dN1)
+    R(LI, 2.455, dP1, 2.625, dN1)
+    R(LI, 1.335, dN1, 1.505, D_VSS)                  # VSS down to the ptap strip
+    # N1's gate contacts: G1, the SEL bar, G0
+    pcon(0.515, dp, "v")
+    R(LI, 0.315, dp - 0.085, 0.60, dp + 0.085)
+    mcon(TK_G1, dp, "v")
+    via(TK_G1, dp)
+    R(POLY, 0.87, dp - 0.075, 1.97, dp + 0.075)
+    pcon(1.0, dp, "v")
+    mcon(1.0, dp, "v")
+    R(M1, TK_SEL, dp - 0.115, 1.0, dp + 0.115)
+    via(TK_SEL, dp)
+    pcon(2.325, dp, "v")
+    R(LI, 2.24, dp - 0.085, TK_G0 + 0.085, dp + 0.085)
+    mcon(TK_G0, dp, "v")
+    via(TK_G0, dp)
+    R(NPC, 0.33, dp - 0.185, 2.51, dp + 0.185)
+    # ---------------- ptap strip and VSS line ---------------------------------------------
+    R(TAP, E0, D_VSS - 0.125, E1, D_VSS + 0.125)
+    R(LI, -0.15, D_VSS - 0.085, BW + 0.15, D_VSS + 0.085)
+    for x in (0.60, 1.42, 2.40):
+        sq(LICON, x, D_VSS)
+    for x in (0.60, 2.40):
+        mcon(x, D_VSS, "h")
+    rail(M1, D_VSS)
+    via(0.0, D_VSS)
+    # ---------------- N2 / P2: the NORs and X's inverter ----------------------------------
+    # N2: VSS -DRNB- G1 -XB- VSS -XB- X | VSS -DRNB- G0 -X- VSS        (W 0.42)
+    # P2: G1 -DRNB- G1M -XB- VDD -XB- X | G0 -DRNB- G0M -X- VDD        (W 0.63; XIP 0.42)
+    dN2, dP2 = 8.175, 9.22
+    diff(E0, 1.72, 7.965, 8.385)
+    diff(1.99, E1, 7.965, 8.385)
+    diff(0.135, 1.23, 8.905, 9.535)
+    diff(1.23, 1.72, 8.905, 9.325)   # XIP's 0.42, 0.25 clear of G1P1's gate
+    diff(1.99, E1, 8.905, 9.535)
+    stack(0.0, dN2)                                  # VSS
+    dcon(0.69, dN2, "v")                             # G1
+    mcon(0.69, dN2, "h")
+    R(M1, TK_G1, dN2 - 0.115, 0.69, dN2 + 0.115)
+    via(TK_G1, dN2)
+    for x in (1.12, 2.115, BW):                      # VSS, li up to the strip
+        dcon(x, dN2, "v")
+        R(LI, x - 0.085, D_VSS, x + 0.085, dN2)
+    dcon(1.595, dN2, "v")                            # X
+    dcon(2.545, dN2, "v")                            # G0
+    mcon(2.545, dN2, "h")
+    R(M1, 2.545, dN2 - 0.115, TK_G0, dN2 + 0.115)
+    via(TK_G0, dN2)
+    dj = 8.645                                       # li jogs between N2 and P2
+    R(LI, 0.605, dN2, 0.775, dj + 0.085)             # G1: N2 0.69 to P2 0.26
+    R(LI, 0.175, dj - 0.085, 0.775, dj + 0.085)
+    R(LI, 0.175, dj - 0.085, 0.345, dP2)
+    R(LI, 1.51, dN2, 1.68, 9.115)                    # X
+    R(LI, 2.46, dN2, 2.63, dj + 0.085)               # G0: N2 2.545 to P2 2.115
+    R(LI, 2.03, dj - 0.085, 2.63, dj + 0.085)
+    R(LI, 2.03, dj - 0.085, 2.20, dP2)
+    dcon(0.26, dP2, "v")                             # G1
+    dcon(1.12, 9.17, "v")                            # VDD, li down to the VDD line
+    R(LI, 1.035, 9.17, 1.205, D_VDD2 + 0.085)
+    dcon(1.595, 9.115, "v")                          # X (on XIP's 0.42)
+    mcon(1.595, 9.115, "h")
+    R(M1, 1.595, 9.115 - 0.115, 2.83, 9.115 + 0.115)
+    R(M1, 2.60, 9.115 - 0.115, 2.83, 9.855)
+    dcon(2.115, dP2, "v")                            # G0
+    stack(BW, dP2)                                   # VDD
+    r1 = 9.855
+    for (x, d1) in ((0.475, D_DRNB), (0.905, r1), (1.38, r1), (2.33, D_DRNB), (2.76, r1)):
+        gate(x, 7.835, d1)                           # DRNB, XB, XB, DRNB, X
+    # ---------------- between P2 and P3: XB, X, DRNB contacts, ntap, VDD line -------------
+    R(POLY, 0.83, r1 - 0.075, 1.595, r1 + 0.075)     # XB bar (both XB gates)
+    pcon(1.46, r1, "v")
+    mcon(1.46, r1, "v")
+    R(M1, TK_G1, r1 - 0.115, 1.46, r1 + 0.115)
+    via(TK_G1, r1)                                   # XB down the low part of the track
+    pcon(2.76, r1, "h")                              # X
+    mcon(2.715, r1, "v")
+    for x in (0.475, 2.33):                          # DRNB
+        pcon(x, D_DRNB, "h")
+        mcon(x, D_DRNB, "h")
+    rail(M1, D_DRNB)
+    R(NPC, 0.29, r1 - 0.185, 2.945, D_DRNB + 0.185)
+    R(TAP, -0.125, D_DRNB - 0.205, 0.125, D_DRNB + 0.205)   # ntap on the left edge
+    sq(LICON, 0.0, D_DRNB)
+    R(LI, -0.085, D_DRNB - 0.205, 0.085, 11.30)      # VDD: ntap, line, P3's left source
+    mcon(0.0, D_VDD2, "h")
+    R(LI, 0.86, D_VDD2 - 0.085, 1.205, D_VDD2 + 0.085)
+    mcon(1.03, D_VDD2, "h")
+    rail(M1, D_VDD2)
+    via(BW, D_VDD2)
+    # ---------------- P3 / N3: the AOI22 --------------------------------------------------
+    # P3: VDD -DIN- AX -SEL- VDD | XB -SELB- AX -LD- XB                (W 0.42)
+    # N3: VSS -DIN- AY1 -SEL- XB -SELB- AY2 -LD- VSS                    (W 0.42)
+    dP3, dg, dN3, db = 11.135, 11.605, 12.075, 12.56
+    diff(E0, 1.07, 10.925, 11.345)
+    diff(1.34, 2.45, 10.925, 11.345)
+    diff(E0, 2.825, 11.865, 12.285)
+    for x in (0.30, 0.73, 1.68, 2.11):               # DIN, SEL, SELB, LD
+        gate(x, 10.795, db)
+    dcon(0.0, dP3, "v")                              # VDD (left edge li)
+    for x in (0.515, 1.895):                         # AX
+        dcon(x, dP3, "v")
+        mcon(x, dP3, "h")
+    R(M1, 0.515, dP3 - 0.115, 1.895, dP3 + 0.115)
+    dcon(0.945, dP3, "v")                            # VDD, li up to the line
+    R(LI, 0.86, D_VDD2, 1.03, dP3)
+    for x in (1.465, 2.325):                         # XB
+        dcon(x, dP3, "v")
+    R(LI, 0.315, dg - 0.085, 2.41, dg + 0.085)       # XB: P3, N3 and the track
+    R(LI, 1.38, dP3, 1.55, dN3)
+    R(LI, 2.24, dP3, 2.41, dg)
+    mcon(TK_G1, dg, "v")
+    via(TK_G1, dg)
+    stack(0.0, dN3)                                  # VSS
+    dcon(1.465, dN3, "h")                            # XB
+    dcon(2.70, dN3, "h")                             # VSS
+    mcon(2.70, dN3, "h")
+    rail(M1, dN3)
+    # the AOI's gate contacts, below N3 (DIN and LD are pins on met1)
+    pcon(0.25, db, "v")                              # DIN
+    sq(MCON, X_DIN_PIN, db)
+    R(M1, X_DIN_PIN - 0.115, db - 0.18, X_DIN_PIN + 0.115, db + 0.22)
+    pcon(0.80, db, "v")                              # SEL
+    mcon(0.80, db, "v")
+    via(TK_SEL, db)
+    pcon(1.68, db, "v")                              # SELB
+    mcon(1.68, db, "v")
+    R(M1, TK_SELB, db - 0.115, 1.68, db + 0.115)
+    via(TK_SELB, db)
+    R(POLY, 2.11, db - 0.075, 2.16, db + 0.075)
+    pcon(2.16, db, "h")                              # LD
+    sq(MCON, X_LD_PIN, db)
+    R(M1, X_LD_PIN - 0.115, db - 0.18, X_LD_PIN + 0.115, db + 0.22)
+    R(NPC, 0.0, db - 0.185, 2.345, db + 0.185)
+    # ---------------- met2: bitlines, supplies, tracks ------------------------------------
+    for x in (XBL_S, XBLB_S, 0.0, BW):
+        R(M2, x - 0.07, 0.0, x + 0.07, H)
+    R(M2, TK_G1 - 0.07, dy, TK_G1 + 0.07, dN2)       # G1
+    R(M2, TK_G1 - 0.07, r1, TK_G1 + 0.07, dg)        # XB
+    R(M2, TK_G0 - 0.07, dx, TK_G0 + 0.07, dN2)       # G0
+    R(M2, TK_SEL - 0.07, ds, TK_SEL + 0.07, db)      # SEL
+    R(M2, TK_SELB - 0.07, dC, TK_SELB + 0.07, db)    # SELB
+    # ---------------- wells and implants --------------------------------------------------
+    R(NWELL, -0.305, 3.645, BW + 0.305, 6.09)
+    R(NWELL, -0.305, 8.725, BW + 0.305, 11.525)
+    R(NSDM, -0.25, 0.0, BW + 0.25, 3.355)            # A, B, C (meets the cells' nsdm)
+    R(PSDM, -0.25, 3.70, BW + 0.25, 4.79)            # P0
+    cut(PSDM, -0.25, 4.39, 0.25, 5.05)
+    R(NSDM, -0.25, 4.39, 0.25, 5.05)                 # the ntap
+    R(PSDM, -0.25, 5.365, BW + 0.25, 6.035)          # P1
+    R(NSDM, -0.25, 6.305, BW + 0.25, 6.975)          # N1
+    R(PSDM, -0.25, 7.32, BW + 0.25, 7.82)            # ptap strip
+    R(NSDM, -0.25, 7.84, BW + 0.25, 8.51)            # N2
+    R(PSDM, -0.25, 8.78, BW + 0.25, 9.66)            # P2
+    R(NSDM, -0.25, D_DRNB - 0.33, 0.25, D_DRNB + 0.33)   # the ntap
+    R(PSDM, -0.25, 10.80, BW + 0.25, 11.47)          # P3
+    R(NSDM, -0.25, 11.74, BW + 0.25, H)              # N3 (meets the cells' nsdm)
     c.flush()
-    for (t, lay, x, y) in [("WBL", M2LBL, XBL, LS_H / 2), ("WBLB", M2LBL, XBLB, LS_H / 2),
-                           ("SEL", M2LBL, T_R2, ry(45)), ("DIN", M2LBL, T_C, ry(51)),
-                           ("LD", M1LBL, MID, ry(57)), ("CLEI", M1LBL, BW / 2, ry(5)),
-                           ("DRNB", M1LBL, BW / 2, ry(17)), ("VDD", M1LBL, BW / 2, ry(35)),
-                           ("VSS", M1LBL, BW / 2, ry(49))]:
-        c.label(lay, t, x, y)
+    y = lambda d: H - d
+    for (t, lay, x, d) in [("WBL", M2LBL, XBL_S, H / 2), ("WBLB", M2LBL, XBLB_S, H / 2),
+                           ("SEL", M2LBL, TK_SEL, D_SEL_PIN), ("DIN", M1LBL, X_DIN_PIN, db),
+                           ("LD", M1LBL, X_LD_PIN, db), ("CLEI", M1LBL, BW / 2, D_CLEI),
+                           ("DRNB", M1LBL, BW / 2, D_DRNB), ("VDD", M1LBL, BW / 2, D_VDD1),
+                           ("VSS", M1LBL, BW / 2, D_VSS)]:
+        c.label(lay, t, x, y(d))
     return c.cell
 
+
+def ry_d(d):                          # a depth in the slice as the core's y
+    return LS_H - d
 
 
 # ------------------------------------------------------------------------------------------
@@ -428,22 +589,22 @@ def core():
         y = row_y(r)
         strap(y, XS_VDDA)
         strap(y + (-0.46 if flip else 0.46), XS_VSS)
-    strap(ry(49), XS_VSS)
+    strap(ry_d(D_VSS), XS_VSS)
     c.flush()
     lab = c.label
     lab(M2LBL, "VDDA", XS_VDDA, row_y(0))
     lab(M2LBL, "VSS", XS_VSS, row_y(0))
-    lab(M1LBL, "VDD", 8 * BW, ry(35))
-    lab(M1LBL, "CLEI", 8 * BW, ry(5))
-    lab(M1LBL, "DRNB", 8 * BW, ry(17))
+    lab(M1LBL, "VDD", 8 * BW, ry_d(D_VDD1))
+    lab(M1LBL, "CLEI", 8 * BW, ry_d(D_CLEI))
+    lab(M1LBL, "DRNB", 8 * BW, ry_d(D_DRNB))
     for col in range(COLS):
         lab(M2LBL, "WBL%d" % col, xl(col, XBL), row_y(0))
         lab(M2LBL, "WBLB%d" % col, xl(col, XBLB), row_y(0))
         lab(M2LBL, "LRBLT%d" % col, xl(col, XLR), row_y(7))
         lab(M2LBL, "LRBLB%d" % col, xl(col, XLR), row_y(8))
-        lab(M2LBL, "LSEL%d" % col, xl(col, T_R2), ry(45))
-        lab(M2LBL, "LDIN%d" % col, xl(col, T_C), ry(51))
-        lab(M1LBL, "LD%d" % col, xl(col, MID), ry(57))
+        lab(M2LBL, "LSEL%d" % col, xl(col, TK_SEL), ry_d(D_SEL_PIN))
+        lab(M1LBL, "LDIN%d" % col, xl(col, X_DIN_PIN), ry_d(D_DIN_PIN))
+        lab(M1LBL, "LD%d" % col, xl(col, X_LD_PIN), ry_d(D_LD_PIN))
     for r in range(ROWS):
         lab(M2LBL, "WWL%d" % r, xl(0, GX), row_y(r))
         flip = (r - 7) % 2 == 0 if r < 8 else (r - 8) % 2 == 1
