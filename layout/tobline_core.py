@@ -191,13 +191,13 @@ def bitcell():
 # SEL, SELB and XB run down met2 tracks at x 0.40, 2.60, 0.80, 1.20 and 0.40.
 # The drawing is in depth d from the top edge; y = LS_H - d.
 # ------------------------------------------------------------------------------------------
-LS_H = 13.02
+LS_H = 13.56
 XBL_S, XBLB_S = XBL, XBLB            # the bitlines pass straight through (cell's x)
-TK_G1, TK_SEL, TK_SELB, TK_G0 = 0.40, 0.80, 1.20, 2.60   # met2 tracks (XB reuses TK_G1 low)
+TK_G1, TK_SEL, TK_G0 = 0.40, 0.80, 2.75   # met2 tracks (XB reuses TK_G1 low)
 # rails (depth of their centre line), used by the core for its labels and straps
-D_CLEI, D_VDD1, D_VSS, D_DRNB, D_VDD2 = 3.505, 4.985, 7.57, 10.345, 10.765
-D_SEL_PIN, D_DIN_PIN, D_LD_PIN = 6.0, 12.56, 12.56
-X_DIN_PIN, X_LD_PIN = 0.25, 2.24
+D_CLEI, D_VDD1, D_VSS, D_DRNB, D_VDD2 = 3.505, 4.985, 7.57, 10.345, 11.305
+D_SEL_PIN, D_DIN_PIN, D_LD_PIN = 8.0, 13.10, 10.885
+X_DIN_PIN, X_LD_PIN = 0.33, 1.765
 
 
 def lsbd():
@@ -285,39 +285,21 @@ def lsbd():
     stack(BW, dB)
     gate(1.965, dy, 2.39)            # G1, up to the bar
     gate(2.395, dx, 2.39)            # G0, up to its contact
-    # ---------------- SEL's gate contact between B and C ---------------------------------
-    ds = 2.535
-    pcon(0.30, ds, "h")
-    mcon(0.30, ds, "h")
-    R(M1, 0.30, ds - 0.115, TK_SEL, ds + 0.115)
-    via(TK_SEL, ds)                                  # SEL: from here down its track
-    R(NPC, 0.0, ds - 0.185, 0.485, ds + 0.185)      # meets the neighbour's
-    # ---------------- C: SIN (VSS-SEL-SELB), EQ (WBL-CLEI-WBLB); W 0.42 ------------------
+    # ---------------- C: EQ (WBL-CLEI-WBLB); W 0.42 --------------------------------------
     dC = 3.02
-    diff(E0, 0.64, 2.81, 3.23)
     diff(1.475, 2.305, 2.81, 3.23)
-    stack(0.0, dC)                   # VSS
-    dcon(0.515, dC, "v")             # SELB, li down to P0's SELB
-    mcon(0.515, dC, "h")
-    R(M1, 0.515, dC - 0.115, TK_SELB, dC + 0.115)
-    via(TK_SELB, dC)                 # SELB down its track
     stack(XBL_S, dC)
     stack(XBLB_S, dC)
-    gate(0.30, ds, 4.375)            # SEL: SIN and SIP
     gate(1.89, 2.68, 3.67)           # CLEI
     # ---------------- CLEI's contact and line --------------------------------------------
     pcon(1.89, D_CLEI, "v")
     mcon(1.89, D_CLEI, "h")
     rail(M1, D_CLEI)
     R(NPC, 1.705, D_CLEI - 0.185, 2.075, D_CLEI + 0.185)
-    # ---------------- P0: SIP (W 0.42), PU1 and PU0 (W 0.84) -------------------------------
-    dP0, dP0s = 4.245, 4.035
-    diff(E0, 0.64, 3.825, 4.245)     # SIP: VDD (left edge) - SEL - SELB
+    # ---------------- P0: PU1 and PU0 (W 0.84) -------------------------------------------
+    dP0 = 4.245
     diff(1.045, 1.725, 3.825, 4.665)  # PU1: VDD - P1B - WBL
     diff(2.055, E1, 3.825, 4.665)     # PU0: WBLB - P0B - VDD (right edge)
-    dcon(0.0, dP0s, "v")             # VDD, li down the edge to the VDD line
-    dcon(0.515, dP0s, "v")           # SELB
-    R(LI, 0.43, dC, 0.60, dP0s)      # SELB: C to P0
     dcon(1.17, dP0, "v")             # PU1's VDD, met1 down to the VDD line
     mcon(1.17, dP0, "v")
     R(M1, 1.055, dP0, 1.285, D_VDD1)
@@ -333,7 +315,7 @@ def lsbd():
     R(NPC, 1.20, D_VDD1 - 0.185, 2.685, D_VDD1 + 0.185)
     R(TAP, -0.125, 4.515, 0.125, 4.925)  # ntap on the left edge (shared)
     sq(LICON, 0.0, 4.72)
-    R(LI, -0.085, dP0s - 0.165, 0.085, D_VDD1 + 0.085)
+    R(LI, -0.085, 4.55, 0.085, D_VDD1 + 0.085)      # the ntap to the VDD line
     mcon(0.0, D_VDD1, "h")
     rail(M1, D_VDD1)
     via(BW, D_VDD1)
@@ -431,7 +413,7 @@ def lsbd():
     r1 = 9.855
     for (x, d1) in ((0.475, D_DRNB), (0.905, r1), (1.38, r1), (2.33, D_DRNB), (2.76, r1)):
         gate(x, 7.835, d1)                           # DRNB, XB, XB, DRNB, X
-    # ---------------- between P2 and P3: XB, X, DRNB contacts, ntap, VDD line -------------
+    # ---------------- between P2 and P3: XB, X, DRNB, SEL, LD contacts, ntap, VDD line ----
     R(POLY, 0.83, r1 - 0.075, 1.595, r1 + 0.075)     # XB bar (both XB gates)
     pcon(1.46, r1, "v")
     mcon(1.46, r1, "v")
@@ -443,70 +425,80 @@ def lsbd():
         pcon(x, D_DRNB, "h")
         mcon(x, D_DRNB, "h")
     rail(M1, D_DRNB)
-    R(NPC, 0.29, r1 - 0.185, 2.945, D_DRNB + 0.185)
+    r3 = D_LD_PIN                                    # the AOI's SEL and LD, from below
+    pcon(0.76, r3, "v")                              # SEL
+    mcon(0.76, r3, "v")
+    via(TK_SEL, r3)
+    pcon(1.765, r3, "v")                             # LD (pin, met1)
+    sq(MCON, X_LD_PIN, r3)
+    R(M1, X_LD_PIN - 0.145, r3 - 0.145, X_LD_PIN + 0.145, r3 + 0.145)
+    R(NPC, 0.29, r1 - 0.185, 2.945, r3 + 0.185)
     R(TAP, -0.125, D_DRNB - 0.205, 0.125, D_DRNB + 0.205)   # ntap on the left edge
     sq(LICON, 0.0, D_DRNB)
-    R(LI, -0.085, D_DRNB - 0.205, 0.085, 11.30)      # VDD: ntap, line, P3's left source
+    R(LI, -0.085, D_DRNB - 0.205, 0.085, D_VDD2 + 0.085)
     mcon(0.0, D_VDD2, "h")
-    R(LI, 0.86, D_VDD2 - 0.085, 1.205, D_VDD2 + 0.085)
-    mcon(1.03, D_VDD2, "h")
+    mcon(1.12, D_VDD2, "h")                          # P2's VDD
     rail(M1, D_VDD2)
     via(BW, D_VDD2)
-    # ---------------- P3 / N3: the AOI22 --------------------------------------------------
-    # P3: VDD -DIN- AX -SEL- VDD | XB -SELB- AX -LD- XB                (W 0.42)
-    # N3: VSS -DIN- AY1 -SEL- XB -SELB- AY2 -LD- VSS                    (W 0.42)
-    dP3, dg, dN3, db = 11.135, 11.605, 12.075, 12.56
-    diff(E0, 1.07, 10.925, 11.345)
-    diff(1.34, 2.45, 10.925, 11.345)
-    diff(E0, 2.825, 11.865, 12.285)
-    for x in (0.30, 0.73, 1.68, 2.11):               # DIN, SEL, SELB, LD
-        gate(x, 10.795, db)
-    dcon(0.0, dP3, "v")                              # VDD (left edge li)
-    for x in (0.515, 1.895):                         # AX
-        dcon(x, dP3, "v")
+    # ---------------- P3 / N3: the AOI22 and SEL's inverter ------------------------------
+    # P3: AX -DIN- VDD -SEL- AX -SELB- XB -LD- AX | SELB -SEL- VDD      (W 0.42)
+    # N3: VSS -DIN- AY1 -SEL- XB -SELB- AY2 -LD- VSS | SELB -SEL- VSS  (W 0.42)
+    dP3, dg, dN3, db = 11.675, 12.145, 12.615, D_DIN_PIN
+    diff(0.135, 2.105, 11.465, 11.885)
+    diff(2.375, E1, 11.465, 11.885)
+    diff(E0, 2.105, 12.405, 12.825)
+    diff(2.375, E1, 12.405, 12.825)
+    gate(0.905, r3, 12.955)                          # SEL (AN1, AP1), from its contact
+    gate(1.765, r3, 12.955)                          # LD
+    for x in (0.475, 1.335, 2.715):                  # DIN, SELB, SEL (SIN, SIP)
+        gate(x, 11.335, db)
+    for x in (0.26, 1.12, 1.98):                     # AX
+        dcon(x, dP3, "h")
         mcon(x, dP3, "h")
-    R(M1, 0.515, dP3 - 0.115, 1.895, dP3 + 0.115)
-    dcon(0.945, dP3, "v")                            # VDD, li up to the line
-    R(LI, 0.86, D_VDD2, 1.03, dP3)
-    for x in (1.465, 2.325):                         # XB
-        dcon(x, dP3, "v")
-    R(LI, 0.315, dg - 0.085, 2.41, dg + 0.085)       # XB: P3, N3 and the track
-    R(LI, 1.38, dP3, 1.55, dN3)
-    R(LI, 2.24, dP3, 2.41, dg)
+    R(M1, 0.26, dP3 - 0.115, 1.98, dP3 + 0.115)
+    dcon(0.69, dP3, "v")                             # VDD, li up to the line
+    R(LI, 0.605, D_VDD2 - 0.085, 0.775, dP3)
+    mcon(0.69, D_VDD2, "h")
+    dcon(1.55, dP3, "v")                             # XB
+    dcon(2.50, dP3, "v")                             # SELB
+    stack(BW, dP3)                                   # VDD, joined to the line
+    R(M1, BW - 0.13, D_VDD2, BW + 0.13, dP3)
+    R(M2, BW - 0.13, D_VDD2, BW + 0.13, dP3)
+    R(LI, 0.315, dg - 0.085, 1.635, dg + 0.085)      # XB: P3 1.55, N3 1.12 and the track
+    R(LI, 1.465, dP3, 1.635, dg)
+    R(LI, 1.035, dg, 1.205, dN3)
     mcon(TK_G1, dg, "v")
     via(TK_G1, dg)
     stack(0.0, dN3)                                  # VSS
-    dcon(1.465, dN3, "h")                            # XB
-    dcon(2.70, dN3, "h")                             # VSS
-    mcon(2.70, dN3, "h")
+    dcon(1.12, dN3, "h")                             # XB
+    for x in (1.98, BW):                             # VSS
+        dcon(x, dN3, "h")
+        mcon(x, dN3, "h")
+    dcon(2.50, dN3, "h")                             # SELB
     rail(M1, dN3)
-    # the AOI's gate contacts, below N3 (DIN and LD are pins on met1)
-    pcon(0.25, db, "v")                              # DIN
+    R(LI, 2.415, dP3, 2.585, db + 0.085)             # SELB: P3, N3, down to its gate
+    R(LI, 1.25, db - 0.085, 2.585, db + 0.085)
+    # gate contacts below N3: DIN (pin, met1), SELB, SEL (SIN, SIP)
+    pcon(0.40, db, "v")
     sq(MCON, X_DIN_PIN, db)
+    R(LI, 0.245, db - 0.085, 0.485, db + 0.085)
     R(M1, X_DIN_PIN - 0.115, db - 0.18, X_DIN_PIN + 0.115, db + 0.22)
-    pcon(0.80, db, "v")                              # SEL
-    mcon(0.80, db, "v")
+    pcon(1.335, db, "h")
+    pcon(2.84, db, "v")
+    mcon(2.84, db, "v")
+    R(M1, TK_SEL, db - 0.115, 2.84, db + 0.115)
     via(TK_SEL, db)
-    pcon(1.68, db, "v")                              # SELB
-    mcon(1.68, db, "v")
-    R(M1, TK_SELB, db - 0.115, 1.68, db + 0.115)
-    via(TK_SELB, db)
-    R(POLY, 2.11, db - 0.075, 2.16, db + 0.075)
-    pcon(2.16, db, "h")                              # LD
-    sq(MCON, X_LD_PIN, db)
-    R(M1, X_LD_PIN - 0.115, db - 0.18, X_LD_PIN + 0.115, db + 0.22)
-    R(NPC, 0.0, db - 0.185, 2.345, db + 0.185)
+    R(NPC, 0.0, db - 0.185, BW, db + 0.185)          # meets the neighbours'
     # ---------------- met2: bitlines, supplies, tracks ------------------------------------
     for x in (XBL_S, XBLB_S, 0.0, BW):
         R(M2, x - 0.07, 0.0, x + 0.07, H)
     R(M2, TK_G1 - 0.07, dy, TK_G1 + 0.07, dN2)       # G1
     R(M2, TK_G1 - 0.07, r1, TK_G1 + 0.07, dg)        # XB
     R(M2, TK_G0 - 0.07, dx, TK_G0 + 0.07, dN2)       # G0
-    R(M2, TK_SEL - 0.07, ds, TK_SEL + 0.07, db)      # SEL
-    R(M2, TK_SELB - 0.07, dC, TK_SELB + 0.07, db)    # SELB
+    R(M2, TK_SEL - 0.07, dp, TK_SEL + 0.07, db)      # SEL
     # ---------------- wells and implants --------------------------------------------------
     R(NWELL, -0.305, 3.645, BW + 0.305, 6.09)
-    R(NWELL, -0.305, 8.725, BW + 0.305, 11.525)
+    R(NWELL, -0.305, 8.725, BW + 0.305, 12.065)
     R(NSDM, -0.25, 0.0, BW + 0.25, 3.355)            # A, B, C (meets the cells' nsdm)
     R(PSDM, -0.25, 3.70, BW + 0.25, 4.79)            # P0
     cut(PSDM, -0.25, 4.39, 0.25, 5.05)
@@ -517,13 +509,13 @@ def lsbd():
     R(NSDM, -0.25, 7.84, BW + 0.25, 8.51)            # N2
     R(PSDM, -0.25, 8.78, BW + 0.25, 9.66)            # P2
     R(NSDM, -0.25, D_DRNB - 0.33, 0.25, D_DRNB + 0.33)   # the ntap
-    R(PSDM, -0.25, 10.80, BW + 0.25, 11.47)          # P3
-    R(NSDM, -0.25, 11.74, BW + 0.25, H)              # N3 (meets the cells' nsdm)
+    R(PSDM, -0.25, 11.34, BW + 0.25, 12.01)          # P3
+    R(NSDM, -0.25, 12.28, BW + 0.25, H)              # N3 (meets the cells' nsdm)
     c.flush()
     y = lambda d: H - d
     for (t, lay, x, d) in [("WBL", M2LBL, XBL_S, H / 2), ("WBLB", M2LBL, XBLB_S, H / 2),
                            ("SEL", M2LBL, TK_SEL, D_SEL_PIN), ("DIN", M1LBL, X_DIN_PIN, db),
-                           ("LD", M1LBL, X_LD_PIN, db), ("CLEI", M1LBL, BW / 2, D_CLEI),
+                           ("LD", M1LBL, X_LD_PIN, D_LD_PIN), ("CLEI", M1LBL, BW / 2, D_CLEI),
                            ("DRNB", M1LBL, BW / 2, D_DRNB), ("VDD", M1LBL, BW / 2, D_VDD1),
                            ("VSS", M1LBL, BW / 2, D_VSS)]:
         c.label(lay, t, x, y(d))
