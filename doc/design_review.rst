@@ -160,8 +160,10 @@ release); later runs are named where they are used.
      - At 0.85 pJ on the schematic, extraction's 14.5 to 18.6 % gives 0.97 to 1.01 pJ.
      - serious
      - Schematic ceiling 0.82 pJ; 0.95 / (1 + g) once the drawn cell's growth g is measured.
-     - write_energy on the extracted cells. Open: the bitcell and the slice are drawn
-       (doc/layout.md) but write_energy was not run on them yet, so g is not measured.
+     - write_energy on the extracted cells (``signoff sim signoff/tobline.toml write_energy
+       --corner tt``, 2026-12-23): g was 49.9 % with the first drawn slice (1,502.6 against
+       1,002.5 fJ; doc/failures.md, F16) and is 38.2 % with the redrawn slice (1,385.3 fJ), so
+       the schematic ceiling is 0.95 / 1.382 = 0.69 pJ. Open: g is above the 16 % planned.
    * - R17
      - Ten pattern runs, 200 half-select samples and two energy decks alone exceeded the CI
        budget.
@@ -202,6 +204,17 @@ release); later runs are named where they are used.
        the NORs (3.2, 4.0 fF); the write bitlines spread apart and G1 moved off WBLB's side.
      - Row tobline_lsbd:spec:drive_time (at most 2.3 ns at ss_cold): 2.20 ns
        (``signoff run signoff/tobline_lsbd.toml -j 2``, 2026-12-23), 0.1 ns in hand.
+   * - L2
+     - The first drawn slice (26.0 um tall) carried 37.35 fF of extracted wire on its signal
+       nets, 5.6 and 5.8 fF on WBL and WBLB; with it and the drawn cell a write cost 49.9 %
+       more than on the schematics (doc/failures.md, F16).
+     - serious
+     - The slice redrawn as strips across the column, 13.56 um tall, each bitline contact
+       stacked under its line, SEL's inverter beside the AOI22: 22.30 fF, WBL 2.54 and WBLB
+       2.60 fF (doc/layout.md).
+     - write_energy at tt prints 1,385.3 fJ (g 38.2 %); rows tobline_lsbd:spec:drive_time
+       (1.85 ns at ss_cold) and tobline_core:spec:cut_capacitance (1.10 %) met; half_select at
+       ss_cold, nominal devices: flips 0 (2026-12-23). Open: the 18.7 fF of wire aimed at.
    * - P1
      - Review of the plan changes (one reviewer with the specification and the changed plan
        only; single-device and race decks of its own in the kit). ss_cold, a half-selected cell

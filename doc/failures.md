@@ -219,3 +219,22 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
   wanted, or merged); the slice's nsdm stopped 0.04 um short of the cells' nsdm at the edges.
 - Fix: the WWL contacts' npc reaches the cell's edge, so the rows' npc merge; the slice's nsdm
   spans the slice's whole height.
+
+## F16. The drawn cells grew a write's energy by 50 %, against the 16 % the plan allowed
+- Seen: `signoff sim signoff/tobline.toml write_energy --corner tt` on commit af2b149
+  (2026-12-23): e_tobline_fj 1,502.6 with the drawn bitcell and LSBD slice simulated
+  extracted, 1,002.5 with `--schematic` (no wire loads), a growth of 49.9 % (design review R16
+  allowed 16 %).
+- Cause (the slice's part): the slice was 26.0 um tall, one device column of P and one of N,
+  so its signal nets ran most of that height: 37.35 fF of extracted wire on the fifteen nets
+  that are not supplies, 33.12 fF of it on nets that swing in all 16 slices on every write;
+  each write bitline carried 5.6 to 5.8 fF through it (met2 beside the slice's local tracks).
+- Fix: the slice redrawn as strips across the column (doc/layout.md): 13.56 um tall, every
+  bitline contact stacked under its line, the two NORs between the NANDs and the AOI22, SEL's
+  inverter beside the AOI22. Extracted wire 22.30 fF (18.82 fF on the nets that swing on every
+  write), WBL 2.54 and WBLB 2.60 fF; drive_time 1.85 ns at ss_cold (was 2.20). The same
+  command on the redrawn slice prints e_tobline_fj 1,385.3 (g 38.2 %); a first redraw, 13.0 um
+  with SEL and SELB running the slice's height, printed 1,421.6. half_select at ss_cold
+  (`--samples 0`) prints flips 0. Not fixed: g is still above 16 %, and the slice's wire above
+  the 18.7 fF aimed at; no run separates what remains between the cells' own wire and the
+  slice's.

@@ -10,17 +10,20 @@ areas from the drawing.
 
 ![The core: rows 0-7 above the LSBD row, rows 8-15 below it](tobline_core.png)
 
-The figure is rendered by `doc/plot_layout.py` from `build/gds/tobline_core.gds` of the commit
-that carries it (`make gds && $PYTHON_EXE doc/plot_layout.py`, 2026-12-23): wells, diffusion,
-poly, li and met1 to met3, in the kit's colours.
+![One LSBD slice, 3.135 x 13.56 um: row 7 above it, row 8 below it](tobline_lsbd.png)
+
+Both figures are rendered by `doc/plot_layout.py` from `build/gds/tobline_core.gds` and
+`build/gds/tobline_lsbd.gds` of the commit that carries them (`make gds && $PYTHON_EXE
+doc/plot_layout.py`, 2026-12-23): wells, diffusion, poly, li and met1 to met3, in the kit's
+colours.
 
 ## Sizes
 
 | Block | Pitch (x by y) | Area | Note |
 |---|---|---|---|
 | tobline_bitcell | 3.135 x 3.12 um | 9.78 um2 | target 15 um2; its bounding box, with the contacts it shares across its edges, is 13.27 um2 (`tobline_bitcell.area_um2`) |
-| tobline_lsbd | 3.135 x 26.045 um | 81.7 um2 | one a column; bounding box 93.50 um2 |
-| tobline_core | 51.6 x 76.5 um (bounding box) | 3,948 um2 | `tobline_core.area_um2`, the straps included: 0.0039 mm2 against the 0.01 mm2 target |
+| tobline_lsbd | 3.135 x 13.56 um | 42.5 um2 | one a column; bounding box (with the nwell shared across its right edge) 50.78 um2 (`tobline_lsbd.area_um2`); the first drawing was 3.135 x 26.045 um |
+| tobline_core | 51.7 x 64.0 um (bounding box) | 3,311 um2 | `tobline_core.area_um2`, the straps included: 0.0033 mm2 against the 0.01 mm2 target (3,948 um2 with the first slice) |
 
 ## How the rules were met
 
@@ -37,25 +40,32 @@ poly, li and met1 to met3, in the kit's colours.
   R (licon.14). What set the height: the pull-ups' 0.50 um gates and the WWL poly 0.075 um
   clear of the P diffusion. WBL and WBLB are 0.44 um apart (their coupling counts twice when
   they part), each about 0.33 um from its other neighbour (the WWL strap, LRBL).
-- **LSBD slice.** A column of rows 0.385 um apart (a gate row, then a contact row): P devices on
-  the left, N on the right, every gate contacted in the lane between them. The 0.385 um pitch
-  is what lets a via's met1 pad sit beside a met1 bar on the next row. The two 0.84 um
-  pull-ups are two fingers of 0.42 um each (LVS merges parallel devices). The slice's nwell
-  (VDD) keeps 1.27 um from both edges, where the cells' VDDA nwell ends, so the top of the slice
-  holds only nMOS: the pull-ups to VDD-Vtn, the equalizer and the pull-downs, in one strip.
-  The NORs that make G1 and G0 sit right below that strip and the NAND pair right below the
-  NORs, so that G1 and G0, which swing in every slice on every write, stay short (3.2 and
-  4.0 fF of extracted wire; 5.2 and 5.6 fF when the pull-downs sat at the slice's bottom,
-  F14); then the pMOS pull-ups, the data select and SEL's inverter, and 1.6 um of slice
-  without nwell at the bottom. VDD runs on a li spine at the P-side edge, VSS on a li spine
-  right of N; met1 rails VDD and VSS and the lines CLEI and DRNB cross the slice; WBL and WBLB
-  pass through on met2; G0 runs on met3, G1, SEL and the local nets on met2 tracks.
+- **LSBD slice.** Strips across the column, the way a standard-cell row lies across its
+  cells, so that a strip holds up to six devices side by side and a gate runs along the
+  column; from the top edge (row 7's WBL contacts) down:
+  A (nMOS: ND0 and NU1 about the WBL contact), B (ND1 and NU0 about the WBLB contact),
+  C (the equalizer between the two), P0 (the two 0.84 um pull-ups), P1 over N1 (the two NANDs),
+  N2 over P2 (the two NORs and X's inverter), P3 over N3 (the AOI22 and SEL's inverter).
+  Every bitline contact of A, B, C and P0 is a stack (licon to met2) right under its line, so
+  the write bitlines carry no wire in the slice but the line across it. Sources on VSS and VDD
+  sit on the slice's edges, where the mirrored neighbour's are the same net and the diffusion
+  is shared; a met2 line on the left edge (VSS) and one on the right edge (VDD), shared with
+  the neighbours, join them. The two nwells (P0 with P1, P2 with P3) keep 1.27 um from the
+  cells' VDDA nwell, so the strips next to rows 7 and 8 are nMOS. G1 and G0 come from the NORs
+  on met2 tracks (x 0.40 and 2.75) to the NANDs' gates and to A's and B's gates; P1B and P0B
+  reach the pull-ups' gates on li (P1 lies under P0); XB comes from the AOI to the NORs on
+  0.40 below G1's track; SEL runs on met2 at 0.80 from the NANDs down to the AOI and its
+  inverter, beside which SELB stays on li. Gate contacts sit between the strips, or outside
+  N1, N3 and P2, where the li that joins a pMOS output to its nMOS output does not pass. Met1
+  lines across the slice: CLEI, VDD (twice, each on an ntap at the left edge), VSS (on a ptap
+  strip and on N3's contact row) and DRNB. The equalizer, the pull-ups, SEL's inverter and the
+  AOI22 each keep the schematic's sizes; the two 0.84 um pull-ups are single devices now.
 - **Core.** Rows 0-7 above the slices and 8-15 below, each pair of rows mirrored about the edge
   they share; rows 7 and 8 face the slices with their WBL contacts. Met2 straps left of column 0
   join the rows' VDDA rails and VSS rails (and the slices' VSS rail). Pins are labelled on
   metal in the top cell only (the cells' own labels are left out of the core's GDS): WBL<c>,
   WBLB<c>, LRBLT<c>, LRBLB<c> on met2, WWL<r> on column 0's strap, RWL<r> on its met1 line,
-  each slice's SEL, DIN and LD as LSEL<c>, LDIN<c> (met2) and LD<c> (met1), and CLEI, DRNB,
+  each slice's SEL, DIN and LD as LSEL<c> (met2), LDIN<c> and LD<c> (met1), and CLEI, DRNB,
   VDD, VDDA, VSS. The macro joins LSEL<c> to SEL(c mod 4) and LDIN<c> to DIN(c div 4). Its LVS
   schematic, `spice/top/tobline_core.spice`, is written by `tools/gen_levels.py` (devices only).
 
@@ -63,9 +73,9 @@ poly, li and met1 to met3, in the kit's colours.
 
 | Command | Wall | Result |
 |---|---|---|
-| `signoff run signoff/tobline_bitcell.toml -j 2` | 4 s | SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matches, extraction; read_current 12.66 uA at ss_cold (at least 10.6), 26.76 uA at tt, 50.67 uA at ff_hot; the planted fault (below) caught by LVS |
-| `signoff run signoff/tobline_lsbd.toml -j 2` | 4 s | SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matches, extraction, for the slice and the cell; drive_time 2.20 ns at ss_cold (at most 2.3 ns; the selected high side reaches 90 % of VDD at 3.12 ns); 1.03 ns at tt |
-| `signoff run signoff/tobline_core.toml -j 2` | 43 s, 2.2 GB | SIGNOFF OPEN (spec on the open list): DRC clean in KLayout and Magic, LVS matches (2,640 devices, 1,141 nets), extraction; cut_capacitance 40.6 % at tt against at most 5 % (below) |
+| `signoff run signoff/tobline_bitcell.toml -j 2` | 4 s | SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matches, extraction; read_current 12.66 uA at ss_cold (at least 10.6), 50.67 uA at ff_hot; the planted fault (below) caught by LVS |
+| `signoff run signoff/tobline_lsbd.toml -j 2` | 4 s | SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matches, extraction, for the slice and the cell; drive_time 1.85 ns at ss_cold (at most 2.3 ns; the selected high side reaches 90 % of VDD at 2.44 ns); 2.20 and 3.12 ns with the first slice |
+| `signoff run signoff/tobline_core.toml -j 2` | 59 s | SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matches, extraction; cut_capacitance 1.10 % at tt (at most 5 %) |
 
 The core's bench, `benches/core_caps.sp` (written by `tools/gen_levels.py`), charges each line
 of column 7 and row 4 of the extracted core with a 0-to-VDD ramp of 0.5 ns while every other
@@ -75,7 +85,7 @@ pin is held, and takes the charge its source delivers; a write bitline's slice i
 | Line | Extracted, a cell (fF) | The cut now: LOAD + wire load (fF) | Error |
 |---|---|---|---|
 | WBL | 0.950 | 0.35 + 0.55 = 0.90 | +5.5 % |
-| WBLB | 0.932 | 0.35 + 0.55 = 0.90 | +3.6 % |
+| WBLB | 0.932 (0.930 with the 13.56 um slice) | 0.35 + 0.55 = 0.90 | +3.6 % |
 | LRBL | 1.018 | 0.35 + 0.55 = 0.90 | +13.1 % |
 | WWL | 2.862 | 1.6 + 1.1 = 2.7 | +6.0 % |
 | RWL | 1.069 | 0.7 + 1.1 = 1.8 | -40.6 % |
@@ -86,11 +96,14 @@ integration below), a load cell must carry all of it (LOAD WBL 0.95, WBLB 0.93, 
 WWL 2.86, RWL 1.07 fF). The cut now carries them (LOAD in tools/gen_levels.py: WBL and WBLB
 0.94, LRBL 1.018, WWL 2.862, RWL 1.069 fF): the core's row then reads a worst error of 1.04 %
 (WBL; WBLB -0.84 %, the others under 0.05 %) (`signoff run signoff/tobline_core.toml -j 2`,
-tt, 2026-12-23, SIGNOFF PASS but for the open-list row it then removed). RWL is far lighter than planned: the cell is 3.135 um
+tt, 2026-12-23, SIGNOFF PASS but for the open-list row it then removed). With the 13.56 um
+slice a cell's share is the same (WBL 0.950, WBLB 0.930 fF), LOAD is kept, and the row reads
+1.10 % (WBL; WBLB -1.07 %). RWL is far lighter than planned: the cell is 3.135 um
 wide, not 5.5 um, and RWL is one met1 line. The write bitline is heavier: 1.0 fF a cell of
 which 0.22 fF couples WBL to WBLB and 0.26 fF to the WWL strap (the extraction of
 `signoff extract signoff/tobline_lsbd.toml tobline_bitcell`), and each write bitline also
-carries 26 um of met2 through the slice (5.6 fF of extracted wire).
+carried 26 um of met2 through the first slice (5.6 fF of extracted wire); through the
+13.56 um slice it carries 2.54 fF (WBL) and 2.60 fF (WBLB).
 
 ## The planted layout fault
 
@@ -123,12 +136,68 @@ no wire), the core's row reads 190.7 % (WBL 0.95, LRBL 1.02, WWL 2.86, RWL 1.07 
 against LOAD 0.35, 0.35, 1.6, 0.7 fF; `signoff run signoff/tobline_core.toml -j 2`, 42 s), so
 the cut under-loads every line it does not draw in full until LOAD takes the drawn values.
 
+## The slice's wire and the write energy (design review R9, R16)
+
+With the first drawn bitcell and slice simulated extracted, a write cost 1,502.6 fJ at tt
+against 1,002.5 fJ with their schematics and no wire loads, a growth g of 49.9 % against the
+16 % the plan allowed (doc/failures.md, F16). The first slice was 26.0 um tall, so its signal
+nets ran most of that height. The slice was redrawn twice; each column below is the extracted
+slice's capacitance summed per net, every coupling capacitor counted on both of its nets
+(`signoff extract signoff/tobline_lsbd.toml tobline_lsbd`, the C lines of
+`build/extracted/tobline_lsbd.spice`, 2026-12-23):
+
+| Net | First slice, 26.0 um (fF) | Strips, 13.0 um (fF) | Strips, 13.56 um, this commit (fF) |
+|---|---|---|---|
+| WBL | 5.64 | 2.82 | 2.54 |
+| WBLB | 5.81 | 2.62 | 2.60 |
+| G1 | 4.02 | 2.89 | 2.64 |
+| G0 | 3.23 | 2.69 | 2.74 |
+| XB | 4.08 | 1.97 | 1.90 |
+| P1B | 2.22 | 0.77 | 0.73 |
+| P0B | 2.02 | 0.75 | 0.74 |
+| DRNB | 1.40 | 1.60 | 1.45 |
+| SELB | 1.28 | 3.13 | 0.70 |
+| AX | 1.16 | 0.62 | 0.73 |
+| X | 1.11 | 0.88 | 0.88 |
+| CLEI | 0.77 | 0.87 | 0.73 |
+| LD | 0.38 | 0.40 | 0.44 |
+| SEL | 3.82 | 3.73 | 3.09 |
+| DIN | 0.41 | 0.38 | 0.40 |
+| All fifteen | 37.35 | 26.12 | 22.30 |
+| All but SEL and DIN (they swing in all 16 slices on a write) | 33.12 | 22.01 | 18.82 |
+
+The 13.0 um strips (commit 3052f58) held SEL's inverter in the output strips, so SEL and SELB
+ran the slice's height on met2 beside the bitlines; the 13.56 um strips put the inverter beside
+the AOI22 and moved G0's track off WBLB. The aim was under half of 37.3 fF in all: 22.30 fF is
+40 % less, not half; each bitline's share is under the 3 fF aimed at. What is left is mostly
+the met2 tracks of G1, G0 and SEL (7, 7 and 6 um) beside the edge supply lines, and the
+WBL-WBLB coupling across the slice (1.02 fF). Lifting the bitlines to met3 through the logic
+was tried and gave more, not less (26.58 against 26.20 fF on the 13.0 um strips).
+
+Runs on the macro (`signoff sim signoff/tobline.toml write_energy --corner tt --out
+build/l2/we`, and `half_select --corner ss_cold --samples 0 --out build/l2/hs`, nominal
+devices, 2026-12-23):
+
+| Slice | e_tobline_fj (e_vdd, e_vdda) | g against 1,002.5 fJ | Wall, memory |
+|---|---|---|---|
+| first, 26.0 um (the same command on commit af2b149; 1,002.5 fJ with `--schematic`) | 1,502.6 | 49.9 % | |
+| strips, 13.0 um (3052f58) | 1,421.6 (1,395.0, 26.6) | 41.8 % | 5 min 19 s, 2.67 GB |
+| strips, 13.56 um (this commit) | 1,385.3 (1,357.9, 27.5) | 38.2 % | 4 min 29 s, 2.66 GB |
+
+Both energy runs print errors 0 and tob_flips 128 (the row write_energy, at most 1 pJ, is
+still missed). The half_select run at ss_cold on this commit prints flips 0, flips_skew 0,
+dip_pct 91.33 (1041.2 mV), ldr_margin_ns 1.860, drn_to_wwl_ns 2.561, wwl_to_drn_ns 1.269,
+drn_to_eq_ns 1.288, wwl_to_pch_ns 2.559, write_done_ns 1.452, extra_pulses 0 (20.7 s,
+1.24 GB), against flips 0, dip_pct 83.12, ldr_margin_ns 1.292, drn_to_wwl_ns 2.391 with the
+first slice. No run separates what remains of g (383 fJ) between the cells' own wire and the
+slice's remaining 18.8 fF of switching wire.
+
 ## Not done
 
-- The slice is 26 um tall, as tall as half the array: every write bitline carries 5.6 fF of
-  wire through it (about a quarter of its load), and the drive meets its ss_cold window by
-  0.1 ns only. A shorter slice (the nwell-free 1.6 um at its bottom, the two pull-up fingers
-  as one 0.84 um device beside an empty N column) is the next layout step.
+- The slice's wire is 22.3 fF, not under the 18.7 fF aimed at (above); g is 38.2 %, against
+  the 16 % the plan allowed, so the ceiling of R16 (0.95 / (1 + g)) is 0.69 pJ on the
+  schematic.
 - No LEF, no density fill, no antenna check (signoff runs none for these blocks); the core has
   no wordline driver, column select or local read drawn (second release: the core only).
-- write_energy, and so the growth g of R16, was not run on the extracted cells.
+- write_margin and the other benches of the macro were not rerun on the 13.56 um slice; only
+  write_energy at tt and half_select at ss_cold were.
