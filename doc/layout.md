@@ -174,9 +174,8 @@ the met2 tracks of G1, G0 and SEL (7, 7 and 6 um) beside the edge supply lines, 
 WBL-WBLB coupling across the slice (1.02 fF). Lifting the bitlines to met3 through the logic
 was tried and gave more, not less (26.58 against 26.20 fF on the 13.0 um strips).
 
-Runs on the macro (`signoff sim signoff/tobline.toml write_energy --corner tt --out
-build/l2/we`, and `half_select --corner ss_cold --samples 0 --out build/l2/hs`, nominal
-devices, 2026-12-23):
+Runs of write_energy on the macro (`signoff sim signoff/tobline.toml write_energy --corner tt
+--out build/l2/we`, 2026-12-23):
 
 | Slice | e_tobline_fj (e_vdd, e_vdda) | g against 1,002.5 fJ | Wall, memory |
 |---|---|---|---|
@@ -185,12 +184,24 @@ devices, 2026-12-23):
 | strips, 13.56 um (this commit) | 1,385.3 (1,357.9, 27.5) | 38.2 % | 4 min 29 s, 2.66 GB |
 
 Both energy runs print errors 0 and tob_flips 128 (the row write_energy, at most 1 pJ, is
-still missed). The half_select run at ss_cold on this commit prints flips 0, flips_skew 0,
-dip_pct 91.33 (1041.2 mV), ldr_margin_ns 1.860, drn_to_wwl_ns 2.561, wwl_to_drn_ns 1.269,
-drn_to_eq_ns 1.288, wwl_to_pch_ns 2.559, write_done_ns 1.452, extra_pulses 0 (20.7 s,
-1.24 GB), against flips 0, dip_pct 83.12, ldr_margin_ns 1.292, drn_to_wwl_ns 2.391 with the
-first slice. No run separates what remains of g (383 fJ) between the cells' own wire and the
-slice's remaining 18.8 fF of switching wire.
+still missed). half_select with nominal devices on this commit's decks, with the first slice
+drawn (the layout script of commit af2b149) and with this one (`signoff sim
+signoff/tobline.toml half_select --corner C --samples 0`, 2026-12-23, 15 to 21 s and 1.24 GB
+each):
+
+| Corner, slice | flips | dip_pct | ldr_margin_ns | wwl_to_drn_ns | write_done_ns | write_end_ns |
+|---|---|---|---|---|---|---|
+| tt, first slice | 0 | 92.35 | 0.716 | 0.561 | 0.697 | 8.817 |
+| tt, this slice | 0 | 94.82 | 0.715 | 0.562 | 0.843 | 8.817 |
+| ss_cold, first slice | 0 | 86.51 | 1.861 | 1.270 | 1.283 | 16.302 |
+| ss_cold, this slice | 0 | 91.33 | 1.860 | 1.269 | 1.452 | 16.302 |
+
+flips_skew and extra_pulses are 0 in all four. The half-selected cells' high node dips less
+and the selected cells are written with more time in hand before WWL0 falls; the self-timing
+is unchanged. write_margin at tt
+(`--samples 0`) prints margin_mv 444.84, as before (the bitcell is unchanged). No run
+separates what remains of g (383 fJ) between the cells' own wire and the slice's remaining
+18.8 fF of switching wire.
 
 ## Not done
 
@@ -199,5 +210,5 @@ slice's remaining 18.8 fF of switching wire.
   schematic.
 - No LEF, no density fill, no antenna check (signoff runs none for these blocks); the core has
   no wordline driver, column select or local read drawn (second release: the core only).
-- write_margin and the other benches of the macro were not rerun on the 13.56 um slice; only
-  write_energy at tt and half_select at ss_cold were.
+- Of the macro's benches only write_energy (tt), half_select (tt, ss_cold) and write_margin
+  (tt), all with nominal devices, were run on the 13.56 um slice; the whole sign-off was not.
