@@ -119,7 +119,7 @@ than sky130A (`make PDK=nokit`), stops with a clear error.
   bench notes (`benches-rw.md`).
 - `layout/tobline_core.py`: the drawn core (klayout.db; `make gds` writes build/gds/), with
   its configurations `signoff/tobline_bitcell.toml`, `signoff/tobline_lsbd.toml`,
-  `signoff/tobline_core.toml`; `doc/layout.md` and `doc/tobline_core.png`.
+  `signoff/tobline_core.toml`; `doc/layout.md`, `doc/tobline_core.png` and `doc/tobline_lsbd.png`.
 - `tests/faults/`: planted faults (patches applied by the sign-off to a copy): the CLEI
   interlock removed (R1), a slow read-wordline driver (R18) and the bitcell's Q gate contact
   left out of the drawing.
