@@ -172,23 +172,23 @@ def bitcell():
     return c.cell
 
 # ------------------------------------------------------------------------------------------
-# tobline_lsbd: the slice on the cell's pitch (3.135 um) and 13.0 um tall, drawn as strips
+# tobline_lsbd: the slice on the cell's pitch (3.135 um) and 13.56 um tall, drawn as strips
 # across the slice (gates run along the column, the way the cells' bitlines run), so that a
 # strip holds up to six devices side by side and every write-switching net stays inside a
 # few um. From the top (row 7's WBL contacts) down:
 #   A   nMOS  ND0 (WBL, G0) and NU1 (WBL, G1), the WBL contact under the WBL line
 #   B   nMOS  ND1 (WBLB, G1) and NU0 (WBLB, G0), the WBLB contact under the WBLB line
-#   C   nMOS  SEL's inverter and the equalizer between the two bitline contacts
-#   P0  pMOS  SEL's inverter and the two 0.84 um pull-ups, again under the bitlines
-#   P1  pMOS / N1 nMOS: the two NANDs (P1B, P0B), their outputs right above the pull-ups
+#   C   nMOS  the equalizer between the two bitline contacts
+#   P0  pMOS  the two 0.84 um pull-ups, again under the bitlines
+#   P1  pMOS / N1 nMOS: the two NANDs (P1B, P0B), their outputs right below the pull-ups
 #   N2  nMOS / P2 pMOS: the two NORs (G1, G0) and X's inverter
-#   P3  pMOS / N3 nMOS: the AOI22 (XB)
+#   P3  pMOS / N3 nMOS: the AOI22 (XB) and SEL's inverter (SELB stays on li)
 # Each bitline contact is a stack (licon to met2) right under its line, so the write bitlines
 # carry no wire of their own in the slice but the line across it. The slice's VSS runs on a
 # met2 line on its left edge and VDD on one on its right edge, both shared with the mirrored
 # neighbour; sources on those edges are shared with the neighbour too. Rails across (met1):
 # CLEI, VDD (twice), VSS (on a ptap strip), DRNB, VSS (N3). Local nets: li and met1; G1, G0,
-# SEL, SELB and XB run down met2 tracks at x 0.40, 2.60, 0.80, 1.20 and 0.40.
+# SEL and XB run down met2 tracks at x 0.40, 2.75 (clear of WBLB), 0.80 and 0.40 (below G1).
 # The drawing is in depth d from the top edge; y = LS_H - d.
 # ------------------------------------------------------------------------------------------
 LS_H = 13.56
