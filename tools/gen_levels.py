@@ -28,7 +28,7 @@ C_GROUP = "2.5f"
 # The write-back reference's driver is not drawn: its write bitlines get the run across the
 # driver row that the drawn LSBD slice gives Tobline's (the slice's extracted WBL wire), so
 # both macros carry the same load (architecture, Write-back reference).
-C_WBL_STRIP = "5.7f"
+C_WBL_STRIP = "2.6f"
 # shorter nets of more than a cell (design review R9: every such net has its wire load)
 C_STROBE = "5f"   # WWLSI, RWLSI: 25 um from the control end of the strip into the driver
 C_LD = "1.2f"     # LD: 6 um across the strip, local read to LSBD slice

@@ -22,7 +22,7 @@ The lines already loaded (bitlines and wordlines per cell, the strip's 88 um lin
 keep their loads. Once the bitcell and the slice were drawn (doc/layout.md), the cells carry
 their own wires, the strip's lines are 16 drawn pitches long (50 um, 10 fF; a group's 12.5 um,
 2.5 fF), CLEI and DRNB are drawn across the slices, and the write-back reference's write
-bitlines get the run across the driver row that the drawn slice gives Tobline's (5.7 fF).
+bitlines get the run across the driver row that the drawn slice gives Tobline's (2.6 fF with the redrawn slice).
 
 ## C2. The read ends as the write wordline opens
 
