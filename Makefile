@@ -9,11 +9,11 @@ TT_BENCHES := checkerboard inverse write_energy energy_vs_writeback half_select 
               read_access leakage power
 PYTHON ?= python3
 # Workers for the sign-off: one a core, as many as memory holds. Every deck of the sign-off
-# holds one macro (about 2.7 GB in ngspice with the kit's continuous models) but
-# energy_vs_writeback, which holds Tobline and the write-back reference (5.1 GB): so one worker
-# for that deck and one per 2.7 GB for the rest. With 8 workers on 24 GB the first release's
-# sign-off had runs killed for memory (doc/failures.md, F8).
-JOBS ?= $(shell $(PYTHON) -c "import os; m = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), 1 + int((m - 5.3) // 2.7))))")
+# holds one macro at a time (about 2.7 GB in ngspice with the kit's continuous models; the
+# bench energy_vs_writeback runs its two macros one after the other), so one worker per 2.7 GB:
+# 8 on this machine's 24 GB. The first release's two-macro decks (5.3 GB) had runs killed for
+# memory with 8 workers (doc/failures.md, F8); no deck of the sign-off holds two now.
+JOBS ?= $(shell $(PYTHON) -c "import os; m = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(m // 2.7))))")
 
 .PHONY: all tt test kit tools generated check-generated check-kit signoff pending clean
 

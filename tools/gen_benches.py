@@ -77,7 +77,7 @@ def deck(name, inverse):
     lines += [f"CDOUT{b} DOUT{b} 0 10f" for b in range(4)]
     lines += pin_drivers(s)
     lines.append("* every cell starts in the opposite pattern")
-    lines += cell_ic("xm.xarr", lambda r, c: checker(r, c) ^ (1 - inverse))
+    lines += cell_ic("xm.xarr", lambda r, c: checker(r, c) ^ (1 - inverse), both=False)
     lines.append(f"* reltol 3e-3 for this logic-level check ({s.cycles} cycles of the whole macro): "
                  "about a third")
     lines.append("* fewer iterations than the default 1e-3; the energy and analog benches keep 1e-3")

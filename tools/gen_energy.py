@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Writes the energy and power benches and the bench-only macro variants they need:
 
-  benches/energy_vs_writeback.sp   Tobline against the write-back reference, same sequence
   benches/write_energy.sp          Tobline alone (one macro)
+  benches/writeback_reference.sp   the write-back reference alone (one macro), same sequence
   benches/static_reference.sp      Tobline against the static full-swing reference (no row)
   benches/power.sp                 alternating writes and reads at 50 MHz
   benches/energy_ledger.sp         energy by block: both macros with one supply a block
@@ -12,12 +12,16 @@
 
 The write sequence (architecture, Benches): the cells start in the inverse checkerboard (.ic);
 the checkerboard is written to 16 words, then the inverse to the same 16: 32 writes (design
-review R13; doc/run-times.md has the run that puts them within 1 % of the 128 writes over all
-64 words). The 16 words are those of rows 0, 1, 8 and 9 in address order, so both array halves
-(PCHBT and PCHBB) and a change of the high row bits are in the sequence.
-write_energy holds Tobline alone (2.6 GB); energy_vs_writeback and static_reference hold two
-macros (5.3 GB), where the plan asks for one at a time (design review R17): doc/run-times.md
-says why they do not yet, and static_reference, which no row reads, stays out of the sign-off.
+review R13; doc/run-times.md has the runs that put them within 1 % of the 128 writes over all
+64 words, for Tobline and for the write-back reference). The 16 words are those of rows 0, 1,
+8 and 9 in address order, so both array halves (PCHBT and PCHBB) and a change of the high row
+bits are in the sequence.
+One macro in memory at a time (design review R17): the bench energy_vs_writeback is the command
+tools/energy_vs_writeback.py, which runs write_energy.sp and then writeback_reference.sp, one
+after the other, and prints the saving from the two. Each deck holds one macro (2.6 GB).
+static_reference and energy_ledger hold two macros (5.3 GB); no row reads them, so the
+sign-off run leaves them out (an ngspice .if, which could choose one macro a run, is fatal with
+the kit's models: doc/failures.md, F10).
 
 Run from the project's root: python3 tools/gen_energy.py [--words N] [--pairs N] [--out DIR]
 (--words 64 writes the 128-write sequence over all 64 words, for the comparison with the
@@ -181,13 +185,16 @@ def short_words(n):
     return order[:n]
 
 
-def compare_deck(name, title, about, words, second, second_inc, second_stim, fig, first_figs=()):
+def compare_deck(name, title, about, words, second, second_inc, second_stim, fig, first_figs=(),
+                 first=True):
     """Tobline (xt) and a reference (xr) on separate supplies, same write sequence.
     second_stim: 'ref' (RDE high in writes) or 'tob' (the Tobline pins' timing, RDE low).
     first_figs: control lines for Tobline's own figures, after its energy.
     second=None: Tobline alone (one macro, 2.6 GB), and fig and second_stim are unused.
-    Both macros are in one circuit (5.3 GB): the way to hold one at a time, an .if on a
-    parameter with alterparam and reset, fails in ngspice with the kit's models (doc/run-times.md)."""
+    first=False: the reference alone (one macro), with the names it has beside Tobline.
+    With both, the two macros are in one circuit (5.3 GB): the way to hold one at a time, an
+    .if on a parameter with alterparam and reset, fails in ngspice with the kit's models
+    (doc/failures.md, F10)."""
     n = len(words)
     tob, ref = write_sequence(words)
     rstim = ref if second_stim == "ref" else tob
@@ -196,36 +203,45 @@ def compare_deck(name, title, about, words, second, second_inc, second_stim, fig
     t_b = T_START + PERIOD * 2 * n
     stop = t_b + 1.0
     ncells = 4 * n
-    incs = ["spice/top/tobline_array.spice", "spice/top/tobline_macro.spice"]
+    incs = ["spice/top/tobline_array.spice"]
+    incs += ["spice/top/tobline_macro.spice"] if first else []
     if second:
         incs += ["benches/ref/tobline_refdrv.spice", second_inc]
     d = header(title, about, incs)
-    d += ["", "* Tobline macro, supplies VDDT (periphery) and VDDAT (array)",
-          f"Xt {pins('_T')} VDDT VDDAT 0 tobline_macro",
-          supply("VDDT", "VDDT"), supply("VDDAT", "VDDAT")] + dout_loads("_T")
+    if first:
+        d += ["", "* Tobline macro, supplies VDDT (periphery) and VDDAT (array)",
+              f"Xt {pins('_T')} VDDT VDDAT 0 tobline_macro",
+              supply("VDDT", "VDDT"), supply("VDDAT", "VDDAT")] + dout_loads("_T")
     if second:
         d += ["", "* reference macro, supplies VDDR and VDDAR",
               f"Xr {pins('_R')} VDDR VDDAR 0 {second}",
               supply("VDDR", "VDDR"), supply("VDDAR", "VDDAR")] + dout_loads("_R")
     d += ["", "* pins: tools/stim.py at 50 MHz through the kit's cells; each macro its own drivers"]
-    d += pin_drivers(tob, "_T")
+    if first:
+        d += pin_drivers(tob, "_T")
     if second:
-        d += pin_drivers(rstim, "_R", include=False)
+        d += pin_drivers(rstim, "_R", include=not first)
     d += ["", "* cells start in the inverse checkerboard"]
-    d += cell_ic("xt.xarr", inverse) + (cell_ic("xr.xarr", inverse) if second else [])
+    both = bool(first and second)       # Q alone in the one-macro decks (stim.cell_ic)
+    d += (cell_ic("xt.xarr", inverse, both) if first else []) + (
+        cell_ic("xr.xarr", inverse, both) if second else [])
     d += ["", "* cells holding the checkerboard, per macro (cells of the words written)"]
-    d += match_count("mt", "xt", words) + (match_count("mr", "xr", words) if second else [])
-    d += ["", ".save i(VDDT) i(VDDAT) v(mt) v(VDDT)"
-          + (" i(VDDR) i(VDDAR) v(mr)" if second else "")]
+    d += (match_count("mt", "xt", words) if first else []) + (
+        match_count("mr", "xr", words) if second else [])
+    saves = (["i(VDDT) i(VDDAT) v(mt) v(VDDT)"] if first else []) + (
+        ["i(VDDR) i(VDDAR) v(mr)" + ("" if first else " v(VDDR)")] if second else [])
+    d += ["", ".save " + " ".join(saves)]
     d += tran(stop)
     d += ["", ".control", "run",
-          "meas tran vsup find v(VDDT) at=1n",
+          "meas tran vsup find v(%s) at=1n" % ("VDDT" if first else "VDDR"),
           f"* energy per write cycle, fJ: {n} + {n} writes, {t_a} ns to {t_b} ns"]
-    d += energy("e_vdd_fj", "VDDT", t_a, t_b, 2 * n) + energy("e_vdda_fj", "VDDAT", t_a, t_b, 2 * n)
-    d += ["let e_tobline_fj = e_vdd_fj + e_vdda_fj"]
-    d += checks("tob", "mt", 4.0, t_mid, t_b + 0.5, ncells)
-    d += ["let errors = tob_errors", "print e_vdd_fj e_vdda_fj e_tobline_fj errors"]
-    d += list(first_figs)
+    if first:
+        d += energy("e_vdd_fj", "VDDT", t_a, t_b, 2 * n)
+        d += energy("e_vdda_fj", "VDDAT", t_a, t_b, 2 * n)
+        d += ["let e_tobline_fj = e_vdd_fj + e_vdda_fj"]
+        d += checks("tob", "mt", 4.0, t_mid, t_b + 0.5, ncells)
+        d += ["let errors = tob_errors", "print e_vdd_fj e_vdda_fj e_tobline_fj errors"]
+        d += list(first_figs)
     if not second:
         return d, n
     d += energy(f"{fig}_vdd_fj", "VDDR", t_a, t_b, 2 * n)
@@ -235,21 +251,20 @@ def compare_deck(name, title, about, words, second, second_inc, second_stim, fig
     return d, n
 
 
-def energy_vs_writeback(words):
+def writeback_reference(words):
     d, n = compare_deck(
-        "energy_vs_writeback", "Tobline write energy against the write-back reference",
-        ["Tobline (tobline_macro) and the usual 8T write-back (tobline_refmacro: WBL precharged",
-         "to VDD, every column of the row driven full swing, the row read first with RDE high",
-         "as an ordinary read) under the same load, on separate supplies, same write sequence:",
-         f"checkerboard to {len(words)} words over the inverse set by .ic, then the inverse.",
-         "Prints energy per write cycle (access plus restore half) per supply pin, fJ, and",
-         "saving_pct = 100 * (1 - E_tobline / E_reference). Cell errors and flips are counted",
-         "for both macros (flips: twice the cells written when every write took)."],
-        words, "tobline_refmacro", "benches/ref/tobline_refmacro.spice", "ref", "e_ref")
-    d += ["let saving_pct = 100 * (1 - e_tobline_fj / e_ref_fj)",
-          "print e_ref_vdd_fj e_ref_vdda_fj e_ref_fj",
-          "print saving_pct ref_errors",
-          ".endc", ".end"]
+        "writeback_reference", "The write-back reference's write energy, alone",
+        ["The usual 8T write-back (tobline_refmacro: WBL precharged to VDD, every column of the",
+         "row driven full swing, the row read first with RDE high as an ordinary read) alone on",
+         "its supplies (one macro in memory: design review R17), under Tobline's load and write",
+         f"sequence: checkerboard to {len(words)} words over the inverse set by .ic, then the",
+         "inverse. Prints its energy per write cycle (access plus restore half) per supply pin,",
+         "fJ, and its cell errors and flips (flips: twice the cells written when every write",
+         "took). The bench energy_vs_writeback (tools/energy_vs_writeback.py) runs this deck",
+         "after write_energy.sp and prints saving_pct from the two."],
+        words, "tobline_refmacro", "benches/ref/tobline_refmacro.spice", "ref", "e_ref",
+        first=False)
+    d += ["print e_ref_vdd_fj e_ref_vdda_fj e_ref_fj", ".endc", ".end"]
     return "\n".join(d) + "\n"
 
 
@@ -261,7 +276,9 @@ def write_energy(words):
          f"{len(words)} words over the inverse set by .ic, then",
          "the inverse. Prints energy_pj, the energy per write cycle (access plus restore half),",
          "and its parts from VDD and VDDA. The saving against the static full-swing driver",
-         "(not judged) is the bench static_reference's, outside the sign-off run."],
+         "(not judged) is the bench static_reference's, outside the sign-off run. The bench",
+         "energy_vs_writeback (tools/energy_vs_writeback.py) runs this deck, then",
+         "writeback_reference.sp."],
         words, None, None, None, None, ["let energy_pj = e_tobline_fj / 1000", "print energy_pj"])
     d += [".endc", ".end"]
     return "\n".join(d) + "\n"
@@ -333,7 +350,7 @@ def power(pairs):
           "BERR ERR 0 V = v(WIN) * (" + " + ".join(
               f"abs(u(v(DOUT{b})-{{vdd/2}})-v(EXP{b}))" for b in range(4)) + ")",
           "RERR ERR 0 1meg"]
-    d += ["", "* cells start in the checkerboard"] + cell_ic("xm.xarr", checker)
+    d += ["", "* cells start in the checkerboard"] + cell_ic("xm.xarr", checker, both=False)
     d += ["", ".save i(VDD) i(VDDA) v(ERR) v(VDD)"] + tran(stop)
     d += ["", ".control", "run",
           "meas tran vsup find v(VDD) at=1n",
@@ -405,7 +422,7 @@ def main():
     pairs = args.pairs
     o = args.out
     out = {
-        f"{o}/energy_vs_writeback.sp": energy_vs_writeback(words),
+        f"{o}/writeback_reference.sp": writeback_reference(words),
         f"{o}/write_energy.sp": write_energy(words),
         f"{o}/static_reference.sp": static_reference(words),
         f"{o}/power.sp": power(pairs),

@@ -141,7 +141,7 @@ def leakage():
     L += pin_drivers({})          # every pin idle: CLE high, all else low
     L += ["* DOUT drives 10 fF (architecture)",
           "Cd0 DOUT0 0 10f", "Cd1 DOUT1 0 10f", "Cd2 DOUT2 0 10f", "Cd3 DOUT3 0 10f"]
-    L += cell_ic("xm.xarr.xa", checker)
+    L += cell_ic("xm.xarr.xa", checker, both=False)    # Q alone (stim.cell_ic): a cheaper op
     L += [".control",
           "* ---- part 1: the array alone ----"]
     L += saves(["i(v.xm.xarr.vlrb)"] + [f"v(xm.xarr.awbl{c})" for c in range(COLS)])

@@ -41,11 +41,12 @@ def cell(r, c, node="q"):
 
 
 def ic_cells(prefix, cells):
-    """.ic lines for a list of (row, col, q) with the given instance prefix."""
+    """.ic lines for a list of (row, col, q) with the given instance prefix: Q alone, as
+    stim.cell_ic sets it (the cell's inverter sets QB in the operating point, and each .ic
+    node costs that operating point a pass over every node in each Newton iteration)."""
     words = []
     for r, c, q in cells:
         words.append(f"v({prefix}.xr{r}c{c}.q)={'{vdd}' if q else '0'}")
-        words.append(f"v({prefix}.xr{r}c{c}.qb)={'0' if q else '{vdd}'}")
     return [".ic " + " ".join(words[i:i + 8]) for i in range(0, len(words), 8)]
 
 

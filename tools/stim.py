@@ -159,17 +159,23 @@ def checker(r, c):
     return (r ^ c) & 1
 
 
-def cell_ic(prefix, value_of):
-    """.ic lines that set every cell: value_of(row, col) -> 0/1 for Q."""
+def cell_ic(prefix, value_of, both=True):
+    """.ic lines that set every cell: value_of(row, col) -> 0/1 for Q.
+    both=False sets Q alone: in the operating point the cell's own inverter then sets QB, to
+    the same state. Each .ic node costs the transient's operating point a pass over every node of
+    the circuit in each Newton iteration (ngspice's handling of .ic, ZeroNoncurRow), so Q and
+    QB of 256 cells took 27 s of the full macro's run at tt and Q alone 11 s (doc/run-times.md,
+    runs o1 and o6). The one-macro benches set Q alone; the two-macro decks outside the
+    sign-off keep both."""
     out = []
     for r in range(16):
         words = []
         for c in range(16):
             q = value_of(r, c)
             words.append(f"v({prefix}.xr{r}c{c}.q)={'{vdd}' if q else '0'}")
-            words.append(f"v({prefix}.xr{r}c{c}.qb)={'0' if q else '{vdd}'}")
-        out.append(".ic " + " ".join(words[:16]))
-        out.append(".ic " + " ".join(words[16:]))
+            if both:
+                words.append(f"v({prefix}.xr{r}c{c}.qb)={'0' if q else '{vdd}'}")
+        out += [".ic " + " ".join(words[i:i + 16]) for i in range(0, len(words), 16)]
     return out
 
 
