@@ -72,21 +72,31 @@ ideal pins). Once outside CI, the three crossings of the supply and temperature 
 row's bench with nominal devices (doc/crossings.md). The energy ledgers by block and by net are
 in doc/energy.md and doc/energy-nets.md.
 
-Run times (one ngspice thread a run, measured on a machine loaded by other runs, so upper
-bounds; doc/run-times.md names each run):
+Run times (one ngspice thread a run; doc/run-times.md names each run, its load and the
+agreement of every changed deck with run C). "Today" is one run at tt of the present decks on
+2026-12-23, beside 2 to 7 other processes, standing for every corner; run C is the sign-off of
+commit 614b8cc with 7 workers.
 
-| Bench | Runs in the sign-off | Time a run | Core-minutes |
-|---|---|---|---|
-| checkerboard, inverse (133 cycles each) | 10 | 8.7 to 8.9 min | 89 |
-| half_select (rows half_select, half_select_rwl_early, ldr_margin, wwl_before_drni share the runs) | 200 | 0.4 min | 88 |
-| interlock (nominal) and its planted fault | 10 | 0.4 min | 4 |
-| write_margin | 200 | about 1 s (first release, run A) | about 4 |
-| read_access and its planted fault | 10 | 1.2 min | 12 |
-| leakage | 5 | 2.5 to 7 min | about 19 |
-| write_energy (one macro, 32 writes) | 1 | about 6 min | 6 |
-| energy_vs_writeback (two macros, 32 writes) | 1 | about 29 min | 29 |
-| power | 1 | 5.7 min | 6 |
-| **sum** | | | **about 257**, against the plan's 180 (signoff/pending, run_budget) |
+| Bench | Runs in the sign-off | Time a run (today, tt) | Core-minutes (today) | Core-minutes (run C) |
+|---|---|---|---|---|
+| checkerboard (133 cycles) | 5 | 7.1 min | 35.4 | 50.2 |
+| inverse (133 cycles) | 5 | 6.4 min | 31.9 | 54.2 |
+| half_select samples (rows half_select, half_select_rwl_early, ldr_margin, wwl_before_drni) | 200 | 11.4 to 12.1 s | 40.3 | 61.6 |
+| interlock (nominal) and its planted fault | 10 | 13 to 16 s | 2.4 | 3.0 |
+| write_margin samples | 200 | 0.8 s (run C) | 2.6 | 2.6 |
+| read_access and its planted fault | 10 | 64 s | 10.7 | 19.9 |
+| leakage | 5 | 48 s (tt), 70 s (fs_hot) | 5.0 | 12.0 |
+| write_energy (one macro, 32 writes) | 1 | 3.6 min | 3.6 | 4.4 |
+| energy_vs_writeback (one macro, then the other; 32 writes) | 1 | 6.7 min | 6.7 | 27.1 (two macros in one circuit) |
+| power | 1 | 3.2 min | 3.2 | 4.2 |
+| **sum** | 438 | | **142**, against 180 | **239** |
+
+Met: 180 core-minutes on today's single runs (not measured under the sign-off's own 8 workers,
+which would slow each run by about 1.4 times, near 200); a half-select sample under 15 s and a
+write-margin sample under 3 s as measured; one macro in memory in every deck of the sign-off
+(2.63 GB a run), so `make test` runs 8 workers. Not met or not shown: the checkerboard run at
+7.1 minutes against 7; 40 minutes for the whole run, not measured with these decks (estimated
+18 to 27 minutes on 8 workers).
 
 ## Set-up and use
 

@@ -1,98 +1,190 @@
 # Run times of the sign-off benches
 
-The plan's simulation budget (architecture, Benches; design review R8, R13, R17): the whole
-`.ci/run` at most 180 core-minutes of simulation and at most 40 minutes on 8 cores; a pattern
-run at most 7 minutes at one corner on one thread; a half-select sample at most 15 s; a
-write-margin sample at most 3 s; one macro in memory at a time in every deck, so that 8
-workers fit in 24 GB.
+The plan's simulation budget (architecture, Benches; design review R8, R13, R17): CI may run on
+2 cores within 120 minutes, so the whole `.ci/run` is at most 180 core-minutes of simulation and
+at most 40 minutes on this 8-core machine; a pattern run at most 7 minutes at one corner on one
+thread; a half-select sample at most 15 s; a write-margin sample at most 3 s; one macro in
+memory at a time in every deck, so that 8 workers fit in 24 GB.
 
-## How each figure was taken
+## What was changed for the budget (2026-12-23)
 
-Each run is `signoff sim signoff/tobline.toml BENCH --corner C --out build/pins/NAME`, one
-ngspice thread, with the decks as the generators write them on 2026-12-23 (pins through the
-kit's cells, tools/stim.py). Wall time is signoff's whole run (netlist, model load,
-simulation, measures); peak memory is the ngspice process's VmHWM, read every 2 s. The
-machine was never quiet: the other sessions of the project ran 3 to 9 ngspice processes
-beside these, so the times are upper bounds, up to three times the quiet figure (run o_base
-below spent 31 ms a Newton iteration, against 10 ms in cb_tt on the same deck kind an hour
-earlier). Runs are named by their --out folder.
+1. **energy_vs_writeback holds one macro at a time.** It was one deck with Tobline and the
+   write-back reference in one circuit (5.1 GB, 27 minutes in run C), because an ngspice `.if`
+   that could choose one macro a run is fatal with the kit's models (doc/failures.md, F10). It
+   is now a command bench, `python3 tools/energy_vs_writeback.py`: it runs
+   benches/write_energy.sp (Tobline alone) and then benches/writeback_reference.sp (the
+   reference alone, written by tools/gen_energy.py), each on the corner's models and cells
+   from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and prints the figures the one-circuit deck
+   printed (e_vdd_fj, e_vdda_fj, e_tobline_fj, errors, tob_errors, tob_flips, e_ref_vdd_fj,
+   e_ref_vdda_fj, e_ref_fj, ref_errors, ref_flips, saving_pct). It exits non-zero when either
+   run has an ngspice error, a failed measure or a missing figure. Each run takes 2.63 GB, and
+   the two together take 6 to 7 minutes, since each macro now takes only its own time steps.
+   The reference deck is also the bench writeback_reference (no row reads it).
+2. **Cells set by .ic on Q alone.** In ngspice each .ic node costs the transient's operating
+   point a walk over every node of the circuit in every Newton iteration (the routine that
+   clears the node's matrix row, ZeroNoncurRow; `perf record` on the checkerboard deck put
+   70 % of its operating point there). With Q and QB of all 256 cells set, the full macro's
+   operating point took 27 to 36 s at tt; with Q alone 11 to 13 s (runs o1 and o6 below). The
+   cell's own inverter sets QB in the operating point, to the same state. The one-macro decks
+   (checkerboard, inverse, write_energy, writeback_reference, power, read_access, half_select,
+   leakage) now set Q alone; static_reference and energy_ledger, which hold two macros and
+   stay out of the sign-off, keep both.
+3. **Workers.** The Makefile gives signoff one worker per 2.7 GB, no more than the cores: 8 on
+   this machine (23.5 GiB). It gave one per 5.5 GB (4) while a deck held two macros (F8).
 
-| Run | Bench, corner | Wall | Peak memory | Result |
+Tried and not adopted, on the first 405 ns (20 cycles) of the checkerboard deck, each run by
+ngspice with signoff's start-up file (`ngspice -b` on copies of signoff's run.sp in
+build/budget/pat): Gear integration (+18 % time, more rejected steps); bypass off (+11 %); a
+2 ns largest step (no gain: the pin edges set the steps); abstol 1e-10 with vntol 1e-5 (8.6 %
+less transient time than the same deck run beside it, 2 % fewer iterations). The last is a
+loosened tolerance for a 30 s gain on a pattern run, so it was left out.
+
+## Agreement before and after, at tt
+
+Each changed deck was run at tt after the change and compared with run C (`signoff run
+signoff/tobline.toml -j 7` on commit 614b8cc, 2026-12-23), whose circuits and decks are those
+of commit b006340 on which these changes were made (`git diff 614b8cc b006340` touches no file
+under spice/ or benches/). ngspice is deterministic here: cb_tt_base, the old checkerboard
+deck rerun today, printed run C's figures to the last digit, and write_energy printed
+1131.489285 fJ in both.
+
+| Bench (after) | Run after | Figures against run C |
+|---|---|---|
+| energy_vs_writeback, both cells' nodes set | ewb_cmd_tt | e_tobline_fj 1131.489 (run C 1132.638, -0.10 %), e_ref_fj 1657.237 (1657.475, -0.014 %), saving_pct 31.724 (31.665), e_vdd_fj 1107.458 (1107.817, -0.03 %), e_ref_vdd_fj 1644.381 (1643.787, +0.04 %); e_vdda_fj 24.031 (24.822, **-3.2 %**), e_ref_vdda_fj 12.856 (13.688, **-6.1 %**); errors, tob_errors, ref_errors 0, tob_flips and ref_flips 128 in both |
+| energy_vs_writeback, Q alone | ewb_tt_q | e_tobline_fj 1131.489 (-0.00007 % from ewb_cmd_tt), e_ref_fj 1657.235, saving_pct 31.724; counts equal |
+| checkerboard | cb_tt_q | errors, pattern_errors, address_errors 0, bits_read 264, equal; the 264 DOUT samples within 0.91 mV |
+| inverse | inv_tt_q | the same counts, equal; DOUT samples within 0.91 mV |
+| read_access | ra_tt_q | access_ns 2.38911 (2.38909, +0.001 %); read0_max_mv, the four flags equal |
+| power | pw_tt_q | avg_uw 45.6149 equal, p_vdda_uw +0.002 %, read_errors 0 |
+| half_select, nominal | hs_tt_q and hs_{ss_cold,ff_hot,sf_cold,fs_hot}_q | against run C's interlock runs (the same deck, nominal) at all five corners: counts equal, every time within 0.034 %, dip equal |
+| half_select, samples 1 to 3 at tt and at ss_cold | hs_tt_s3q, hs_ss_s3q | against run C's samples of the same seeds: counts equal, times within 0.56 % (ldr_margin_ns of tt sample 3, -0.06499 against -0.06536 ns), dip equal |
+| leakage | lk_tt_q, lk_fs_q | tt: leak_per_bit_na 1.51004e-4 (1.51546e-4, -0.36 %), macro_idle_na -0.001 %, state_errors 0; fs_hot: leak_per_bit_na -0.0004 %, macro_idle_na equal. settle_pct moved at the noise level: 2.35e-4 (1.06e-4) % at tt, 8.5e-4 (1.24e-3) % at fs_hot, against at most 5 % |
+
+The parts from VDDA in energy_vs_writeback do not agree within 0.5 %: 0.79 fJ and 0.83 fJ a
+write less with each macro alone. The judged figures (the two totals and saving_pct) agree
+within 0.1 %. The array's supply carries 2 % (Tobline) and 0.8 % (reference) of the energy in
+short pulses, and its integral depends on where the time points fall: in one circuit the two
+macros shared the union of their time points. The Tobline run is the write_energy deck itself,
+so e_tobline_fj now equals write_energy's energy_pj to every digit (run C: 1131.489 and
+1132.638).
+
+### The energy decks' time step (found here, not changed)
+
+The energy decks run `.tran 1n`, so no step is longer than 1 ns. The same decks with a shorter
+largest step (`.tran 1n 646.0n 0 T`, copies in build/budget/fine*, run as scratch benches) give:
+
+| Largest step | Tobline e_tobline_fj (VDD, VDDA) | Wall | Reference e_ref_fj (VDD, VDDA) | Wall | saving_pct | Runs |
+|---|---|---|---|---|---|---|
+| 1 ns (committed) | 1131.49 (1107.46, 24.03) | 214 s | 1657.24 (1644.38, 12.86) | 189 s | 31.72 | ewb_tt_q |
+| 0.25 ns | 1122.2 (1095.6, 26.66) | 216 s | 1622.8 (1607.8, 14.98) | 227 s | 30.85 | tobfine_tt, reffine_tt |
+| 0.1 ns | 1112.2 (1084.5, 27.65) | 364 s | 1610.9 (1596.3, 14.57) | 318 s | 30.96 | tobfine2_tt, reffine2_tt |
+
+The energy per write falls by 1.7 % (Tobline) and 2.8 % (reference) from 1 ns to 0.1 ns and
+has not settled at 0.1 ns; the one-circuit deck of run C sat on the same coarse grid. So the
+judged figures write_energy and energy_vs_writeback carry a time-step error of a few percent
+and about one point respectively, larger than the agreement asked of this work; choosing the
+step is the lead's (it moves judged figures), and its cost is in the table.
+
+## The 32-write sequence against the 128-write one
+
+| Macro | 32 writes (rows 0, 1, 8, 9) | 128 writes (all 64 words, address order) | 32 against 128 | Runs |
 |---|---|---|---|---|
-| ra_tt2 | read_access, tt | 73 s | 2.65 GB | access_ns 2.485 (ideal pins, run ra_old_tt on the same netlist: 2.402, 75 s) |
-| cb_tt | checkerboard, tt (133 cycles) | 522 s | 2.65 GB | errors 0 of 264 bits; 50,700 Newton iterations, 8,239 time points |
-| inv_tt | inverse, tt (133 cycles) | 536 s | 2.65 GB | errors 0 of 264 bits |
-| hs_tt | half_select, tt, nominal | 26 s | 1.19 GB | flips 0, dip_pct 97.4 (ideal pins, hs_old_tt: 18 s, 97.4) |
-| hs_ss | half_select, ss_cold, nominal | 22 s | 1.18 GB | flips 8, wwl_opened 0 (ideal pins, hs_old_ss: the same, see below) |
-| pw_tt | power, tt (16 writes, 16 reads) | 343 s | 2.57 GB | avg_uw 45.6, read_errors 0 |
-| ewb_tt | energy_vs_writeback, tt (two macros, 32 writes) | 1,738 s | 5.09 GB | e_tobline_fj 1,132.6, e_ref_fj 1,657.5, saving_pct 31.7, errors 0 (working tree of 05:54, not the snapshot below) |
-| et32 | Tobline alone, the 32-write sequence, tt | 336 s | 2.65 GB | 1,201.3 fJ a write (VDD 1,177.8, VDDA 23.43), errors 0, flips 128 |
-| et128 | Tobline alone, the 128-write sequence, tt | 1,045 s | 2.65 GB | 1,206.7 fJ a write (VDD 1,183.0, VDDA 23.67), errors 0, flips 512 |
+| write-back reference (the saving's denominator) | e_ref_fj 1657.237 (VDD 1644.381, VDDA 12.856) | 1661.840 (VDD 1648.927, VDDA 12.913), ref_errors 0, ref_flips 512 | -0.28 % | ewb_cmd_tt; ref128_tt |
+| Tobline, this netlist | e_tobline_fj 1131.489 (VDD 1107.457, VDDA 24.031) | 1138.424 (VDD 1114.264, VDDA 24.160), errors 0, tob_flips 512 | -0.61 % | ewb_tt_q; tob128_tt |
+| Tobline, the 05:27 working tree | 1201.3 | 1206.7 | -0.45 % | et32, et128 (earlier note) |
 
-The 32-write sequence (rows 0, 1, 8, 9: checkerboard to 16 words, then the inverse) gives
-0.45 % less energy a write than the 128-write sequence over all 64 words in address order, on
-the same netlist: runs et32 and et128 were made from one copy of spice/ and benches/ref/ taken
-at 05:27 (build/pins/snap), with single-macro decks built from tools/gen_energy.py's own
-pieces (build/pins/mk_single.py). The energy decks therefore run 32 writes. The same check of
-the write-back reference (the denominator of saving_pct) was not run.
+Both macros' 32-write figures are within 1 % of their 128-write figures (design review R13), on
+one netlist and the committed 1 ns step. saving_pct is 31.72 % on 32 writes and 31.50 % on 128
+writes (1 - 1138.424 / 1661.840): the short sequence reads 0.22 point high. The 128-write decks
+are the committed generator's `python3 tools/gen_energy.py --words 64 --out build/budget/w64`,
+run through a scratch configuration that includes signoff/tobline.toml and adds them as
+benches (build/budget/ref128.toml); ref128_tt ran before the change to Q alone, tob128_tt
+after it (the change moves these energies by 1e-6 of their value).
 
-Not run here: write_energy and energy_ledger as committed (two macros, 5.3 GB each, more than
-the memory this work could take on the shared machine), write_margin, leakage (its generator is being rewritten), and any
-corner but tt and ss_cold.
+## Runs
+
+Every run is `signoff sim signoff/tobline.toml BENCH --corner C -j 1 --out build/budget/NAME`
+on this machine (8 cores, 23.5 GiB) on 2026-12-23, one ngspice thread. Wall is signoff's whole
+run (netlist, model load, simulation, measures), peak memory the largest resident set of its
+children (/usr/bin/time). The machine was never quiet: the lead and another session ran 2 to 5
+ngspice processes beside these, load average 2 to 7 (given with each run), and a run slows by
+up to a third when memory traffic is heavy, so these are upper bounds for one run on a quiet
+machine.
+
+| Run | Bench, corner | Decks | Wall | Peak | Load | Result |
+|---|---|---|---|---|---|---|
+| cb_tt_base | checkerboard, tt | before (Q and QB) | 432 s (7.2 min) | 2.63 GB | 3 to 5 | as run C, bit for bit |
+| hs_tt_base | half_select, tt, nominal | before | 13.4 s | 1.21 GB | under 1 | as run C's interlock at tt |
+| hs_tt_s2 (-j 2) | half_select, tt, 2 samples | before | 27.3 s of CPU, 13.7 s a sample | 1.21 GB | 3 | |
+| ewb_cmd_tt | energy_vs_writeback, tt | command, Q and QB | 365 s (Tobline 182 s, reference 182 s) | 2.63 GB | 3 to 5 | see the agreement table |
+| ref128_tt | the reference alone, 128 writes, tt | Q and QB | 699 s | 2.60 GB | 4 to 6 | e_ref_fj 1661.840, ref_errors 0, ref_flips 512 |
+| tob128_tt | Tobline alone, 128 writes, tt | after | 663 s | 2.64 GB | 4 to 6 | e_tobline_fj 1138.424, errors 0, tob_flips 512 |
+| ewb_tt_q | energy_vs_writeback, tt | after | 404 s (214 s, 189 s) | 2.63 GB | 5 to 7 | |
+| cb_tt_q | checkerboard, tt | after | 425 s (7.1 min) | 2.63 GB | 5 to 7 | 0 errors |
+| inv_tt_q | inverse, tt | after | 383 s (6.4 min) | 2.63 GB | 5 to 7 | 0 errors |
+| ra_tt_q | read_access, tt | after | 64 s | 2.63 GB | 5 to 7 | access_ns 2.389 |
+| pw_tt_q | power, tt | after | 190 s | 2.63 GB | 5 to 7 | avg_uw 45.61 |
+| lk_tt_q | leakage, tt | after | 48 s | 2.63 GB | 5 to 7 | 1.51e-4 nA a bit |
+| lk_fs_q | leakage, fs_hot | after | 70 s (run C: 255 s) | 2.63 GB | 2 to 4 | 8.09e-4 nA a bit; gmin stepping still |
+| hs_*_q | half_select, nominal, ss_cold, ff_hot, sf_cold, fs_hot | after | 13.0, 16.4, 15.5, 13.2 s | 1.21 GB | 2 to 4 | as run C |
+| hs_tt_s3q | half_select, tt, 3 samples | after | 36.2 s, 12.1 s a sample | 1.21 GB | about 2 | tt sample 3 no longer needs gmin stepping |
+| hs_ss_s3q | half_select, ss_cold, 3 samples | after | 34.1 s, 11.4 s a sample | 1.21 GB | about 2 | |
+
+Operating point of the checkerboard deck alone (the transient run to 2 ns; ngspice's own
+rusage, run back to back): o1 with Q and QB set, 35.6 s of analysis, 42.5 s wall; o6 with Q
+alone, 13.3 s of analysis, 19.8 s wall. On 20 cycles of that deck, v0 (Q and QB) took 96 s and
+w0 (Q alone) 75 s.
 
 ## Runs in the whole sign-off
 
-| Bench | Runs | Time a run | Core-minutes |
-|---|---|---|---|
-| checkerboard | 5 corners | 8.7 min (cb_tt, loaded) | 44 |
-| inverse | 5 corners | 8.9 min (inv_tt, loaded) | 45 |
-| half_select (rows half_select and half_select_rwl_early share the samples) | 5 corners x 40 samples = 200 | 0.4 min (hs_tt, loaded) | 88 |
-| interlock (the half_select deck, nominal) | 5 corners, and 5 more for the fault no_clei_interlock | 0.4 min | 4 |
-| write_margin | 5 corners x 40 samples = 200 | not measured here (about 1 s in the first release's run A) | about 4 |
-| read_access | 5 corners | 1.2 min (ra_tt2) | 6 |
-| leakage | 5 corners | not measured here | - |
-| write_energy | 1 (tt) | not measured; the same two-macro deck shape as energy_vs_writeback | about 29 |
-| energy_vs_writeback | 1 (tt) | 29 min (ewb_tt, loaded) | 29 |
-| power | 1 (tt) | 5.7 min (pw_tt, loaded) | 6 |
-| Sum | | | about 255, loaded, leakage left out |
+Time a run: run C's per-run wall (7 workers on this machine, each run beside six others; taken
+from the run folders' file times), and today's tt figure of the changed deck (one run beside 2
+to 5 others), which stands for every corner (in run C the pattern runs at other corners took
+0.96 to 1.43 times the tt run, read_access and leakage 0.47 to 1.66 times). Core-minutes: runs
+times the time a run.
 
-The sum is over the budget's 180 core-minutes on a loaded machine; quiet figures are needed
-before the budget can be judged met or not. The two energy decks, each with both macros in
-one circuit, are the largest single item (about 58 core-minutes here) and the reason the
-Makefile still gives signoff one worker per 5.5 GB.
+| Bench | Runs | Run C, a run | Run C, core-min | Today at tt, a run | Today, core-min |
+|---|---|---|---|---|---|
+| checkerboard (133 cycles) | 5 | 575 to 652 s | 50.2 | 425 s | 35.4 |
+| inverse (133 cycles) | 5 | 571 to 818 s | 54.2 | 383 s | 31.9 |
+| half_select samples (rows half_select, half_select_rwl_early, ldr_margin, wwl_before_drni) | 200 | 15.6 to 20.7 s (corner means) | 61.6 | 11.4 to 12.1 s | 40.3 |
+| interlock, and its planted fault no_clei_interlock | 5 + 5 | 14 to 26 s | 3.0 | 13 to 16 s | 2.4 |
+| write_margin samples | 200 | 0.8 s | 2.6 | not rerun (deck unchanged) | 2.6 |
+| read_access, and its planted fault slow_rwl_driver | 5 + 5 | 92 to 216 s | 19.9 | 64 s | 10.7 |
+| leakage | 5 | 85 to 255 s | 12.0 | 48 to 70 s | 5.0 |
+| write_energy | 1 | 266 s | 4.4 | 214 s (the Tobline part of ewb_tt_q) | 3.6 |
+| energy_vs_writeback | 1 | 1,626 s (two macros) | 27.1 | 404 s (one macro, then the other) | 6.7 |
+| power | 1 | 254 s | 4.2 | 190 s | 3.2 |
+| **sum** | 438 | | **239** | | **142** |
 
-## What is and is not met
+- **180 core-minutes:** about 142 core-minutes from today's single runs, against 239 measured
+  in run C. Met on that estimate; not measured by a whole run, and the estimate holds for runs
+  loaded as these were (2 to 7 other processes). Under the sign-off's own workers each run is
+  slower: on the same decks run C's tt runs took 1.39 (checkerboard, 602 against 432 s) and
+  1.46 times (write_energy, 266 against 182 s) today's, which would put the sum near 200 to
+  210. Not shown met under full load.
+- **40 minutes on this machine:** not measured; no whole sign-off ran with these decks (this
+  work may run at most two ngspice processes at a time). With 8 workers, 142 to 210
+  core-minutes spread over 8 cores is 18 to 27 minutes, and the longest single run (a pattern
+  run, 14 minutes at most in run C) ends within that. Run C, with the 27-minute two-macro deck
+  and 7 workers, took 37.6 minutes of row simulation and 3.4 of planted faults.
+- **A pattern run at most 7 minutes:** inverse 6.4 minutes at tt, checkerboard 7.1 minutes at
+  tt, both beside 4 to 6 other runs; run C's, under 7 workers, 9.5 to 13.6 minutes. Not met
+  for checkerboard as measured, not shown for any run under full load.
+- **A half-select sample at most 15 s:** 11.4 to 12.1 s a sample (tt, ss_cold) beside 2 other
+  runs; 13.7 s before the change on a near-quiet machine; run C's corner means 15.6 to 20.7 s
+  under 7 workers. Met as measured today; not shown under full load.
+- **A write-margin sample at most 3 s:** 0.8 s in run C. Met.
+- **One macro in memory at a time:** met by every bench of the sign-off; each run measured
+  here peaked at 2.63 GB (the cut at 1.21 GB). static_reference and energy_ledger, outside
+  the sign-off, still hold two macros (5.3 GB).
 
-- Pattern runs: 133 cycles (tools/gen_benches.py), with every single stuck or bridged address
-  bit and every swapped pair of data bits still caught (checked on a behavioural model of the
-  sequence). 8.7 and 8.9 minutes loaded, against at most 7: not shown met.
-- Half-select sample: 22 to 26 s loaded, against at most 15 s: not shown met. The pin drivers
-  add 30 nodes and, on the cut, an operating point that needs gmin stepping despite the
-  drivers' .ic (hs_tt's log); the ideal-pin deck took 18 to 20 s at the same time.
-- One macro in memory at a time: not met by write_energy, energy_vs_writeback and
-  energy_ledger. The plan's means, an `.if` on a parameter chosen by `alterparam` and
-  `reset`, fails in ngspice 45 with the kit's models as signoff includes them: a deck with any
-  `.if` keeps the unused models (ngspice removes unused models only when there is no `.if`),
-  and the kit's resistor and capacitor model cards then name parameters that the typical
-  rescap files do not define (rrdl, rcrdlcon, cp1f, cl1f, ... 45 names, then tol_rdl and the
-  *sw names): "Undefined parameter [rrdl]", fatal. Seen on a five-line deck with `.if (1)`
-  around one resistor beside one nfet_01v8 (and on write_energy, run we_tt). Without `.if`,
-  a deck cannot choose between two macros, and `remcirc` then `source` would need the second
-  circuit to carry the corner's models, which only signoff supplies. The way that keeps to
-  signoff's rules is a command bench that runs the two single-macro decks one after the
-  other through $SIGNOFF_HEADER and $SIGNOFF_NETLIST; it needs a change of the bench entries
-  in signoff/tobline.toml.
-- half_select at ss_cold with nominal devices fails on the working tree of 2026-12-23 (WWL0
-  never opens) with ideal pins as well as with the drivers (runs hs_old_ss, hs_ss): a change
-  of the circuits under way, not of the pins.
+## Not finished
 
-## After these runs
-
-- write_energy now holds Tobline alone (one macro, 2.6 GB); the static reference moved to the
-  bench static_reference, which no row reads, so the sign-off run leaves it out. Run
-  `signoff sim signoff/tobline.toml write_energy --corner tt --out build/lead/we_tt`
-  (2026-12-23, loaded machine): energy_pj 1.131, errors 0.
-- Run C, `signoff run signoff/tobline.toml -j 7` on commit 614b8cc (2026-12-23, with one other
-  ngspice run beside it at its start): the rows' simulations took 2,256 s (37.6 min) of wall
-  time on 7 workers, the planted faults 202 s; energy_vs_writeback (two macros) was the last
-  run to end, at about 29 minutes of its own.
+- No whole sign-off run with these decks; no corner but tt and fs_hot for leakage and the five
+  nominal half-select runs; checkerboard, inverse, read_access, power and the energy benches
+  at tt only.
+- The leakage figure at tt moved by 0.36 % with Q alone (1.51546e-4 to 1.51004e-4 nA a bit):
+  with QB no longer held at exactly 0 or VDD in the operating point the latch settles to its
+  own levels; the figure is 6,600 times under its limit.
+- static_reference and energy_ledger still hold two macros (5.3 GB); no row reads them.
