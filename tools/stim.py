@@ -24,7 +24,8 @@ PINS = ["RA0", "RA1", "RA2", "RA3", "CA0", "CA1", "DIN0", "DIN1", "DIN2", "DIN3"
 class Stimulus:
     """Collects pin levels (0/1) against time and writes ngspice PWL sources."""
 
-    def __init__(self):
+    def __init__(self, start=T_START):
+        self.start = start             # ns of idle before the first cycle
         self.events = {p: [] for p in PINS}
         self.level = {p: 0 for p in PINS}
         self.level["CLE"] = 1          # idle: equalizers on
@@ -42,7 +43,7 @@ class Stimulus:
         return {p: (ev[0][1] if ev else self.level[p]) for p, ev in self.events.items()}
 
     def t0(self, k=None):
-        return T_START + PERIOD * (self.cycles if k is None else k)
+        return self.start + PERIOD * (self.cycles if k is None else k)
 
     def address(self, addr, t):
         for b in range(4):
