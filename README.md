@@ -80,8 +80,8 @@ commit 614b8cc with 7 workers.
 | Bench | Runs in the sign-off | Time a run (today, tt) | Core-minutes (today) | Core-minutes (run C) |
 |---|---|---|---|---|
 | checkerboard (133 cycles) | 5 | 7.1 min | 35.4 | 50.2 |
-| inverse (133 cycles) | 5 | 6.4 min | 31.9 | 54.2 |
-| half_select samples (rows half_select, half_select_rwl_early, ldr_margin, wwl_before_drni) | 200 | 11.4 to 12.1 s | 40.3 | 61.6 |
+| inverse (133 cycles) | 5 | 6.4 min (7.4 at ss_cold) | 31.9 | 54.2 |
+| half_select samples (rows half_select, half_select_rwl_early, ldr_margin, wwl_before_drni) | 200 | 17.9 s (11.4 to 12.1 s beside 2 runs) | 59.7 | 61.6 |
 | interlock (nominal) and its planted fault | 10 | 13 to 16 s | 2.4 | 3.0 |
 | write_margin samples | 200 | 0.8 s (run C) | 2.6 | 2.6 |
 | read_access and its planted fault | 10 | 64 s | 10.7 | 19.9 |
@@ -89,14 +89,16 @@ commit 614b8cc with 7 workers.
 | write_energy (one macro, 32 writes) | 1 | 3.6 min | 3.6 | 4.4 |
 | energy_vs_writeback (one macro, then the other; 32 writes) | 1 | 6.7 min | 6.7 | 27.1 (two macros in one circuit) |
 | power | 1 | 3.2 min | 3.2 | 4.2 |
-| **sum** | 438 | | **142**, against 180 | **239** |
+| **sum** | 438 | | **161**, against 180 | **239** |
 
-Met: 180 core-minutes on today's single runs (not measured under the sign-off's own 8 workers,
-which would slow each run by about 1.4 times, near 200); a half-select sample under 15 s and a
-write-margin sample under 3 s as measured; one macro in memory in every deck of the sign-off
-(2.63 GB a run), so `make test` runs 8 workers. Not met or not shown: the checkerboard run at
-7.1 minutes against 7; 40 minutes for the whole run, not measured with these decks (estimated
-18 to 27 minutes on 8 workers).
+Met: one macro in memory in every deck of the sign-off (2.63 GB a run), so `make test` runs 8
+workers; a write-margin sample under 3 s; a half-select sample under 15 s on a lightly loaded
+machine (11.4 to 12.1 s). Not shown: 180 core-minutes, which today's runs meet on an estimate
+(161), but which the slower runs under the sign-off's own 8 workers would pass (near 200);
+no whole run was measured. Not met: a
+pattern run within 7 minutes (checkerboard 7.1 at tt, inverse 7.4 at ss_cold); a half-select
+sample under load (17 to 19 s). Not measured: 40 minutes for the whole run with these decks
+(estimated 20 to 25 minutes on 8 workers).
 
 ## Set-up and use
 

@@ -18,19 +18,25 @@ memory at a time in every deck, so that 8 workers fit in 24 GB.
    printed (e_vdd_fj, e_vdda_fj, e_tobline_fj, errors, tob_errors, tob_flips, e_ref_vdd_fj,
    e_ref_vdda_fj, e_ref_fj, ref_errors, ref_flips, saving_pct). It exits non-zero when either
    run has an ngspice error, a failed measure or a missing figure. Each run takes 2.63 GB, and
-   the two together take 6 to 7 minutes, since each macro now takes only its own time steps.
+   the two together took 6 to 7 minutes at tt, against 27 minutes for the one circuit.
    The reference deck is also the bench writeback_reference (no row reads it).
 2. **Cells set by .ic on Q alone.** In ngspice each .ic node costs the transient's operating
-   point a walk over every node of the circuit in every Newton iteration (the routine that
-   clears the node's matrix row, ZeroNoncurRow; `perf record` on the checkerboard deck put
-   70 % of its operating point there). With Q and QB of all 256 cells set, the full macro's
+   point a walk over every node of the circuit in every Newton iteration (ZeroNoncurRow in
+   ngspice's matrix load; `perf record` on the checkerboard deck put 70 % of the operating
+   point's time in that loop). With Q and QB of all 256 cells set, the full macro's
    operating point took 27 to 36 s at tt; with Q alone 11 to 13 s (runs o1 and o6 below). The
    cell's own inverter sets QB in the operating point, to the same state. The one-macro decks
    (checkerboard, inverse, write_energy, writeback_reference, power, read_access, half_select,
    leakage) now set Q alone; static_reference and energy_ledger, which hold two macros and
    stay out of the sign-off, keep both.
 3. **Workers.** The Makefile gives signoff one worker per 2.7 GB, no more than the cores: 8 on
-   this machine (23.5 GiB). It gave one per 5.5 GB (4) while a deck held two macros (F8).
+   this machine (23.5 GiB). While energy_vs_writeback held two macros it kept 5.3 GB for that
+   deck and gave one worker per 2.7 GB of the rest, 7 here (doc/failures.md, F8).
+4. **half_select's first write 1 ns after the operating point**, not 5 ns (tools/gen_rw.py,
+   HS_START; tools/stim.py's Stimulus takes the start). The operating point is the idle state,
+   so nothing moves before the pins do; the run has 467 time points in place of 507 and 4 %
+   fewer Newton iterations (runs a and b of build/budget/hscmp, back to back: 2,016 against
+   2,107).
 
 Tried and not adopted, on the first 405 ns (20 cycles) of the checkerboard deck, each run by
 ngspice with signoff's start-up file (`ngspice -b` on copies of signoff's run.sp in
@@ -58,6 +64,7 @@ deck rerun today, printed run C's figures to the last digit, and write_energy pr
 | power | pw_tt_q | avg_uw 45.6149 equal, p_vdda_uw +0.002 %, read_errors 0 |
 | half_select, nominal | hs_tt_q and hs_{ss_cold,ff_hot,sf_cold,fs_hot}_q | against run C's interlock runs (the same deck, nominal) at all five corners: counts equal, every time within 0.034 %, dip equal |
 | half_select, samples 1 to 3 at tt and at ss_cold | hs_tt_s3q, hs_ss_s3q | against run C's samples of the same seeds: counts equal, times within 0.56 % (ldr_margin_ns of tt sample 3, -0.06499 against -0.06536 ns), dip equal |
+| half_select with the 1 ns start, nominal at the five corners, and all 40 samples at tt and at ss_cold | hs_*_st, hs40_tt, hs40_ss_cold | counts equal in every run, times within 0.034 % (nominal) and 0.63 % (samples; the largest is ldr_margin_ns of tt sample 3, -0.06540 against -0.06499 ns), dip within 0.009 % |
 | leakage | lk_tt_q, lk_fs_q | tt: leak_per_bit_na 1.51004e-4 (1.51546e-4, -0.36 %), macro_idle_na -0.001 %, state_errors 0; fs_hot: leak_per_bit_na -0.0004 %, macro_idle_na equal. settle_pct moved at the noise level: 2.35e-4 (1.06e-4) % at tt, 8.5e-4 (1.24e-3) % at fs_hot, against at most 5 % |
 
 The parts from VDDA in energy_vs_writeback do not agree within 0.5 %: 0.79 fJ and 0.83 fJ a
@@ -78,12 +85,15 @@ largest step (`.tran 1n 646.0n 0 T`, copies in build/budget/fine*, run as scratc
 | 1 ns (committed) | 1131.49 (1107.46, 24.03) | 214 s | 1657.24 (1644.38, 12.86) | 189 s | 31.72 | ewb_tt_q |
 | 0.25 ns | 1122.2 (1095.6, 26.66) | 216 s | 1622.8 (1607.8, 14.98) | 227 s | 30.85 | tobfine_tt, reffine_tt |
 | 0.1 ns | 1112.2 (1084.5, 27.65) | 364 s | 1610.9 (1596.3, 14.57) | 318 s | 30.96 | tobfine2_tt, reffine2_tt |
+| 0.05 ns | 1119.2 (1091.4, 27.74) | 597 s | not run | | | tobfine3_tt |
 
-The energy per write falls by 1.7 % (Tobline) and 2.8 % (reference) from 1 ns to 0.1 ns and
-has not settled at 0.1 ns; the one-circuit deck of run C sat on the same coarse grid. So the
-judged figures write_energy and energy_vs_writeback carry a time-step error of a few percent
-and about one point respectively, larger than the agreement asked of this work; choosing the
-step is the lead's (it moves judged figures), and its cost is in the table.
+Tobline's energy per write moves by up to 1.7 % with the largest step (1131.5, 1122.2, 1112.2,
+then 1119.2 fJ), not steadily, and the reference's by 2.8 % from 1 ns to 0.1 ns; the part from
+VDDA rises from 24.0 to 27.7 fJ. The one-circuit deck of run C sat on the same 1 ns grid. So
+the judged figures write_energy and energy_vs_writeback carry a time-step uncertainty of about
+2 % and about one point, larger than the agreement asked of this work (which kept the 1 ns
+step, so that the figures did not move); choosing the step, and whether reltol rather than the
+step is what moves the figure, is for the lead, with the cost in the table.
 
 ## The 32-write sequence against the 128-write one
 
@@ -122,13 +132,19 @@ machine.
 | ewb_tt_q | energy_vs_writeback, tt | after | 404 s (214 s, 189 s) | 2.63 GB | 5 to 7 | |
 | cb_tt_q | checkerboard, tt | after | 425 s (7.1 min) | 2.63 GB | 5 to 7 | 0 errors |
 | inv_tt_q | inverse, tt | after | 383 s (6.4 min) | 2.63 GB | 5 to 7 | 0 errors |
+| inv_ss_q | inverse, ss_cold | after | 446 s (7.4 min; run C 818 s) | 2.63 GB | 2 to 3 | 0 errors; against run C's ss_cold run, counts equal, DOUT samples within 0.06 mV |
 | ra_tt_q | read_access, tt | after | 64 s | 2.63 GB | 5 to 7 | access_ns 2.389 |
 | pw_tt_q | power, tt | after | 190 s | 2.63 GB | 5 to 7 | avg_uw 45.61 |
 | lk_tt_q | leakage, tt | after | 48 s | 2.63 GB | 5 to 7 | 1.51e-4 nA a bit |
 | lk_fs_q | leakage, fs_hot | after | 70 s (run C: 255 s) | 2.63 GB | 2 to 4 | 8.09e-4 nA a bit; gmin stepping still |
-| hs_*_q | half_select, nominal, ss_cold, ff_hot, sf_cold, fs_hot | after | 13.0, 16.4, 15.5, 13.2 s | 1.21 GB | 2 to 4 | as run C |
+| hs_*_q | half_select, nominal, tt, ss_cold, ff_hot, sf_cold, fs_hot | after | 15.6, 13.0, 16.4, 15.5, 13.2 s | 1.21 GB | 2 to 4 | as run C |
 | hs_tt_s3q | half_select, tt, 3 samples | after | 36.2 s, 12.1 s a sample | 1.21 GB | about 2 | tt sample 3 no longer needs gmin stepping |
 | hs_ss_s3q | half_select, ss_cold, 3 samples | after | 34.1 s, 11.4 s a sample | 1.21 GB | about 2 | |
+| hs_*_st | half_select, nominal, the five corners | after, with the 1 ns start | 25.0, 26.0, 23.5, 18.7, 20.0 s | 1.21 GB | 2 to 3, with tobfine3 beside | against run C's interlock runs: counts equal, times within 0.034 % |
+| hs_tt_s3st | half_select, tt, 3 samples | after, 1 ns start | 47.3 s, 15.8 s a sample | 1.21 GB | 3 to 4 | against run C's samples: counts equal, times within 0.63 % |
+| hs40_tt (-j 2) | half_select, tt, 40 samples | after, 1 ns start | 372 s, 18.6 s a sample | 1.21 GB each | about 5 (the lead's three pattern runs beside) | against run C's 40 samples: counts equal, times within 0.63 %, dip within 0.003 %; 6 of 40 samples need gmin stepping (run C: 9) |
+| hs40_ss_cold (-j 2) | half_select, ss_cold, 40 samples | after, 1 ns start | 342 s, 17.1 s a sample | 1.21 GB each | about 5 | against run C: counts equal, times within 0.50 %, dip within 0.009 %; 7 of 40 need gmin stepping (run C: 9) |
+| hscmp a, b | the half_select deck before and after the 1 ns start, ngspice alone, back to back | | 16.2 s, 14.7 s (ngspice's analysis 12.8 s, 11.9 s) | | about 3 | |
 
 Operating point of the checkerboard deck alone (the transient run to 2 ns; ngspice's own
 rusage, run back to back): o1 with Q and QB set, 35.6 s of analysis, 42.5 s wall; o6 with Q
@@ -147,7 +163,7 @@ times the time a run.
 |---|---|---|---|---|---|
 | checkerboard (133 cycles) | 5 | 575 to 652 s | 50.2 | 425 s | 35.4 |
 | inverse (133 cycles) | 5 | 571 to 818 s | 54.2 | 383 s | 31.9 |
-| half_select samples (rows half_select, half_select_rwl_early, ldr_margin, wwl_before_drni) | 200 | 15.6 to 20.7 s (corner means) | 61.6 | 11.4 to 12.1 s | 40.3 |
+| half_select samples (rows half_select, half_select_rwl_early, ldr_margin, wwl_before_drni) | 200 | 15.6 to 20.7 s (corner means) | 61.6 | 17.9 s (hs40_tt, hs40_ss_cold; 11.4 to 12.1 s beside 2 runs) | 59.7 |
 | interlock, and its planted fault no_clei_interlock | 5 + 5 | 14 to 26 s | 3.0 | 13 to 16 s | 2.4 |
 | write_margin samples | 200 | 0.8 s | 2.6 | not rerun (deck unchanged) | 2.6 |
 | read_access, and its planted fault slow_rwl_driver | 5 + 5 | 92 to 216 s | 19.9 | 64 s | 10.7 |
@@ -155,25 +171,32 @@ times the time a run.
 | write_energy | 1 | 266 s | 4.4 | 214 s (the Tobline part of ewb_tt_q) | 3.6 |
 | energy_vs_writeback | 1 | 1,626 s (two macros) | 27.1 | 404 s (one macro, then the other) | 6.7 |
 | power | 1 | 254 s | 4.2 | 190 s | 3.2 |
-| **sum** | 438 | | **239** | | **142** |
+| **sum** | 438 | | **239** | | **161** |
 
-- **180 core-minutes:** about 142 core-minutes from today's single runs, against 239 measured
-  in run C. Met on that estimate; not measured by a whole run, and the estimate holds for runs
-  loaded as these were (2 to 7 other processes). Under the sign-off's own workers each run is
-  slower: on the same decks run C's tt runs took 1.39 (checkerboard, 602 against 432 s) and
-  1.46 times (write_energy, 266 against 182 s) today's, which would put the sum near 200 to
-  210. Not shown met under full load.
+- **180 core-minutes:** about 161 core-minutes from today's runs, each beside 2 to 7 other
+  processes, against 239 measured in run C. Met on that estimate; not measured by a whole run.
+  Under the sign-off's own 8 workers each run is slower: on the same decks run C's tt runs
+  took 1.39 (checkerboard, 602 against 432 s) and 1.46 times (write_energy, 266 against 182 s)
+  today's, and its half-select samples at tt 1.1 times (20.6 against 18.6 s), which puts the
+  sum near 200. Not shown met under full load.
 - **40 minutes on this machine:** not measured; no whole sign-off ran with these decks (this
-  work may run at most two ngspice processes at a time). With 8 workers, 142 to 210
-  core-minutes spread over 8 cores is 18 to 27 minutes, and the longest single run (a pattern
-  run, 14 minutes at most in run C) ends within that. Run C, with the 27-minute two-macro deck
-  and 7 workers, took 37.6 minutes of row simulation and 3.4 of planted faults.
-- **A pattern run at most 7 minutes:** inverse 6.4 minutes at tt, checkerboard 7.1 minutes at
-  tt, both beside 4 to 6 other runs; run C's, under 7 workers, 9.5 to 13.6 minutes. Not met
-  for checkerboard as measured, not shown for any run under full load.
-- **A half-select sample at most 15 s:** 11.4 to 12.1 s a sample (tt, ss_cold) beside 2 other
-  runs; 13.7 s before the change on a near-quiet machine; run C's corner means 15.6 to 20.7 s
-  under 7 workers. Met as measured today; not shown under full load.
+  work may run at most two ngspice processes at a time). 161 to 200 core-minutes over 8
+  workers is 20 to 25 minutes, and the longest single run (a pattern run, 14 minutes at most
+  in run C) ends within that. Run C, with the 27-minute two-macro deck and 7 workers, took
+  37.6 minutes of row simulation and 3.4 of planted faults.
+- **A pattern run at most 7 minutes:** not met. Inverse 6.4 minutes at tt and checkerboard
+  7.1 minutes at tt, both beside 4 to 6 other runs; inverse 7.4 minutes at ss_cold beside 2 or
+  3; run C's, under 7 workers, 9.5 to 13.6 minutes. Each run spends about 10 s loading and 11
+  to 13 s in its operating point; the rest is 48,600 to 49,100 Newton iterations over 7,700 to
+  8,200 time points, at 6 iterations a point, set by the pin edges and the macro's own events
+  (a longer largest step gains nothing, see above).
+- **A half-select sample at most 15 s:** 11.4 to 12.1 s a sample beside 2 other runs, 17.1 to
+  18.6 s beside 4 or 5 (hs40_tt, hs40_ss_cold), 13.7 s before the changes on a near-quiet
+  machine; run C's corner means 15.6 to 20.7 s under 7 workers. Met on a lightly loaded
+  machine; not under the load of a whole sign-off. Of a sample's time about 2.4 s is loading
+  the kit's models, 1.5 s the operating point (more in the 6 to 7 of 40 samples that fall back
+  on gmin stepping) and the rest 460 steps of at most 0.1 ns, which the crossing measures need
+  (a 0.2 ns step moved them by up to 5.7 %, run t_0.2n in build/budget/prof).
 - **A write-margin sample at most 3 s:** 0.8 s in run C. Met.
 - **One macro in memory at a time:** met by every bench of the sign-off; each run measured
   here peaked at 2.63 GB (the cut at 1.21 GB). static_reference and energy_ledger, outside
