@@ -96,7 +96,7 @@ workers; a write-margin sample under 3 s; a half-select sample under 15 s on a l
 machine (11.4 to 12.1 s). Not shown: 180 core-minutes, which today's runs meet on an estimate
 (161), but which the slower runs under the sign-off's own 8 workers would pass (near 200);
 no whole run was measured. Not met: a
-pattern run within 7 minutes (checkerboard 7.1 at tt, inverse 7.4 at ss_cold); a half-select
+pattern run within 7 minutes (checkerboard 7.1 to 8.5 at tt as the load rose, inverse 7.4 at ss_cold); a half-select
 sample under load (17 to 19 s). Not measured: 40 minutes for the whole run with these decks
 (estimated 20 to 25 minutes on 8 workers).
 

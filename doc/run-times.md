@@ -42,8 +42,10 @@ Tried and not adopted, on the first 405 ns (20 cycles) of the checkerboard deck,
 ngspice with signoff's start-up file (`ngspice -b` on copies of signoff's run.sp in
 build/budget/pat): Gear integration (+18 % time, more rejected steps); bypass off (+11 %); a
 2 ns largest step (no gain: the pin edges set the steps); abstol 1e-10 with vntol 1e-5 (8.6 %
-less transient time than the same deck run beside it, 2 % fewer iterations). The last is a
-loosened tolerance for a 30 s gain on a pattern run, so it was left out.
+less transient time than the same deck run beside it, 2 % fewer iterations). The last, on the
+whole checkerboard deck at tt (run cbtol_tt, beside cb_tt_q2, the committed deck, started
+together): 492 against 508 s, 3.2 %, 47,682 against 48,648 iterations, the same counts, DOUT
+samples up to 6.3 mV apart. A loosened tolerance for 3 % was left out.
 
 ## Agreement before and after, at tt
 
@@ -131,6 +133,7 @@ machine.
 | tob128_tt | Tobline alone, 128 writes, tt | after | 663 s | 2.64 GB | 4 to 6 | e_tobline_fj 1138.424, errors 0, tob_flips 512 |
 | ewb_tt_q | energy_vs_writeback, tt | after | 404 s (214 s, 189 s) | 2.63 GB | 5 to 7 | |
 | cb_tt_q | checkerboard, tt | after | 425 s (7.1 min) | 2.63 GB | 5 to 7 | 0 errors |
+| cb_tt_q2 | checkerboard, tt, again | after | 508 s (8.5 min) | 2.63 GB | 5 to 7, with the lead's three pattern runs and cbtol_tt beside | figures as cb_tt_q, to the last digit |
 | inv_tt_q | inverse, tt | after | 383 s (6.4 min) | 2.63 GB | 5 to 7 | 0 errors |
 | inv_ss_q | inverse, ss_cold | after | 446 s (7.4 min; run C 818 s) | 2.63 GB | 2 to 3 | 0 errors; against run C's ss_cold run, counts equal, DOUT samples within 0.06 mV |
 | ra_tt_q | read_access, tt | after | 64 s | 2.63 GB | 5 to 7 | access_ns 2.389 |
@@ -186,7 +189,8 @@ times the time a run.
   37.6 minutes of row simulation and 3.4 of planted faults.
 - **A pattern run at most 7 minutes:** not met. Inverse 6.4 minutes at tt and checkerboard
   7.1 minutes at tt, both beside 4 to 6 other runs; inverse 7.4 minutes at ss_cold beside 2 or
-  3; run C's, under 7 workers, 9.5 to 13.6 minutes. Each run spends about 10 s loading and 11
+  3; the same checkerboard run 8.5 minutes beside five other macro runs (cb_tt_q2); run C's,
+  under 7 workers, 9.5 to 13.6 minutes. Each run spends about 10 s loading and 11
   to 13 s in its operating point; the rest is 48,600 to 49,100 Newton iterations over 7,700 to
   8,200 time points, at 6 iterations a point, set by the pin edges and the macro's own events
   (a longer largest step gains nothing, see above).
