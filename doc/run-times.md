@@ -116,12 +116,14 @@ after it (the change moves these energies by 1e-6 of their value).
 ## Runs
 
 Every run is `signoff sim signoff/tobline.toml BENCH --corner C -j 1 --out build/budget/NAME`
-on this machine (8 cores, 23.5 GiB) on 2026-12-23, one ngspice thread. Wall is signoff's whole
+(the 128-write and shorter-step decks: `signoff sim build/budget/ref128.toml ...`, a scratch
+configuration) on this machine (8 cores, 23.5 GiB) on 2026-12-23, one ngspice thread. Wall is signoff's whole
 run (netlist, model load, simulation, measures), peak memory the largest resident set of its
 children (/usr/bin/time). The machine was never quiet: the lead and another session ran 2 to 5
-ngspice processes beside these, load average 2 to 7 (given with each run), and a run slows by
-up to a third when memory traffic is heavy, so these are upper bounds for one run on a quiet
-machine.
+ngspice processes beside these, load average 2 to 7 (given with each run). The same run took
+a fifth longer as the load rose (cb_tt_q, cb_tt_q2), and run C's, under 7 workers, 1.4 times
+today's, so these figures are upper bounds for a quiet machine and lower bounds for a whole
+sign-off.
 
 | Run | Bench, corner | Decks | Wall | Peak | Load | Result |
 |---|---|---|---|---|---|---|
