@@ -141,7 +141,10 @@ def leakage():
     L += pin_drivers({})          # every pin idle: CLE high, all else low
     L += ["* DOUT drives 10 fF (architecture)",
           "Cd0 DOUT0 0 10f", "Cd1 DOUT1 0 10f", "Cd2 DOUT2 0 10f", "Cd3 DOUT3 0 10f"]
-    L += cell_ic("xm.xarr.xa", checker, both=False)    # Q alone (stim.cell_ic): a cheaper op
+    # Q and QB: with Q alone (stim.cell_ic) the operating point took less time, but the
+    # settled leakage moved by 3 % at ss_cold (doc/run-times.md), so the figure keeps the state
+    # it was measured from
+    L += cell_ic("xm.xarr.xa", checker)
     L += [".control",
           "* ---- part 1: the array alone ----"]
     L += saves(["i(v.xm.xarr.vlrb)"] + [f"v(xm.xarr.awbl{c})" for c in range(COLS)])

@@ -166,8 +166,9 @@ def cell_ic(prefix, value_of, both=True):
     the same state. Each .ic node costs the transient's operating point a pass over every node of
     the circuit in each Newton iteration (ngspice's handling of .ic, ZeroNoncurRow), so Q and
     QB of 256 cells took 27 s of the full macro's run at tt and Q alone 11 s (doc/run-times.md,
-    runs o1 and o6). The one-macro benches set Q alone; the two-macro decks outside the
-    sign-off keep both."""
+    runs o1 and o6). The one-macro benches set Q alone; the leakage bench, whose settled figure
+    moved by 3 % at ss_cold with Q alone, and the two-macro decks outside the sign-off keep
+    both."""
     out = []
     for r in range(16):
         words = []

@@ -85,16 +85,16 @@ commit 614b8cc with 7 workers.
 | interlock (nominal) and its planted fault | 10 | 13 to 16 s | 2.4 | 3.0 |
 | write_margin samples | 200 | 0.8 s (run C) | 2.6 | 2.6 |
 | read_access and its planted fault | 10 | 64 s | 10.7 | 19.9 |
-| leakage | 5 | 48 s (tt), 70 s (fs_hot) | 5.0 | 12.0 |
+| leakage | 5 | 76 s (tt), 123 s (fs_hot) | 5.9 | 12.0 |
 | write_energy (one macro, 32 writes) | 1 | 3.6 min | 3.6 | 4.4 |
 | energy_vs_writeback (one macro, then the other; 32 writes) | 1 | 6.7 min | 6.7 | 27.1 (two macros in one circuit) |
 | power | 1 | 3.2 min | 3.2 | 4.2 |
-| **sum** | 438 | | **161**, against 180 | **239** |
+| **sum** | 438 | | **162**, against 180 | **239** |
 
 Met: one macro in memory in every deck of the sign-off (2.63 GB a run), so `make test` runs 8
 workers; a write-margin sample under 3 s; a half-select sample under 15 s on a lightly loaded
 machine (11.4 to 12.1 s). Not shown: 180 core-minutes, which today's runs meet on an estimate
-(161), but which the slower runs under the sign-off's own 8 workers would pass (near 200);
+(162), but which the slower runs under the sign-off's own 8 workers would pass (near 200);
 no whole run was measured. Not met: a
 pattern run within 7 minutes (checkerboard 7.1 to 8.5 at tt as the load rose, inverse 7.4 at ss_cold); a half-select
 sample under load (17 to 19 s). Not measured: 40 minutes for the whole run with these decks

@@ -26,9 +26,11 @@ memory at a time in every deck, so that 8 workers fit in 24 GB.
    point's time in that loop). With Q and QB of all 256 cells set, the full macro's
    operating point took 27 to 36 s at tt; with Q alone 11 to 13 s (runs o1 and o6 below). The
    cell's own inverter sets QB in the operating point, to the same state. The one-macro decks
-   (checkerboard, inverse, write_energy, writeback_reference, power, read_access, half_select,
-   leakage) now set Q alone; static_reference and energy_ledger, which hold two macros and
-   stay out of the sign-off, keep both.
+   (checkerboard, inverse, write_energy, writeback_reference, power, read_access, half_select)
+   now set Q alone. The leakage bench keeps both: with Q alone its runs took 41 to 70 s in
+   place of 76 to 123 s, but its settled leakage moved by 3.0 % at ss_cold (below), so it keeps
+   the state its figures were measured from. static_reference and energy_ledger, which hold two
+   macros and stay out of the sign-off, keep both too.
 3. **Workers.** The Makefile gives signoff one worker per 2.7 GB, no more than the cores: 8 on
    this machine (23.5 GiB). While energy_vs_writeback held two macros it kept 5.3 GB for that
    deck and gave one worker per 2.7 GB of the rest, 7 here (doc/failures.md, F8).
@@ -67,7 +69,8 @@ deck rerun today, printed run C's figures to the last digit, and write_energy pr
 | half_select, nominal | hs_tt_q and hs_{ss_cold,ff_hot,sf_cold,fs_hot}_q | against run C's interlock runs (the same deck, nominal) at all five corners: counts equal, every time within 0.034 %, dip equal |
 | half_select, samples 1 to 3 at tt and at ss_cold | hs_tt_s3q, hs_ss_s3q | against run C's samples of the same seeds: counts equal, times within 0.56 % (ldr_margin_ns of tt sample 3, -0.06499 against -0.06536 ns), dip equal |
 | half_select with the 1 ns start, nominal at the five corners, and all 40 samples at tt and at ss_cold | hs_*_st, hs40_tt, hs40_ss_cold | counts equal in every run, times within 0.034 % (nominal) and 0.63 % (samples; the largest is ldr_margin_ns of tt sample 3, -0.06540 against -0.06499 ns), dip within 0.009 % |
-| leakage | lk_tt_q, lk_fs_q | tt: leak_per_bit_na 1.51004e-4 (1.51546e-4, -0.36 %), macro_idle_na -0.001 %, state_errors 0; fs_hot: leak_per_bit_na -0.0004 %, macro_idle_na equal. settle_pct moved at the noise level: 2.35e-4 (1.06e-4) % at tt, 8.5e-4 (1.24e-3) % at fs_hot, against at most 5 % |
+| leakage with Q alone (tried, not kept) | lk_tt_q, lk_fs_q, lkc_ss_cold, lkc_ff_hot, lkc_sf_cold | leak_per_bit_na -0.36 % at tt, +2.98 % at ss_cold (1.10755e-5 to 1.14057e-5 nA), +0.16 % at sf_cold, equal within 0.001 % at ff_hot and fs_hot; macro_idle_na within 0.11 %; state_errors 0; the settle figures moved at their noise level (macro_settle_pct 0.015 to 0.033 % at ss_cold, against at most 5 %). Not within the agreement asked, so the leakage deck is unchanged |
+| leakage, as committed (unchanged) | lkb_tt, lkb_fs_hot | every figure equal to run C's |
 
 The parts from VDDA in energy_vs_writeback do not agree within 0.5 %: 0.79 fJ and 0.83 fJ a
 write less with each macro alone. The judged figures (the two totals and saving_pct) agree
@@ -140,8 +143,11 @@ sign-off.
 | inv_ss_q | inverse, ss_cold | after | 446 s (7.4 min; run C 818 s) | 2.63 GB | 2 to 3 | 0 errors; against run C's ss_cold run, counts equal, DOUT samples within 0.06 mV |
 | ra_tt_q | read_access, tt | after | 64 s | 2.63 GB | 5 to 7 | access_ns 2.389 |
 | pw_tt_q | power, tt | after | 190 s | 2.63 GB | 5 to 7 | avg_uw 45.61 |
-| lk_tt_q | leakage, tt | after | 48 s | 2.63 GB | 5 to 7 | 1.51e-4 nA a bit |
-| lk_fs_q | leakage, fs_hot | after | 70 s (run C: 255 s) | 2.63 GB | 2 to 4 | 8.09e-4 nA a bit; gmin stepping still |
+| lk_tt_q | leakage, tt | Q alone (not kept) | 48 s | 2.63 GB | 5 to 7 | 1.51e-4 nA a bit |
+| lk_fs_q | leakage, fs_hot | Q alone (not kept) | 70 s (run C: 255 s) | 2.63 GB | 2 to 4 | 8.09e-4 nA a bit; gmin stepping still |
+| lkc_ss_cold, lkc_ff_hot, lkc_sf_cold | leakage | Q alone (not kept) | 41, 49, 57 s | 2.63 GB | 2 to 4 | see the agreement table |
+| lkb_tt, lkb_fs_hot | leakage, tt and fs_hot | as committed (Q and QB) | 76 s, 123 s (run C: 154 s, 255 s) | 2.63 GB | 2 to 4 | as run C |
+| rac_ss_cold, rac_ff_hot, rac_sf_cold, rac_fs_hot | read_access | after | 64, 60, 71, 60 s (run C: 92 to 216 s) | 2.63 GB | 2 to 4 | against run C: flags equal, access_ns within 0.0013 %, read0_max_mv within 0.1 % |
 | hs_*_q | half_select, nominal, tt, ss_cold, ff_hot, sf_cold, fs_hot | after | 15.6, 13.0, 16.4, 15.5, 13.2 s | 1.21 GB | 2 to 4 | as run C |
 | hs_tt_s3q | half_select, tt, 3 samples | after | 36.2 s, 12.1 s a sample | 1.21 GB | about 2 | tt sample 3 no longer needs gmin stepping |
 | hs_ss_s3q | half_select, ss_cold, 3 samples | after | 34.1 s, 11.4 s a sample | 1.21 GB | about 2 | |
@@ -171,21 +177,21 @@ times the time a run.
 | half_select samples (rows half_select, half_select_rwl_early, ldr_margin, wwl_before_drni) | 200 | 15.6 to 20.7 s (corner means) | 61.6 | 17.9 s (hs40_tt, hs40_ss_cold; 11.4 to 12.1 s beside 2 runs) | 59.7 |
 | interlock, and its planted fault no_clei_interlock | 5 + 5 | 14 to 26 s | 3.0 | 13 to 16 s | 2.4 |
 | write_margin samples | 200 | 0.8 s | 2.6 | not rerun (deck unchanged) | 2.6 |
-| read_access, and its planted fault slow_rwl_driver | 5 + 5 | 92 to 216 s | 19.9 | 64 s | 10.7 |
-| leakage | 5 | 85 to 255 s | 12.0 | 48 to 70 s | 5.0 |
+| read_access, and its planted fault slow_rwl_driver | 5 + 5 | 92 to 216 s | 19.9 | 60 to 71 s (all five corners) | 10.7 |
+| leakage | 5 | 85 to 255 s | 12.0 | 76 s (tt), 123 s (fs_hot); the other corners scaled as in run C | 5.9 |
 | write_energy | 1 | 266 s | 4.4 | 214 s (the Tobline part of ewb_tt_q) | 3.6 |
 | energy_vs_writeback | 1 | 1,626 s (two macros) | 27.1 | 404 s (one macro, then the other) | 6.7 |
 | power | 1 | 254 s | 4.2 | 190 s | 3.2 |
-| **sum** | 438 | | **239** | | **161** |
+| **sum** | 438 | | **239** | | **162** |
 
-- **180 core-minutes:** about 161 core-minutes from today's runs, each beside 2 to 7 other
+- **180 core-minutes:** about 162 core-minutes from today's runs, each beside 2 to 7 other
   processes, against 239 measured in run C. Met on that estimate; not measured by a whole run.
   Under the sign-off's own 8 workers each run is slower: on the same decks run C's tt runs
   took 1.39 (checkerboard, 602 against 432 s) and 1.46 times (write_energy, 266 against 182 s)
   today's, and its half-select samples at tt 1.1 times (20.6 against 18.6 s), which puts the
   sum near 200. Not shown met under full load.
 - **40 minutes on this machine:** not measured; no whole sign-off ran with these decks (this
-  work may run at most two ngspice processes at a time). 161 to 200 core-minutes over 8
+  work may run at most two ngspice processes at a time). 162 to 200 core-minutes over 8
   workers is 20 to 25 minutes, and the longest single run (a pattern run, 14 minutes at most
   in run C) ends within that. Run C, with the 27-minute two-macro deck and 7 workers, took
   37.6 minutes of row simulation and 3.4 of planted faults.
@@ -210,10 +216,10 @@ times the time a run.
 
 ## Not finished
 
-- No whole sign-off run with these decks; no corner but tt and fs_hot for leakage and the five
-  nominal half-select runs; checkerboard, inverse, read_access, power and the energy benches
-  at tt only.
-- The leakage figure at tt moved by 0.36 % with Q alone (1.51546e-4 to 1.51004e-4 nA a bit):
-  with QB no longer held at exactly 0 or VDD in the operating point the latch settles to its
-  own levels; the figure is 6,600 times under its limit.
+- No whole sign-off run with these decks. Run at every corner: read_access, the nominal
+  half-select deck and leakage (Q alone); at tt and ss_cold: inverse and the 40 half-select
+  samples; at tt only: checkerboard, power and the energy benches.
+- The leakage bench with Q alone (41 to 70 s a run) moved its settled leakage by 3 % at
+  ss_cold, where the bench's own note already puts the gmin floor's effect at 24 %; it was not
+  kept, and whether the figure or the time matters more is the lead's choice.
 - static_reference and energy_ledger still hold two macros (5.3 GB); no row reads them.
