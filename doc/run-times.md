@@ -165,12 +165,12 @@ w0 (Q alone) 75 s.
 ## Runs in the whole sign-off
 
 Time a run: run C's per-run wall (7 workers on this machine, each run beside six others; taken
-from the run folders' file times), and today's tt figure of the changed deck (one run beside 2
-to 5 others), which stands for every corner (in run C the pattern runs at other corners took
+from the run folders' file times), and today's figure of the changed deck (at tt unless the
+column says otherwise; one run beside 2 to 5 others), which stands for every corner (in run C the pattern runs at other corners took
 0.96 to 1.43 times the tt run, read_access and leakage 0.47 to 1.66 times). Core-minutes: runs
 times the time a run.
 
-| Bench | Runs | Run C, a run | Run C, core-min | Today at tt, a run | Today, core-min |
+| Bench | Runs | Run C, a run | Run C, core-min | Today, a run | Today, core-min |
 |---|---|---|---|---|---|
 | checkerboard (133 cycles) | 5 | 575 to 652 s | 50.2 | 425 s | 35.4 |
 | inverse (133 cycles) | 5 | 571 to 818 s | 54.2 | 383 s | 31.9 |
