@@ -24,7 +24,8 @@ PINS = ["RA0", "RA1", "RA2", "RA3", "CA0", "CA1", "DIN0", "DIN1", "DIN2", "DIN3"
 class Stimulus:
     """Collects pin levels (0/1) against time and writes ngspice PWL sources."""
 
-    def __init__(self):
+    def __init__(self, start=T_START):
+        self.start = start             # ns of idle before the first cycle
         self.events = {p: [] for p in PINS}
         self.level = {p: 0 for p in PINS}
         self.level["CLE"] = 1          # idle: equalizers on
@@ -42,7 +43,7 @@ class Stimulus:
         return {p: (ev[0][1] if ev else self.level[p]) for p, ev in self.events.items()}
 
     def t0(self, k=None):
-        return T_START + PERIOD * (self.cycles if k is None else k)
+        return self.start + PERIOD * (self.cycles if k is None else k)
 
     def address(self, addr, t):
         for b in range(4):
@@ -159,18 +160,25 @@ def checker(r, c):
     return (r ^ c) & 1
 
 
-def cell_ic(prefix, value_of):
+def cell_ic(prefix, value_of, both=True):
     """.ic lines that set every cell: value_of(row, col) -> 0/1 for Q. Where prefix is a
-    macro's array (MACRO.xarr), the macro's self-timed write latches are set too (latch_ic)."""
+    macro's array (MACRO.xarr), the macro's self-timed write latches are set too (latch_ic).
+    both=False sets Q alone: in the operating point the cell's own inverter then sets QB, to
+    the same state. Each .ic node costs the transient's operating point a pass over every node of
+    the circuit in each Newton iteration (ngspice's handling of .ic, ZeroNoncurRow), so Q and
+    QB of 256 cells took 27 s of the full macro's run at tt and Q alone 11 s (doc/run-times.md,
+    runs o1 and o6). The one-macro benches set Q alone; the leakage bench, whose settled figure
+    moved by 3 % at ss_cold with Q alone, and the two-macro decks outside the sign-off keep
+    both."""
     out = latch_ic(prefix[:-len(".xarr")]) if prefix.endswith(".xarr") else []
     for r in range(16):
         words = []
         for c in range(16):
             q = value_of(r, c)
             words.append(f"v({prefix}.xr{r}c{c}.q)={'{vdd}' if q else '0'}")
-            words.append(f"v({prefix}.xr{r}c{c}.qb)={'0' if q else '{vdd}'}")
-        out.append(".ic " + " ".join(words[:16]))
-        out.append(".ic " + " ".join(words[16:]))
+            if both:
+                words.append(f"v({prefix}.xr{r}c{c}.qb)={'0' if q else '{vdd}'}")
+        out += [".ic " + " ".join(words[i:i + 16]) for i in range(0, len(words), 16)]
     return out
 
 
