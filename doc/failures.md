@@ -160,6 +160,14 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
   20 mismatch samples: WWL0 stays open 1.2 to 2.5 ns beyond the last selected cell's flip, and
   DRNI falls about 17 ns after the cycle starts, so the LRBL precharge ends before the next
   cycle's read wordline (trial run c6c_hs_ss).
+- Tried and not taken: DONEB from the far-end buffer's first stage (WWLRB, two inverter
+  delays sooner), to shorten the wordline pulse at ss_cold, where the half-selected cells' dip
+  reached 58 % of VDDA in 12 mismatch samples with the drawn cells. It lifted the worst dip to
+  77.7 % at ss_cold, but the extra load slowed WWLR's fall (write_end_ns up to 18.93 ns
+  against 19), and the wordline closed before the last selected cell had split by half VDDA
+  in some samples at ss_cold and sf_cold (write_done_ns down to -1.92 and -0.15 ns; no cell
+  flipped) (`signoff sim signoff/tobline.toml half_select --corner tt,ss_cold,ff_hot,sf_cold,
+  fs_hot --samples 12`, run d1_hs, 2026-12-23).
 - Also seen in the same work: the first netlist of the W latch named its complement WN, a node
   that tobline_colsel already had (WWLSI's NAND output); W never set and WWL never opened
   (trial run c6_ss0). The latch's complement is WQB.
