@@ -135,6 +135,7 @@ sequence), 2026-12-23. 0 errors and 128 flips in each.
 | C6 as reviewed (DONEB in RD3 and WWLSI's NAND3, A cleared from RD2, W at minimum) | 1,183.4 | trial we_c6c |
 | the same with the bitcell and the LSBD slice drawn and extracted, their wire loads removed | 1,502.6 | we_ext (commit af2b149) |
 | the same netlist with the bitcell and the slice as schematics, no wire on them (`--schematic`) | 1,002.5 | we_sch (commit af2b149) |
+| the slice redrawn as strips across the column, 13.56 um tall (doc/layout.md) | 1,385.3 | build/l2/we (layout of commit 91ac066) |
 
 Reading it: C6 costs about 50 fJ a write (the net ledger of run nl_c6c, against the same
 ledger on commit b006340: W 12.5 fJ, DONEB 9.0, AN 7.7, WQB 5.4, RD3's inputs 5.1, and the
@@ -144,7 +145,12 @@ against the 16 % the plan allowed): the LSBD slice is 26 um tall on the cell's 3
 so every switching net of the slice runs most of that height (a slice's extracted wire: WBL
 and WBLB 5.7 fF each, XB 4.1, G1 4.0, SEL 3.8, G0 3.2, P1B and P0B 2.1, DRNB 1.4 fF), and G1,
 G0, XB, X, P1B and P0B swing in all 16 slices on every write. The ceiling 0.95 pJ / (1 + g)
-is then 0.63 pJ on the schematic. A compact slice is the next attempt.
+is then 0.63 pJ on the schematic. The slice redrawn at about half the height took 117 fJ out
+(g = 0.38); what is left of its wire is mostly the G1, G0 and SEL tracks beside the edge
+supply lines (doc/layout.md). The net ledger on the first drawn slice (run nl_ext,
+`signoff sim signoff/tobline.toml net_ledger --corner tt`, commit af2b149) put the LSBD slices
+with their write bitlines at 544 fJ against 281 fJ on the schematic with estimated wires:
+G1 and G0 152.8 fJ, the write bitlines 203.5 fJ, XB 93.9 fJ, X 42.6 fJ.
 
 ## Two access orders: where the technique wins (design review R9)
 
