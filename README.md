@@ -11,11 +11,13 @@ Mitigation Technique", Kobe University).
 
 The first release put the whole macro on transistors (hand-written SPICE). The second release,
 in progress, repairs what that release's review found: the write's self-timing and read path
-were changed for energy and margin (doc/plan-changes.md, reviewed before it was built), every
-net longer than a cell has its wire load, the pins are driven by the kit's standard cells, and
-the leakage bench measures the settled state. The core is drawn (bitcell, LSBD slice and the
-16 x 16 array split about the row of slices; doc/layout.md), DRC and LVS clean; the macro's
-benches below still simulate the schematic.
+were changed for energy and margin, and the write now ends when the macro has written it
+(doc/plan-changes.md, each change reviewed before it was built); every net longer than a cell
+has its wire load; the pins are driven by the kit's standard cells; the leakage bench measures
+the settled state. The core is drawn (bitcell, LSBD slice and the 16 x 16 array split about
+the row of slices; doc/layout.md), DRC and LVS clean, and every bench simulates the drawn
+bitcell and slice extracted; the other blocks are not drawn yet and stay schematics with
+estimated wire loads.
 
 ## Block diagram
 
@@ -34,9 +36,11 @@ benches below still simulate the schematic.
 ```
 
 Pins: `tobline_macro RA0..RA3 CA0 CA1 DIN0..DIN3 CLE DRN RDE WWLS RWLS DOUT0..DOUT3 VDD VDDA VSS`
-(VDDA feeds the bitcells alone). Inside, the write orders itself: LD valid (replica LDR), LSBD
-drives, WWL opens and the read wordline closes; WWL closes (replica WWLR), LSBD stops, then
-equalize and precharge.
+(VDDA feeds the bitcells alone). Inside, the write orders itself: DRN and WWLS set the write
+latch W; LD valid (replica LDR), LSBD drives, WWL opens and the read wordline closes; the
+replica write row's far end (DONE) closes WWL and clears W; the LSBD stops (replica WWLR), then
+equalize and precharge. RA, CA and DIN are held for the whole cycle, DRN and WWLS come from
+flip-flops, and the first access follows power-up by one cycle (doc/plan-changes.md, C6).
 
 ## Results
 
