@@ -44,39 +44,40 @@ flip-flops, and the first access follows power-up by one cycle (doc/plan-changes
 
 ## Results
 
-All figures are on the **schematic** (hand-written SPICE with wire loads on every net longer
-than a cell): the layout is not drawn yet, so no figure is extracted, although the
-specification calls several rows extracted. Run C is `signoff run signoff/tobline.toml -j 7`
-on commit 614b8cc (the second release's circuits, pins driven by the kit's standard cells),
-2026-12-23, 38 minutes of row simulation on 7 workers. The clean-clone `.ci/run` of the same
-design is named in the closing note of the issue.
+Run D is `bash .ci/run` on a clean clone of commit 8602ab5, 2026-12-23, 8 workers: the
+bitcell and the LSBD slice drawn and simulated extracted (capacitance), the other blocks
+schematics with estimated wire loads; about 40 minutes (1,529 s of row simulation). Its verdict
+was SIGNOFF FAIL only because the planted CLEI-interlock fault no longer applied to the
+changed column select; the patch was remade and is caught (interlock_dip 13.5 % at ss_cold).
+The clean-clone run of the final commit is named in the issue's closing note.
 
-| Row | Limit | Figure | Where | Run | Status |
-|---|---|---|---|---|---|
-| function_checkerboard | 0 bits | 0 errors of 264 bits read (pattern and addressing pass) | all five corners | C | met |
-| function_inverse | 0 bits | 0 errors of 264 bits read | all five corners | C | met |
-| write_energy | at most 1.0 pJ | 1.131 pJ a write (1107.5 fJ from VDD, 24.0 fJ from VDDA), 32 writes, 0 errors | tt | C | **not met** (signoff/pending) |
-| energy_vs_writeback | at least 35 % | 31.66 %, 32 writes, 0 errors in both macros | tt | C | **not met** (signoff/pending) |
-| half_select | 0 cells | 0 flips | 5 corners x 40 samples | C | met |
-| write_margin | mean - 3 sigma at least 100 mV | 255.0 mV worst (fs process, 1.14 V, 0 C: mean 318.1, sigma 21.0) | every process, 40 samples | C | met |
-| read_access | at most 10 ns | 4.82 ns (ss_cold); 1.33 to 3.83 ns elsewhere | all five corners | C | met |
-| leakage | at most 1.0 nA | 0.0097 nA (ff_hot); 1.5e-4 nA at tt, 1.1e-5 at ss_cold | all five corners | C | met |
-| power | at most 100 uW | 45.6 uW | tt | C | met |
-| model_read_access, sequencer_* | | not built (third release) | | | signoff/pending |
-| half_select_rwl_early (project's own) | 0 cells | 0 flips | 5 corners x 40 samples | C | met |
-| interlock_dip (project's own) | at least 75 % of VDDA | 93.99 % (ss_cold) | all five corners, nominal | C | met |
-| leakage_settled (project's own, R11) | at most 5 % | at most 0.0012 % (fs_hot) | all five corners | C | met |
-| ldr_margin (project's own, R12) | more than 0 ns in every sample | 4 of 200 samples below 0, worst -0.349 ns (ss_cold) | 5 corners x 40 samples | C | **not met** (signoff/pending) |
-| wwl_before_drni (project's own, R12) | more than 0 ns in every sample | 4 of 40 below 0 at ss_cold, worst -2.24 ns; 0 of 160 elsewhere | 5 corners x 40 samples | C | **not met** (signoff/pending) |
+| Row | Limit | Figure (run D) | Where | Status |
+|---|---|---|---|---|
+| function_checkerboard, function_inverse | 0 bits | 0 errors | all five corners | met |
+| write_energy | at most 1.0 pJ | 1.368 pJ a write, drawn cells extracted (1,339.5 fJ VDD, 28.2 fJ VDDA) | tt | **not met** (signoff/pending) |
+| energy_vs_writeback | at least 35 % | 22.30 % (reference 1,760.1 fJ; its driver not drawn); 30.0 % with both drivers as schematics | tt | **not met** (signoff/pending) |
+| half_select | 0 cells | 0 flips | 5 corners x 40 samples | met |
+| write_margin | mean - 3 sigma at least 100 mV | 251.6 mV (fs, 1.14 V, 0 C) | 40 samples a corner | met |
+| read_access | at most 10 ns | 5.20 ns (ss_cold); 1.44 ns and up elsewhere | all five corners | met |
+| leakage | at most 1.0 nA | 0.0097 nA (ff_hot) | all five corners | met |
+| power | at most 100 uW | 52.3 uW | tt | met |
+| model_read_access, sequencer_* | | not built (third release) | | signoff/pending |
+| half_select_rwl_early (project) | 0 cells | 0 flips | 5 corners x 40 samples | met |
+| interlock_dip (project) | at least 75 % of VDDA | 91.33 % (ss_cold) | all five corners, nominal | met |
+| leakage_settled (project) | at most 5 % | 0.165 % (ss_cold) | all five corners | met |
+| ldr_margin (project, R12) | more than 0 ns | 0.159 ns worst (ff_hot) | 5 corners x 40 samples | met |
+| wwl_before_drni (project, R12) | more than 0 ns | 0.231 ns worst (ff_hot) | 5 corners x 40 samples | met |
+| write_done_margin (project, C6) | more than 0 ns | 0.081 ns worst (sf_cold) | 5 corners x 40 samples | met |
+| write_end (project, C6) | at most 19 ns | 18.25 ns worst (ss_cold) | 5 corners x 40 samples | met |
+| wordline_pulses (project, C6) | 0 | 0 | 5 corners x 40 samples | met |
+| tobline_bitcell, tobline_lsbd, tobline_core (analog configurations) | DRC, LVS, own rows | SIGNOFF PASS each; cut capacitance within 1.1 % | | met |
 
-Also measured, not judged: in run C's 200 half-select samples the lowest high node of a
-half-selected cell fell to 69.5 % of VDDA (sf_cold; the plan's budget is 75 %), and no cell
-flipped. Against the static full-swing driver with RDE low, Tobline spends 1.3 % more in
-address order and 7.8 % less over a fixed-seed random order (doc/energy.md, two access orders,
-ideal pins). Once outside CI, the three crossings of the supply and temperature ranges
-(slow process at 1.32 V and 0 C, fast at 1.14 V and 70 C, slow at 1.14 V and 70 C) passed every
-row's bench with nominal devices (doc/crossings.md). The energy ledgers by block and by net are
-in doc/energy.md and doc/energy-nets.md.
+Also measured, not judged: the write-margin and half-select margins above are the worst of 200
+samples each. At ss_cold the lowest high node of a half-selected cell fell to 58 % of VDDA in 12
+mismatch samples with the drawn cells (the plan's budget is 75 %; no cell flipped), a cost of
+the longer self-timed wordline pulse there (doc/failures.md, F11). The three crossings of the
+supply and temperature ranges pass with the final circuits (doc/crossings.md). Energy by block
+and by net: doc/energy.md, doc/energy-nets.md.
 
 Run times (one ngspice thread a run; doc/run-times.md names each run, its load and the
 agreement of every changed deck with run C). "Today" is one run at tt of the present decks on
@@ -105,6 +106,10 @@ no whole run was measured. Not met: a
 pattern run within 7 minutes (checkerboard 7.1 to 8.5 at tt as the load rose, inverse 7.4 at ss_cold); a half-select
 sample under load (17 to 19 s). Not measured: 40 minutes for the whole run with these decks
 (estimated 20 to 25 minutes on 8 workers).
+
+Run D, the whole `.ci/run` on 8 workers, took about 40 minutes; with the drawn cells extracted a
+pattern run takes about 14 minutes on the loaded machine, so the table above (schematic runs)
+is low for them and the budget of 180 core-minutes is not met (signoff/pending, run_budget).
 
 ## Set-up and use
 

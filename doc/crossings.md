@@ -33,3 +33,16 @@ on commit a00fd41's circuits with the benches of the working tree that became co
 Every figure meets its row's limit (or, for the project's own rows, is above 0) at the three
 crossings with nominal devices, so no crossing became a row of its own. Mismatch was not run at
 the crossings; the locked corners carry it.
+
+## Again on the final circuits (self-timed write, drawn bitcell and slice extracted)
+
+`signoff sim signoff/tobline.toml half_select read_access --corner C --at X --samples 0`,
+commit 365ba2a plus the redrawn slice, runs cross_x1 to cross_x3, 2026-12-23 (nominal devices):
+
+| Crossing | flips | dip % VDDA | ldr_margin ns | wwl_to_drn ns | write_done ns | write_end ns | access ns |
+|---|---|---|---|---|---|---|---|
+| slow process, 1.32 V, 0 C | 0 | 92.7 | 0.89 | 0.65 | 1.05 | 9.24 | 2.65 |
+| fast process, 1.14 V, 70 C | 0 | 96.6 | 0.48 | 0.41 | 0.66 | 7.31 | 2.12 |
+| slow process, 1.14 V, 70 C | 0 | 94.9 | 1.46 | 0.92 | 1.21 | 12.63 | 3.86 |
+
+Every figure meets its row at the three crossings; write_margin and leakage were not run again.
