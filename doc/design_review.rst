@@ -132,8 +132,10 @@ release); later runs are named where they are used.
        wwl_to_drn_ns, more than 0 in every sample at every corner. Run C (signoff run on commit
        614b8cc, 2026-12-23): LDR before the slowest LD in 4 of 200 samples (worst -0.349 ns,
        ss_cold; first release -1.05 ns), DRNI before WWL0 closed in 4 of 40 at ss_cold (worst
-       -2.24 ns), no cell flipped, lowest high node 69.5 % of VDDA. Not met: signoff/pending,
-       with F9 (the ss_cold strobe window) and the self-timed write as the next step.
+       -2.24 ns), no cell flipped, lowest high node 69.5 % of VDDA. With the self-timed write
+       (plan change C6) and the drawn cells, run D (``bash .ci/run`` on a clean clone of commit
+       8602ab5): ldr_margin 0.159 ns and wwl_before_drni 0.231 ns at worst (ff_hot) over 200
+       samples each, met.
    * - R13
      - CI on a 2-core machine within 120 minutes: the sign-off took about 220 core-minutes.
      - serious
@@ -142,7 +144,10 @@ release); later runs are named where they are used.
        reference a bench outside the sign-off run; pattern benches of 133 cycles (every word
        written and read once, then words one address bit apart); workers bound by memory for
        one-macro decks (7 on this machine).
-     - The README's run-time table with its sum. Not met: see signoff/pending (run_budget).
+     - The README's run-time table with its sum; energy_vs_writeback as two one-macro runs,
+       one worker per 2.7 GB (doc/run-times.md). Run D took about 40 minutes on 8 workers, but
+       the extracted cells made the pattern runs about 14 minutes each. Not met: see
+       signoff/pending (run_budget).
    * - R14
      - The review table was docs/review.md without severity; the specification asks for
        doc/design_review.rst.
@@ -232,7 +237,8 @@ release); later runs are named where they are used.
      - half_select's ldr_margin_ns at every corner, 40 samples (project row ldr_margin, more
        than 0 in every sample). Built with a ratio of about 1.7, not the 2.5 to 3.5 that P1
        asks at ss_cold: that replica missed the ss_cold strobe window (doc/failures.md, F9).
-       Run C: 4 of 200 samples below 0, worst -0.349 ns; signoff/pending, ldr_margin.
+       Run C: 4 of 200 samples below 0, worst -0.349 ns. With C6 the replica is back at about
+       three times a real discharge: run D, 0.159 ns worst of 200 samples, met.
    * - P2
      - The plan's interlock text names only RWLS and RWLR for the LRBL precharge; with the read
        wordline closing early, a precharge on RWLS and RWLR alone would start 1 ns before WWL
