@@ -49,13 +49,16 @@ bitcell and the LSBD slice drawn and simulated extracted (capacitance), the othe
 schematics with estimated wire loads; about 40 minutes (1,529 s of row simulation). Its verdict
 was SIGNOFF FAIL only because the planted CLEI-interlock fault no longer applied to the
 changed column select; the patch was remade and is caught (interlock_dip 13.5 % at ss_cold).
-The clean-clone run of the final commit is named in the issue's closing note.
+Run E, the same `bash .ci/run` on a clean clone of commit ea745b0 (the remade fault patch; the
+circuits of run D), ended SIGNOFF OPEN with exit 0: every failure is on `signoff/pending`, both
+planted circuit faults were caught, and tobline_bitcell, tobline_lsbd and tobline_core each
+passed (the layout fault caught).
 
 | Row | Limit | Figure (run D) | Where | Status |
 |---|---|---|---|---|
 | function_checkerboard, function_inverse | 0 bits | 0 errors | all five corners | met |
 | write_energy | at most 1.0 pJ | 1.368 pJ a write, drawn cells extracted (1,339.5 fJ VDD, 28.2 fJ VDDA) | tt | **not met** (signoff/pending) |
-| energy_vs_writeback | at least 35 % | 22.30 % (reference 1,760.1 fJ; its driver not drawn); 30.0 % with both drivers as schematics | tt | **not met** (signoff/pending) |
+| energy_vs_writeback | at least 35 % | 22.30 % (reference 1,760.1 fJ; its driver not drawn); 30.0 % with both drivers as schematics (`signoff sim signoff/tobline.toml energy_vs_writeback --corner tt --schematic`, run ewb_sch) | tt | **not met** (signoff/pending) |
 | half_select | 0 cells | 0 flips | 5 corners x 40 samples | met |
 | write_margin | mean - 3 sigma at least 100 mV | 251.6 mV (fs, 1.14 V, 0 C) | 40 samples a corner | met |
 | read_access | at most 10 ns | 5.20 ns (ss_cold); 1.44 ns and up elsewhere | all five corners | met |
@@ -74,7 +77,9 @@ The clean-clone run of the final commit is named in the issue's closing note.
 
 Also measured, not judged: the write-margin and half-select margins above are the worst of 200
 samples each. At ss_cold the lowest high node of a half-selected cell fell to 58 % of VDDA in 12
-mismatch samples with the drawn cells (the plan's budget is 75 %; no cell flipped), a cost of
+mismatch samples with the drawn cells (`signoff sim signoff/tobline.toml half_select --corner
+fs_hot,ss_cold --samples 12`, run pre_e_hs, 2026-12-23; the plan's budget is 75 %; no cell
+flipped), a cost of
 the longer self-timed wordline pulse there (doc/failures.md, F11). The three crossings of the
 supply and temperature ranges pass with the final circuits (doc/crossings.md). Energy by block
 and by net: doc/energy.md, doc/energy-nets.md.
