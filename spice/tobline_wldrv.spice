@@ -96,11 +96,27 @@ XR15 PA3 PBR3 RWL15 VDD VSS tobline_wldrv_rwl
 *     row driver into a quarter of a wordline load: the same delay as a real row for a quarter
 *     of its energy (both replicas fire on every access) ---
 XRPW  VDD VDD WWLS PBWR VDD VSS tobline_wldrv_and3
-XRPW2 VDD PBWR WWLRL VDD VSS tobline_wldrv_wwlq
+XRPW2 VDD PBWR WWLRN VDD VSS tobline_wldrv_wwlq
 * a quarter of a write wordline: 8 access gates (0.42/0.30, as tobline_bitcell) and 4 cells of
-* wire (1.1 fF each)
-XLWW VSS WWLRL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-CLWW WWLRL VSS 4.4f
+* wire (1.1 fF each), in four sections of poly, so that the replica's far end follows a real
+* row's far end (design review P5: a real WWL is the cells' poly, 4.0 kohm across the row,
+* tools/gen_levels.py). A quarter of the load needs 13.6 times a cell's poly a section for the
+* same Elmore delay (a real row: 136 cell-RC to its far end; four sections: 10 section-RC), and
+* four times the row's end contact: 71 squares a section (a 0.15 um poly line 10.7 um long,
+* folded) and 2 contacts plus 10.5 squares at the driver end; sw_rp1 and sw_rcp1 are the kit's
+* poly sheet and contact resistances of the corner
+RLW0 WWLRN WWLR1 {2*sw_rcp1 + 10.45*sw_rp1}
+XLW1 VSS WWLR1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CLW1 WWLR1 VSS 1.1f
+RLW1 WWLR1 WWLR2 {71.06*sw_rp1}
+XLW2 VSS WWLR2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CLW2 WWLR2 VSS 1.1f
+RLW2 WWLR2 WWLR3 {71.06*sw_rp1}
+XLW3 VSS WWLR3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CLW3 WWLR3 VSS 1.1f
+RLW3 WWLR3 WWLRL {71.06*sw_rp1}
+XLW4 VSS WWLRL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CLW4 WWLRL VSS 1.1f
 XRPR  VDD VDD RWLS PBRR VDD VSS tobline_wldrv_and3
 XRPR2 VDD PBRR RWLRW VDD VSS tobline_wldrv_rwlq
 * a quarter of a read wordline: 4 read gates (0.42/0.15: one here, three in the replica read

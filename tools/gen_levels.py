@@ -53,6 +53,18 @@ def seq(prefix, n):
 LOAD = {"WBL": "0.94f", "LRBL": "1.018f", "WWL": "2.862f", "RWL": "1.069f"}
 CUT_ROW, CUT_COL = 0, 15   # farthest from the LSBD row and from the wordline driver
 
+# The write wordline's resistance (design review P5). The drawn cell carries WWL on the access
+# gates' own poly: two lines 0.30 um wide across the 3.135 um cell, joined in each cell by a
+# met2 strap (layout/tobline_core.py, WL0/WL1), so a cell's length of row is two 10.45-square
+# poly lines in parallel, 5.225 squares. The signoff's extraction is capacitance only, so the
+# levels add that resistance between the cells' WWL ports, at the kit's poly sheet resistance
+# sw_rp1 (48.2 ohm/sq nominal, from the corner's parameters_res file, so that it follows the
+# corner's res setting): 252 ohm a cell at nominal, 4.0 kohm across the row. The driver reaches
+# column 0's strap through two poly contacts (sw_rcp1, 145 ohm each) and half a cell of poly.
+# RWL runs on met1 (0.124 ohm/sq; 2 ohm a row) and has none.
+R_WWL_CELL = "{5.225*sw_rp1}"
+R_WWL_END = "{0.5*sw_rcp1 + 2.6125*sw_rp1}"
+
 
 def array(name="tobline_array", full=lambda r, c: True):
     ports = (seq("WBL", COLS) + seq("WBLB", COLS) + seq("LRBLT", COLS) + seq("LRBLB", COLS)
@@ -60,13 +72,19 @@ def array(name="tobline_array", full=lambda r, c: True):
     out = [HEAD.rstrip(),
            "* tobline_array: 16 rows x 16 columns of tobline_bitcell, each its own instance (one",
            "* mismatch draw each; the cells are drawn, so their wires come with their extracted",
-           "* netlists. Rows 0-7 read into LRBLT<c>, rows 8-15 into LRBLB<c>.",
+           "* netlists. Rows 0-7 read into LRBLT<c>, rows 8-15 into LRBLB<c>. Each row's write",
+           "* wordline is the cells' poly: the resistors RW<r>_<c> between the cells' WWL ports",
+           "* (WWL<r>_<c>) are its resistance, which the capacitance-only extraction leaves out",
+           "* (tools/gen_levels.py, R_WWL_CELL; design review P5).",
            f".subckt {name}"] + wrap(ports)
     for r in range(ROWS):
         half = "LRBLT" if r < 8 else "LRBLB"
         for c in range(COLS):
             cell = "tobline_bitcell" if full(r, c) else "tobline_loadcell"
-            out.append(f"Xr{r}c{c} WBL{c} WBLB{c} {half}{c} WWL{r} RWL{r} VDDA VSS {cell}")
+            out.append(f"Xr{r}c{c} WBL{c} WBLB{c} {half}{c} WWL{r}_{c} RWL{r} VDDA VSS {cell}")
+        out.append(f"RW{r}_0 WWL{r} WWL{r}_0 {R_WWL_END}")
+        for c in range(1, COLS):
+            out.append(f"RW{r}_{c} WWL{r}_{c - 1} WWL{r}_{c} {R_WWL_CELL}")
     out.append(f".ends {name}")
     return "\n".join(out) + "\n"
 

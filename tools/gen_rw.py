@@ -5,9 +5,11 @@
                           CLE, RWLS, DRN and WWLS switching at one instant [R1, R2], the second
                           with RWLS falling 1 ns before WWLS and DRN; prints flips, flips_skew,
                           dip_mv, ldr_margin_ns and the interlock intervals
-  benches/read_access.sp  the critical read on the full macro: write a 1 into row 0, column 15
-                          (word RA = 0, CA = 3, bit 3), read it (RWLS 50 % to DOUT 50 %), write
-                          a 0, read it (DOUT must stay low) [R3]
+  benches/read_access.sp  the critical read on the cut (tobline_macro_cut: row 0 and column 15
+                          drawn cells, the others their extracted port capacitances, design
+                          review R19): write a 1 into row 0, column 15 (word RA = 0, CA = 3,
+                          bit 3), read it (RWLS 50 % to DOUT 50 %), write a 0, read it (DOUT
+                          must stay low) [R3]
 
 The pins of half_select and read_access are driven through the kit's cells from the timed
 sources (tools/stim.py, pin_drivers); the drivers add their own delay to every pin alike, so
@@ -133,10 +135,18 @@ def half_select():
          "*   ldr_margin_ns  LDR rise after the slowest real LD rise (columns reading 1), worst",
          "*                  write; positive: the replica is slower [R2]",
          "*   wwl_opened     writes (of 2) in which WWL0 opened at all",
+         "*   ld_level_pct   LD's worst level while WWL0 is open, half-selected columns, as a",
+         "*                  share of VDD from the wrong side: the least of a 1-reading column's",
+         "*                  lowest LD and a 0-reading column's VDD less its highest LD (design",
+         "*                  review P3: the LRBL, frozen when the read wordline closes, coupled",
+         "*                  to a write bitline that the LSBD drives; the drawn cell's",
+         "*                  capacitances carry the coupling)",
          "*   the interlock intervals (ns, positive = right order, worst of both writes):",
-         "*   drn_to_wwl_ns (DRNI rise to WWL0 rise), wwl_to_drn_ns (WWL0 fall to DRNI fall),",
+         "*   drn_to_wwl_ns (DRNI rise to WWL0 rise), wwl_to_drn_ns (the far-end cell's WWL,",
+         "*   column 15, falling to 0.1 VDD, to DRNI's fall; design review P5),"
          "*   drn_to_eq_ns (DRNI fall to CLEI rise), wwl_to_pch_ns (WWL0 fall to PCHBT fall)",
-         "*   write_done_ns  WWL0's fall (50 %) after the last selected cell is written, worst",
+         "*   write_done_ns  a selected cell's own WWL falling (50 %, at the cell: the row is",
+         "*                  poly with its resistance) after the cell is written, worst",
          "*                  cell of both writes; written: the new high node half VDDA above",
          "*                  the new low node, far past the latch's trip and its mismatch",
          "*                  (not Q at 50 %, design review P6) [C6]",
@@ -156,6 +166,8 @@ def half_select():
     nodes += [f"v(xm.ld{c})" for c in range(16)]
     nodes += ["v(xm.ldr)", "v(xm.drni)", "v(xm.clei)", "v(xm.wwl0)", "v(xm.pchbt)", "v(vdda)",
               "v(xm.rwl0)"]
+    # each cell's own write wordline (the row's poly has its resistance, tools/gen_levels.py)
+    nodes += [f"v(xm.xarr.wwl0_{c})" for c in range(16) if c % 4 in (CA1, CA2) or c == 15]
     L += save_wrap(nodes)
     L += run_head(t_end)
     # --- flips: cell state at the end of each write's restore half ---
@@ -186,6 +198,7 @@ def half_select():
     L.append("let dip_pct = 100*dip/ve")
     # --- replica margin and interlock order, each write ---
     L.append("let ldr_margin = 1000")
+    L.append("let ld_level = 1000")
     L.append("let wwl_opened = 0")
     for name in ("drn_to_wwl", "wwl_to_drn", "drn_to_eq", "wwl_to_pch", "write_done"):
         L.append(f"let {name} = 1000")
@@ -203,6 +216,10 @@ def half_select():
         L += crossing(f"dr{k}", "v(xm.drni)", ts, te)             # DRNI rises
         L += crossing(f"wo{k}", "v(xm.wwl0)", ts, te)             # WWL0 opens
         L += crossing(f"wc{k}", "v(xm.wwl0)", f"wo{k}", te, "fall")   # and closes
+        # the far-end cell's wordline down to 0.1 VDD (design review P5); the cells' own
+        # wordlines are looked at from 0.3 ns before the driver end's fall, when all are high
+        L.append(f"let wcm{k} = wc{k} - 0.3n")
+        L += crossing(f"wz{k}", "(v(xm.xarr.wwl0_15) + 0.4*vdd)", f"wcm{k}", te, "fall")
         L += crossing(f"df{k}", "v(xm.drni)", f"dr{k}", te, "fall")   # DRNI falls
         L += crossing(f"eq{k}", "v(xm.clei)", f"df{k}", te)       # then equalize
         L += crossing(f"pr{k}", "v(xm.pchbt)", t0, te)            # precharge off
@@ -212,7 +229,7 @@ def half_select():
         L.append(f"let wwl_opened = wwl_opened + (wm{k} gt vh)")
         for name, expr in (("ldr_margin", f"ldr{k} - ldmax{k}"),
                            ("drn_to_wwl", f"wo{k} - dr{k}"),
-                           ("wwl_to_drn", f"df{k} - wc{k}"),
+                           ("wwl_to_drn", f"df{k} - wz{k}"),
                            ("drn_to_eq", f"eq{k} - df{k}"),
                            ("wwl_to_pch", f"pc{k} - wc{k}")):
             L.append(f"let x = 1e9*({expr})")
@@ -229,8 +246,18 @@ def half_select():
             hi = cell(0, c, "q" if data[c] else "qb")
             lo = cell(0, c, "qb" if data[c] else "q")
             L += crossing(f"tw{k}_{c}", f"(v({hi}) - v({lo}))", f"wo{k}", te)
-            L.append(f"let x = 1e9*(wc{k} - tw{k}_{c})")
+            L += crossing(f"wl{k}_{c}", f"v(xm.xarr.wwl0_{c})", f"wcm{k}", te, "fall")
+            L.append(f"let x = 1e9*(wl{k}_{c} - tw{k}_{c})")
             L.append("let write_done = (x lt write_done)*x + (x ge write_done)*write_done")
+        # LD of the half-selected columns over the WWL-open window (P3)
+        for c in range(16):
+            if c % 4 == (CA1, CA2)[k - 1]:
+                continue
+            fn = "min" if qa[c] else "max"
+            L.append(f"meas tran lv{k}_{c} {fn} v(xm.ld{c}) from=$&wo{k} to=$&wc{k}" + QUIET)
+            lvl = f"lv{k}_{c}" if qa[c] else f"(ve - lv{k}_{c})"
+            L.append(f"let x = 100*{lvl}/ve")
+            L.append("let ld_level = (x lt ld_level)*x + (x ge ld_level)*ld_level")
         L.append(f"let x = 1e9*(df{k} - {ns(t0)})")
         L.append("let write_end = (x gt write_end)*x + (x le write_end)*write_end")
         # a second rising edge of WWL0 or RWL0 in the cycle (the window's end forces one, found
@@ -248,6 +275,7 @@ def half_select():
     L.append('echo "dip_pct = $&dip_pct"')
     L.append('echo "ldr_margin_ns = $&ldr_margin"')
     L.append('echo "wwl_opened = $&wwl_opened"')
+    L.append('echo "ld_level_pct = $&ld_level"')
     L.append('echo "drn_to_wwl_ns = $&drn_to_wwl"')
     L.append('echo "wwl_to_drn_ns = $&wwl_to_drn"')
     L.append('echo "drn_to_eq_ns = $&drn_to_eq"')
@@ -256,6 +284,122 @@ def half_select():
     L.append('echo "write_done_ns = $&write_done"')
     L.append('echo "write_end_ns = $&write_end"')
     L.append('echo "extra_pulses = $&extra_pulses"')
+    L.append(".endc")
+    L.append(".end")
+    return L
+
+
+# ---------------------------------------------------------------------------------------------
+# review_cases
+# ---------------------------------------------------------------------------------------------
+def review_cases():
+    """The cases of design review P2, P7, P8 and P11 on the cut, one run, nominal devices."""
+    s = Stimulus(start=HS_START)
+    s.idle(2)                                            # 0, 1: power-up with W high (P8)
+    d1 = 0b1010
+    s.write(CA1, d1, skew={"RWLS": (T_STROBE, T_FALL - 3.0)})     # 2: RWLS 3 ns early (P2)
+    d2 = 0b0101
+    s.write(CA2, d2, skew={"RWLS": (T_STROBE, T_STROBE + 0.3)})   # 3: RWLS before LDR (P2)
+    d3 = 0b0110
+    t3 = s.t0()
+    s.write(3, d3)                                       # 4: the address moves at 10 ns (P11)
+    s.set("RA0", 1, t3 + T_FALL)
+    for b in range(2):
+        s.set(f"CA{b}", 0, t3 + T_FALL)
+    for b in range(4):
+        s.set(f"DIN{b}", 1 - ((d3 >> b) & 1), t3 + T_FALL)
+    t4 = s.t0()
+    s.read(0)                                            # 5: a read with a glitch (P7)
+    for pin in ("DRN", "WWLS"):
+        s.set(pin, 1, t4 + 5.0)
+        s.set(pin, 0, t4 + 5.3)
+    t_end = s.stop()
+    tc = [HS_START + PERIOD * (k + 1) - 0.5 for k in range(6)]    # each cycle's last 0.5 ns
+
+    L = ["Tobline review_cases: the design review's cases P2, P7, P8 and P11 on the cut",
+         HEAD.rstrip(),
+         "* Nominal devices, one run a corner; row 0 starts as in half_select (.ic), and the",
+         "* self-timed write's latch W starts high (A low): a power-up state (P8).",
+         "*   cycles 0, 1  idle pins, W high: the macro must come back to idle by itself within",
+         "*            the two idle cycles that follow power-up (P8)",
+         "*   cycle 2  write CA = %d, data %d, RWLS falling 3 ns early (P2)" % (CA1, d1),
+         "*   cycle 3  write CA = %d, data %d, RWLS falling 0.3 ns after it rose, before LDR (P2)"
+         % (CA2, d2),
+         "*   cycle 4  write CA = 3, data %d, RA0, CA and DIN moving at 10 ns (P11: the pin rule" % d3,
+         "*            holds them to the cycle's end; shown, not judged)",
+         "*   cycle 5  read CA = 0 with a 300 ps pulse on DRN and WWLS at 5 ns (P7: the pin rule",
+         "*            takes both from flip-flops; shown, not judged)",
+         "* Figures:",
+         "*   pu_stuck       1 if W, DRNI or WWL0 is still high at cycle 1's end (judged, max 0)",
+         "*   pu_recover_ns  W's fall after the start (the window's end, 41 ns, if none)",
+         "*   pu_pulses      WWL0 pulses in cycles 0 and 1 (a write of the addressed word from",
+         "*                  a discharged read; the data after power-up are undefined)",
+         "*   p2_flips       wrong cells of row 0 after cycles 2 and 3: half-selected cells",
+         "*                  that changed and selected cells that missed their data (judged)",
+         "*   p11_flips      the same after cycle 4, with row 1 column 15 (moved-to address)",
+         "*   p7_write       1 if WWL0 opened in the read cycle 5",
+         ".include spice/top/tobline_cut.spice",
+         ".include spice/top/tobline_macro_cut.spice"]
+    L += supplies_and_loads("tobline_macro_cut")
+    L += pin_drivers(s)
+    cells = [(0, c, Q0[c]) for c in range(16)] + [(r, 15, r % 2) for r in range(1, 16)]
+    L += ic_cells("xm.xarr", cells)
+    L.append("* power-up state: W high, A low (design review P8)")
+    L.append(".ic v(xm.xcs.w)={vdd} v(xm.xcs.wqb)=0 v(xm.xcs.a)=0 v(xm.xcs.an)={vdd}")
+    L.append("* The operating point under that .ic is a DC state of the self-timed write's loop (W,")
+    L.append("* WWLSI, replica row, DONEB) with its nodes at mid-rail, which a transient holds")
+    L.append("* whether it is stable or not. Noise decides in silicon; here a 0.2 fC kick into")
+    L.append("* DONEB at 0.5 ns (about 40 mV on its few fF) does: an unstable state leaves, a stable")
+    L.append("* one, a deadlock, returns and stays (pu_stuck)")
+    L.append("Ikick 0 xm.xcs.doneb pulse(0 2u 0.5n 10p 10p 80p 1)")
+    nodes = [f"v({cell(0, c)})" for c in range(16)] + [f"v({cell(1, 15)})"]
+    nodes += ["v(xm.xcs.w)", "v(xm.drni)", "v(xm.wwl0)", "v(vdda)"]
+    L += save_wrap(nodes)
+    L += run_head(t_end)
+    # states at each cycle's end
+    for k in range(1, 6):
+        for c in range(16):
+            L.append(f"meas tran q{k}_{c} find v({cell(0, c)}) at={ns(tc[k])}" + QUIET)
+        L.append(f"meas tran r{k} find v({cell(1, 15)}) at={ns(tc[k])}" + QUIET)
+    # cycles 0 and 1: back to idle, and the wordline pulses
+    L.append(f"meas tran w0 find v(xm.xcs.w) at={ns(tc[1])}" + QUIET)
+    L.append(f"meas tran dr0 find v(xm.drni) at={ns(tc[1])}" + QUIET)
+    L.append(f"meas tran wl0 find v(xm.wwl0) at={ns(tc[1])}" + QUIET)
+    L += crossing("wrec", "v(xm.xcs.w)", 0.05, tc[1] + 0.4, "fall")
+    L.append("let pu_recover_ns = 1e9*wrec")
+    L.append("let pu_stuck = (w0 gt vh) + (dr0 gt vh) + (wl0 gt vh)")
+    L.append("let pu_stuck = pu_stuck gt 0")
+
+    def pulses(name, t0, t1):
+        """WWL0's rising edges in [t0, t1], up to two. After t1 the measured vector is held
+        low, then steps high at t1 + 0.3 ns, low at t1 + 0.5 and high at t1 + 0.7, so that two
+        rises always exist (a wordline still open at t1 falls there first); a rise before
+        t1 + 0.15 is real."""
+        a, b, c = ns(t1 + 0.3), ns(t1 + 0.5), ns(t1 + 0.7)
+        return [f"let g_{name} = (time ge {ns(t0)})*(time le {ns(t1)})*v(xm.wwl0)"
+                f" + (time lt {ns(t0)})*-vdd - (time gt {ns(t1)})*(time le {a})*vdd"
+                f" + (time gt {a})*(time le {b})*2*vdd - (time gt {b})*(time le {c})*vdd"
+                f" + (time gt {c})*2*vdd",
+                f"meas tran e1_{name} when g_{name}=$&vh rise=1 from={ns(t0 - 0.5)}"
+                f" to={ns(t1 + 0.9)}" + QUIET,
+                f"meas tran e2_{name} when g_{name}=$&vh rise=2 from={ns(t0 - 0.5)}"
+                f" to={ns(t1 + 0.9)}" + QUIET,
+                f"let {name} = (e1_{name} lt {ns(t1 + 0.15)}) + (e2_{name} lt {ns(t1 + 0.15)})"]
+    L += pulses("pu_pulses", 0.05, tc[1])
+    # cycles 1 to 3: each cell against the cycle before, selected cells against the data
+    L.append("let p2_flips = 0")
+    L.append("let p11_flips = 0")
+    for k, (ca, d) in ((2, (CA1, d1)), (3, (CA2, d2)), (4, (3, d3))):
+        total = "p2_flips" if k < 4 else "p11_flips"
+        for c in range(16):
+            if c % 4 == ca:
+                L.append(f"let {total} = {total} + ((q{k}_{c} gt vh) ne {(d >> (c // 4)) & 1})")
+            else:
+                L.append(f"let {total} = {total} + ((q{k}_{c} gt vh) ne (q{k - 1}_{c} gt vh))")
+    L.append("let p11_flips = p11_flips + ((r4 gt vh) ne (r3 gt vh))")
+    L += pulses("p7_write", t4 + 0.05, tc[5])
+    for name in ("pu_stuck", "pu_recover_ns", "pu_pulses", "p2_flips", "p11_flips", "p7_write"):
+        L.append(f'echo "{name} = $&{name}"')
     L.append(".endc")
     L.append(".end")
     return L
@@ -280,14 +424,18 @@ def read_access():
     s.read(A_FAR, 0x0)           # read of a 0: DOUT must stay low
     t_end = s.stop()
 
-    L = ["Tobline read_access: RWLS to DOUT, reading the farthest cell, on the full macro",
+    L = ["Tobline read_access: RWLS to DOUT, reading the farthest cell, on the cut",
          HEAD.rstrip(),
-         "* Every cell holds 1 (.ic) but word %d (row 7), so a read of 0 sees the most"
+         "* The cut (design review R19) keeps the read row (0) and the farthest column (15) as",
+         "* drawn cells and every other cell as its extracted port capacitances: the critical",
+         "* path whole, with the full column's read-stack leakage, in a third of the full",
+         "* macro's run time (doc/run-times.md). Every cell holds 1 (.ic) but word %d (row 7),"
          % A_HELD,
-         "* read-stack leakage on its LRBL and GRBL. Cycles: read word %d (0s held since the"
-         % A_HELD,
-         "* start); write word %d = 0xF (it holds 1s); read it (access); write it 0x0; read it."
-         % A_FAR,
+         "* so its bit 3 (column 15) reads 0 against the most read-stack leakage on its LRBL;",
+         "* its bits 0 to 2 sit in load cells of the cut and read 0 trivially. Cycles: read",
+         "* word %d (0s held since the start); write word %d = 0xF (it holds 1s); read it"
+         % (A_HELD, A_FAR),
+         "* (access); write it 0x0; read it.",
          "* Figures:",
          "*   access_ns       RWLS 50 % to DOUT 50 %, slowest bit of the word (bit 3 is column 15)",
          "*   access_bit3_ns  the same, bit 3 alone",
@@ -296,12 +444,13 @@ def read_access():
          "*   read0_max_mv    highest DOUT level while reading the 0s",
          "*   write0_ok       1 when the four cells hold 0 before that read",
          "*   read0_held_ok   1 when every DOUT stayed below VDD/2 reading word %d" % A_HELD,
-         ".include spice/top/tobline_array.spice",
-         ".include spice/top/tobline_macro.spice"]
-    L += supplies_and_loads("tobline_macro")
+         ".include spice/top/tobline_cut.spice",
+         ".include spice/top/tobline_macro_cut.spice"]
+    L += supplies_and_loads("tobline_macro_cut")
     L += pin_drivers(s)
+    # the cut's drawn cells: row 0 and column 15
     L += ic_cells("xm.xarr", [(r, c, int(r != 7 or c % 4 != 3))
-                              for r in range(16) for c in range(16)])
+                              for r in range(16) for c in range(16) if r == 0 or c == 15])
     L += latch_ic("xm")
     word = [4 * b + A_FAR for b in range(4)]
     nodes = ["v(rwls)", "v(vdda)"] + [f"v(dout{b})" for b in range(4)]
@@ -350,7 +499,8 @@ def read_access():
 
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    for name, fn in (("half_select", half_select), ("read_access", read_access)):
+    for name, fn in (("half_select", half_select), ("read_access", read_access),
+                     ("review_cases", review_cases)):
         path = os.path.join(root, "benches", name + ".sp")
         with open(path, "w") as f:
             f.write("\n".join(fn()) + "\n")
