@@ -247,18 +247,21 @@ release); later runs are named where they are used.
      - None needed in the circuit: tobline_colsel's POFF has been RWLS (the pin, ahead of the
        new NOR) or RWLR or WWLR or DRNI since the first release; the plan changes now state it.
      - half_select's second write (RWLS 1 ns early), row half_select_rwl_early, five corners, 40
-       samples. Not yet run: RWLS 3 ns early, and RWLS falling before LDR rises (listed in
-       signoff/pending, review_cases).
+       samples. benches/review_cases.sp: a write with RWLS 3 ns early and one with RWLS falling
+       0.3 ns after it rose, before LDR (row review_rwls_early, five corners, nominal devices):
+       0 flips at every corner in run F.
    * - P3
      - A slow column's LRBL, frozen near the LD trip when the read wordline closes, can be kicked
        back over the trip by its coupling to a write bitline that the LSBD then drives; the
        schematic and a capacitance-only extraction to ground do not model that coupling.
      - moderate
-     - Partly: the read wordline now closes at WWLSI, later than planned, and the replica margin
-       leaves the real LRBLs well below the trip. The layout is to place LRBL beside WBLB (the
-       side that a 1 read drives low) and the cut is to keep the coupling; not built yet.
-     - Listed in signoff/pending (review_cases): half_select printing LD's worst level over the
-       WWL-open window, and the coupling capacitors once the cell is drawn.
+     - The read wordline closes at WWLSI, later than planned, and the replica margin leaves the
+       real LRBLs well below the trip. The drawn cell puts LRBL beside WBLB (0.26 fF between
+       them, the side that a 1 read drives low), and the extracted cell that every bench
+       simulates carries that coupling.
+     - half_select prints ld_level_pct, LD's worst level over the WWL-open window on the wrong
+       side's scale (row ld_level, at least 75 %, five corners, 40 samples): 99.9 % at every
+       corner in run F.
    * - P4
      - With the row bits as the low address bits (planned C4) every sequential access changes
        the row; at ff_hot with all pin edges together the strobe-gated predecoder can fire before
@@ -272,10 +275,15 @@ release); later runs are named where they are used.
      - wwl_to_drn_ns is taken at half VDD on WWL0, where the access device is still on, and no
        bench has wordline resistance.
      - minor
-     - None in the circuit now: after DRNI falls the equalized lines sit above the closing
-       wordline's tail, so the access device cuts itself off. The measure is to move to the
-       far-end WWL at 0.1 VDD; the drawn cell decides the wordline's layer.
-     - Listed in signoff/pending (review_cases).
+     - The drawn cell carries WWL on poly (two 0.30 um lines, 252 ohm a cell, 4.0 kohm across
+       the row), which the capacitance-only extraction leaves out: the array levels now put
+       that resistance between the cells (tools/gen_levels.py, at the kit's sw_rp1 of the
+       corner). It thinned the interval to 0.029 ns at ff_hot (doc/failures.md, F18), so the
+       replica write row got the matching poly resistance (tobline_wldrv) and follows the far
+       end.
+     - wwl_to_drn_ns now measures the far-end cell's own WWL (column 15) at 0.1 VDD (row
+       wwl_before_drni), and write_done_ns each selected cell's own WWL; five corners, 40
+       samples, met in run F.
    * - P6
      - Review of plan change C6, the self-timed write (one reviewer with the specification and
        the changed plan only; single-cell and latch decks of its own in the kit, 30 to 50
@@ -299,8 +307,11 @@ release); later runs are named where they are used.
      - None in the macro: DRN and WWLS are to come straight from the sequencer's flip-flops,
        with no gate between (a pin rule in doc/plan-changes.md, C6). A set qualified by a
        delayed copy of the strobes would cost energy and time on every write.
-     - Open until the sequencer exists (third release): its flow is to check that DRN and WWLS
-       are flip-flop outputs (signoff/pending, tobline_seq). No glitch bench is run.
+     - benches/review_cases.sp runs the glitch, 300 ps on DRN and WWLS at 5 ns in a read
+       (review_cases.p7_write, shown, not judged): the word is written at tt, ff_hot and fs_hot,
+       not at the cold corners (run F), as the reviewer found. Open until the sequencer exists
+       (third release): its flow is to check that DRN and WWLS are flip-flop outputs
+       (signoff/pending, p7_glitch).
    * - P8
      - W and A have no defined state at power-up; from W high the macro runs one write of the
        addressed row with LD from discharged LRBLs. A retention mode (VDDA held while VDD
@@ -310,8 +321,11 @@ release); later runs are named where they are used.
      - Every bench sets W and A low with .ic (doc/failures.md, F12: at ss_cold the operating
        point put W at mid-rail). No retention mode in this release (VDDA is tied to VDD on the
        chip); such a mode would need a reset input for both latches.
-     - The benches' .ic; the first access after power-up is one cycle late (datasheet, third
-       release). Not run: a start from W high.
+     - benches/review_cases.sp starts from W high with the pins idle, and a 0.2 fC kick into
+       DONEB stands for noise (without it the solver holds the loop's mid-rail DC state;
+       doc/failures.md, F17): the macro is idle again 0.7 to 4.1 ns after the start at tt and
+       the hot corners, 16.5 ns at sf_cold and 32.2 ns at ss_cold (trial run rc7), so two idle
+       cycles follow power-up (row review_powerup, five corners, nominal: met in run F).
    * - P9
      - 40 samples of four cells see a one-in-740 failure with probability 0.2 only; the planned
        row saw neither the write's direction, nor the restore half's slack, nor the write's end
@@ -336,7 +350,10 @@ release); later runs are named where they are used.
      - minor
      - The pins are held for the whole cycle (doc/plan-changes.md, C6); the benches already
        hold them; the sequencer and the timed model (third release) are to state it.
-     - Benches hold RA, CA and DIN to the next cycle. Not run: an address change at 10 ns.
+     - Benches hold RA, CA and DIN to the next cycle. benches/review_cases.sp moves RA0, CA and
+       DIN at 10 ns into a write (review_cases.p11_flips, shown, not judged): no cell of row 0,
+       nor the moved-to address's cell in column 15, was wrong at any corner (run F); the pin
+       rule stands, since DRNI falls as late as 18.5 ns at ss_cold.
    * - P12
      - C6 relies on orderings it did not build in: A's clear from other nodes than W's set and
        RWLSI's gate lets a skew of about three gate delays set W again or open RWL again at the

@@ -61,36 +61,45 @@ CUT_ROW, CUT_COL = 0, 15   # farthest from the LSBD row and from the wordline dr
 # sw_rp1 (48.2 ohm/sq nominal, from the corner's parameters_res file, so that it follows the
 # corner's res setting): 252 ohm a cell at nominal, 4.0 kohm across the row. The driver reaches
 # column 0's strap through two poly contacts (sw_rcp1, 145 ohm each) and half a cell of poly.
-# RWL runs on met1 (0.124 ohm/sq; 2 ohm a row) and has none.
+# RWL runs on met1 (0.124 ohm/sq; 2 ohm a row) and has none. The cut carries it, whose benches
+# (half_select, read_access, review_cases: 0.1 ns largest step) judge the write's timing; the
+# full array does not: with 0.7 ps sections under the pattern and energy decks' 1 ns largest
+# step, ngspice's integration missed writes that a 0.05 ns step made (doc/failures.md, F19).
 R_WWL_CELL = "{5.225*sw_rp1}"
 R_WWL_END = "{0.5*sw_rcp1 + 2.6125*sw_rp1}"
 
 
-def array(name="tobline_array", full=lambda r, c: True):
+def array(name="tobline_array", full=lambda r, c: True, wwl_r=False):
     ports = (seq("WBL", COLS) + seq("WBLB", COLS) + seq("LRBLT", COLS) + seq("LRBLB", COLS)
              + seq("WWL", ROWS) + seq("RWL", ROWS) + ["VDDA", "VSS"])
     out = [HEAD.rstrip(),
            "* tobline_array: 16 rows x 16 columns of tobline_bitcell, each its own instance (one",
            "* mismatch draw each; the cells are drawn, so their wires come with their extracted",
-           "* netlists. Rows 0-7 read into LRBLT<c>, rows 8-15 into LRBLB<c>. Each row's write",
-           "* wordline is the cells' poly: the resistors RW<r>_<c> between the cells' WWL ports",
-           "* (WWL<r>_<c>) are its resistance, which the capacitance-only extraction leaves out",
-           "* (tools/gen_levels.py, R_WWL_CELL; design review P5).",
-           f".subckt {name}"] + wrap(ports)
+           "* netlists. Rows 0-7 read into LRBLT<c>, rows 8-15 into LRBLB<c>."]
+    if wwl_r:
+        out += ["* Each row's write wordline is the cells' poly: the resistors RW<r>_<c> between the",
+                "* cells' WWL ports (WWL<r>_<c>) are its resistance, which the capacitance-only",
+                "* extraction leaves out (tools/gen_levels.py, R_WWL_CELL; design review P5)."]
+    else:
+        out += ["* The write wordlines' poly resistance is in the cut (tobline_cut), whose benches",
+                "* judge the timing; here each row is one node (doc/failures.md, F19)."]
+    out += [f".subckt {name}"] + wrap(ports)
     for r in range(ROWS):
         half = "LRBLT" if r < 8 else "LRBLB"
         for c in range(COLS):
             cell = "tobline_bitcell" if full(r, c) else "tobline_loadcell"
-            out.append(f"Xr{r}c{c} WBL{c} WBLB{c} {half}{c} WWL{r}_{c} RWL{r} VDDA VSS {cell}")
-        out.append(f"RW{r}_0 WWL{r} WWL{r}_0 {R_WWL_END}")
-        for c in range(1, COLS):
-            out.append(f"RW{r}_{c} WWL{r}_{c - 1} WWL{r}_{c} {R_WWL_CELL}")
+            wl = f"WWL{r}_{c}" if wwl_r else f"WWL{r}"
+            out.append(f"Xr{r}c{c} WBL{c} WBLB{c} {half}{c} {wl} RWL{r} VDDA VSS {cell}")
+        if wwl_r:
+            out.append(f"RW{r}_0 WWL{r} WWL{r}_0 {R_WWL_END}")
+            for c in range(1, COLS):
+                out.append(f"RW{r}_{c} WWL{r}_{c - 1} WWL{r}_{c} {R_WWL_CELL}")
     out.append(f".ends {name}")
     return "\n".join(out) + "\n"
 
 
 def cut():
-    text = array("tobline_cut", lambda r, c: r == CUT_ROW or c == CUT_COL)
+    text = array("tobline_cut", lambda r, c: r == CUT_ROW or c == CUT_COL, wwl_r=True)
     head, body = text.split(".subckt", 1)
     load = [HEAD.rstrip(),
             f"* tobline_cut: the array with row {CUT_ROW} and column {CUT_COL} as full cells; every other",

@@ -246,3 +246,55 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
   (`--samples 0`) prints flips 0. Not fixed: g is still above 16 %, and the slice's wire above
   the 18.7 fF aimed at; no run separates what remains between the cells' own wire and the
   slice's.
+
+## F17. The power-up case first looked like a deadlock of the self-timed write
+- Seen: the review case of design review P8 (benches/review_cases.sp: W set high by `.ic`,
+  the pins idle) at ss_cold and sf_cold, 2026-12-23: W, DRNI and WWL0 high to the end of the
+  102 ns run, DONEB at 0.56 V and WWLR at 0.60 V, and the later writes of the deck wrong
+  (trial runs rc_ss_cold, rc_sf_cold, `signoff sim build/lead/trial.toml review_cases`).
+- Cause: as in F12, the operating point under the `.ic` is the loop's own DC state with its
+  nodes at mid-rail, and a noiseless transient holds an exact DC state whether it is stable
+  or not. Four circuit changes were tried while the deck had no disturbance, and each only
+  moved where the operating point sat: W's reset input skewed (XWP1 1.26, XWN1 0.42/0.30:
+  still held at both corners, rc2); a direct reset of W by DONE (nMOS 0.64: freed at ss_cold,
+  held at sf_cold, rc3); that reset at 1.26 with a high-trip DONE inverter (held at ss_cold
+  again, rc4); DONEB from a Schmitt inverter with the 0.64 reset (freed at ss_cold, held at
+  sf_cold, rc5). None is kept: none was shown to change the circuit's behaviour rather than
+  the solver's starting point.
+- Fix (the bench): a 0.2 fC kick into DONEB at 0.5 ns (about 40 mV) stands for the noise that
+  decides in silicon. With it, the unchanged circuit leaves the mid-rail state at every
+  corner: W falls 0.7 to 4.1 ns after the start at ff_hot, fs_hot and tt, 16.5 ns at sf_cold
+  and 32.2 ns at ss_cold (rc7, pu_recover_ns); the state is unstable, slowly at ss_cold. The
+  macro therefore needs two idle cycles after power-up, not one as F12 said: the review case
+  gives two, and the project row review_powerup judges that it is idle by their end. The
+  datasheet (third release) states the rule.
+
+## F18. The wordline's poly resistance ate the WWL-to-DRNI interval at ff_hot
+- Seen: with the write wordline's poly resistance in the array levels (design review P5: two
+  0.30 um poly lines, 252 ohm a cell, 4.0 kohm across the row, at the kit's sw_rp1), the
+  far-end cell's WWL reached 0.1 VDD only 0.029 ns before DRNI fell at ff_hot, 0.095 ns at
+  fs_hot (half_select, nominal, trial runs hsr_ff_hot and hsr_fs_hot, 2026-12-23).
+- Cause: the replica write row, whose end (WWLR) holds DRNI, had a quarter of the row's
+  capacitance lumped at its driver, so it followed the row's near end, not its far end.
+- Fix: the replica row's load is four poly sections with the resistance that gives a quarter
+  of the load the row's Elmore delay (71 squares a section, tobline_wldrv). Nominal: 0.087 ns
+  at ff_hot, 0.156 ns at fs_hot (hsr2_*); 40 samples: at least 0.036 ns at ff_hot and 0.026 ns
+  at fs_hot, 0.198 ns at tt, 0.68 ns or more at the cold corners (hs40_*). The interval is
+  thin at the hot corners; the cells' access devices are off well above 0.1 VDD.
+
+## F19. With the wordline's poly in the full array, the pattern decks missed writes
+- Seen: run F (`bash .ci/run` on a clean clone of commit 6468b86, 2026-12-23):
+  function_inverse 5 bits wrong at tt and 8 at fs_hot, function_checkerboard 4 at ss_cold,
+  whole words each. A rerun of the first 290 ns of inverse at tt with the cells saved showed
+  the write of word 9 (row 2) leaving columns 5, 9 and 13 unwritten; the same deck with a
+  largest step of 0.05 ns in place of 1 ns wrote all four cells.
+- Cause: the numerics, not the circuit. The array's wordline resistance (F18) is 16 sections
+  of 252 ohm and 2.9 fF, 0.7 ps each; under the pattern decks' 1 ns largest step and reltol
+  3e-3, ngspice's integration of those sections let the far cells' writes go wrong.
+- Fix: the resistance stays in the cut (tobline_cut), where half_select, read_access and
+  review_cases judge the write's timing at a largest step of 0.1 ns; the full array, which
+  the pattern, energy, power and leakage decks use, has each row as one node again, as in
+  run E. half_select on the cut with a 0.02 ns largest step (trial runs hsf_tt, hsf_ff_hot)
+  agrees with the 0.1 ns deck within 0.05 ns on every interval: wwl_to_drn_ns 0.307 against
+  0.314 at tt and 0.066 against 0.087 at ff_hot, write_done_ns 0.782 against 0.846 and 0.447
+  against 0.494. The thin ff_hot interval therefore reads about 0.02 ns high.

@@ -32,7 +32,10 @@ colours.
   PD1 0.65/0.15, VSS, PD2, QB, AC2, WBLB in one strip, so the latch is mirror-symmetric about
   the VSS contact) and R (the read stack, 0.42/0.15 each, with a butted ptap). WWL is the access
   gates' own poly, two lines across the row joined in each cell by a met2 strap; RWL, VDDA and
-  VSS run on met1; WBL, WBLB and LRBL on met2. Rows mirror about their edges, so the bitline
+  VSS run on met1; WBL, WBLB and LRBL on met2. The poly row is 5.2 squares a cell, 252 ohm at
+  the kit's 48.2 ohm/sq, 4.0 kohm across the row: the extraction is of capacitance only, so the
+  array levels add that resistance between the cells' WWL ports (tools/gen_levels.py) and the
+  replica write row carries the matching poly (doc/failures.md, F18). Rows mirror about their edges, so the bitline
   contacts are shared; columns mirror about both sides, so the ntap with the VDDA contact is
   shared on the P side and the RWL contact on the R side. What set the width: the ntap 0.27 um
   from every pFET (diff/tap.3), the poly contacts of Q and QB 0.235 um from P diffusion
