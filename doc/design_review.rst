@@ -8,7 +8,9 @@ failing case, its severity, the fix or the reason for none, and the test or run 
 Rows named ``tobline:...`` are in ``signoff/tobline.toml`` and its locked limits; "run" names a
 ``signoff sim`` or ``signoff run`` of this project. Every figure here is on the schematic but
 those of the drawn core (R19, L1), which are on the extracted cells of doc/layout.md. Run A is ``bash .ci/run`` on a clean clone of 2026-12-22 (first
-release); later runs are named where they are used.
+release); later runs are named where they are used. Run G is ``bash .ci/run`` on a clean clone
+of commit 8454f69, 2026-12-23 (the drawn cells extracted, the wordline's poly resistance in the
+cut).
 
 .. list-table::
    :header-rows: 1
@@ -145,9 +147,11 @@ release); later runs are named where they are used.
        written and read once, then words one address bit apart); workers bound by memory for
        one-macro decks (7 on this machine).
      - The README's run-time table with its sum; energy_vs_writeback as two one-macro runs,
-       one worker per 2.7 GB (doc/run-times.md). Run D took about 40 minutes on 8 workers, but
-       the extracted cells made the pattern runs about 14 minutes each. Not met: see
-       signoff/pending (run_budget).
+       one worker per 2.7 GB (doc/run-times.md); read_access on the cut. Run G took 32.5
+       minutes on 8 workers, but 226.9 core-minutes of simulation (``python3
+       tools/run_times.py``): the extracted cells make each of the ten pattern runs 11.7 to 14.5
+       minutes, 50,000 Newton iterations a third dearer than on the schematic. Not met after
+       three attempts: see signoff/pending (run_budget).
    * - R14
      - The review table was docs/review.md without severity; the specification asks for
        doc/design_review.rst.
@@ -176,7 +180,10 @@ release); later runs are named where they are used.
      - serious
      - At most 180 core-minutes and 40 minutes on 8 cores; a pattern run at most 7 minutes, a
        half-select sample 15 s, a write-margin sample 3 s; one macro in memory a deck.
-     - The README's run-time table and its sum.
+     - The README's run-time table and its sum (run G): 226.9 core-minutes, pattern runs 11.7
+       to 14.5 minutes, half-select samples 11 to 25 s (median 17), write-margin samples 1 s,
+       2.63 GB a macro. Memory and the write-margin sample met; the rest not met
+       (signoff/pending, run_budget).
    * - R18
      - A planted undersized GRBL pull-down moves the model with the circuit, so the model row
        alone cannot catch it.
@@ -249,7 +256,7 @@ release); later runs are named where they are used.
      - half_select's second write (RWLS 1 ns early), row half_select_rwl_early, five corners, 40
        samples. benches/review_cases.sp: a write with RWLS 3 ns early and one with RWLS falling
        0.3 ns after it rose, before LDR (row review_rwls_early, five corners, nominal devices):
-       0 flips at every corner in run F.
+       0 flips at every corner in run G.
    * - P3
      - A slow column's LRBL, frozen near the LD trip when the read wordline closes, can be kicked
        back over the trip by its coupling to a write bitline that the LSBD then drives; the
@@ -261,7 +268,7 @@ release); later runs are named where they are used.
        simulates carries that coupling.
      - half_select prints ld_level_pct, LD's worst level over the WWL-open window on the wrong
        side's scale (row ld_level, at least 75 %, five corners, 40 samples): 99.9 % at every
-       corner in run F.
+       corner in run G.
    * - P4
      - With the row bits as the low address bits (planned C4) every sequential access changes
        the row; at ff_hot with all pin edges together the strobe-gated predecoder can fire before
@@ -276,14 +283,15 @@ release); later runs are named where they are used.
        bench has wordline resistance.
      - minor
      - The drawn cell carries WWL on poly (two 0.30 um lines, 252 ohm a cell, 4.0 kohm across
-       the row), which the capacitance-only extraction leaves out: the array levels now put
+       the row), which the capacitance-only extraction leaves out: the cut's levels now put
        that resistance between the cells (tools/gen_levels.py, at the kit's sw_rp1 of the
-       corner). It thinned the interval to 0.029 ns at ff_hot (doc/failures.md, F18), so the
-       replica write row got the matching poly resistance (tobline_wldrv) and follows the far
-       end.
+       corner; the full array keeps one node a row, since the pattern decks' 1 ns step
+       mis-integrated its 0.7 ps sections, F19). It thinned the interval to 0.029 ns at ff_hot
+       (doc/failures.md, F18), so the replica write row got the matching poly resistance
+       (tobline_wldrv) and follows the far end.
      - wwl_to_drn_ns now measures the far-end cell's own WWL (column 15) at 0.1 VDD (row
        wwl_before_drni), and write_done_ns each selected cell's own WWL; five corners, 40
-       samples, met in run F.
+       samples, met in run G.
    * - P6
      - Review of plan change C6, the self-timed write (one reviewer with the specification and
        the changed plan only; single-cell and latch decks of its own in the kit, 30 to 50
@@ -309,7 +317,7 @@ release); later runs are named where they are used.
        delayed copy of the strobes would cost energy and time on every write.
      - benches/review_cases.sp runs the glitch, 300 ps on DRN and WWLS at 5 ns in a read
        (review_cases.p7_write, shown, not judged): the word is written at tt, ff_hot and fs_hot,
-       not at the cold corners (run F), as the reviewer found. Open until the sequencer exists
+       not at the cold corners (run G), as the reviewer found. Open until the sequencer exists
        (third release): its flow is to check that DRN and WWLS are flip-flop outputs
        (signoff/pending, p7_glitch).
    * - P8
@@ -325,7 +333,7 @@ release); later runs are named where they are used.
        DONEB stands for noise (without it the solver holds the loop's mid-rail DC state;
        doc/failures.md, F17): the macro is idle again 0.7 to 4.1 ns after the start at tt and
        the hot corners, 16.5 ns at sf_cold and 32.2 ns at ss_cold (trial run rc7), so two idle
-       cycles follow power-up (row review_powerup, five corners, nominal: met in run F).
+       cycles follow power-up (row review_powerup, five corners, nominal: met in run G).
    * - P9
      - 40 samples of four cells see a one-in-740 failure with probability 0.2 only; the planned
        row saw neither the write's direction, nor the restore half's slack, nor the write's end
@@ -352,7 +360,7 @@ release); later runs are named where they are used.
        hold them; the sequencer and the timed model (third release) are to state it.
      - Benches hold RA, CA and DIN to the next cycle. benches/review_cases.sp moves RA0, CA and
        DIN at 10 ns into a write (review_cases.p11_flips, shown, not judged): no cell of row 0,
-       nor the moved-to address's cell in column 15, was wrong at any corner (run F); the pin
+       nor the moved-to address's cell in column 15, was wrong at any corner (run G); the pin
        rule stands, since DRNI falls as late as 18.5 ns at ss_cold.
    * - P12
      - C6 relies on orderings it did not build in: A's clear from other nodes than W's set and

@@ -2,8 +2,9 @@
 """Prints the sign-off's run times by bench, from the run folders that signoff leaves.
 
 Each simulation run of `signoff run` or `signoff sim` has its own folder holding run.log.cmd
-(written as the run starts) and run.log (written until it ends); the run's wall time is the
-difference of their modification times. Runs are grouped by bench (the folder under spec/, or
+(written as the run starts) and run.log (written until it ends), or command.log.cmd and
+command.log for a command bench; the run's wall time is the difference of their modification
+times. A planted fault's own folder, which wraps the runs of its sub-run, is not counted twice. Runs are grouped by bench (the folder under spec/, or
 the fault's folder); core-minutes are the sum of the runs' wall times, one core a run.
 
   python3 tools/run_times.py [BUILD_FOLDER]     (default build/signoff/tobline)
@@ -16,16 +17,27 @@ import statistics
 import sys
 
 
+def has_inner_run(folder):
+    """True when a folder below holds a run of its own (a planted fault's whole sub-run, whose
+    runs are counted themselves)."""
+    for sub, _dirs, files in os.walk(folder):
+        if sub != folder and ("run.log.cmd" in files or "command.log.cmd" in files):
+            return True
+    return False
+
+
 def runs(root):
-    """(group, seconds) for every run folder under root."""
+    """(group, seconds) for every run folder under root: a deck's run (run.log.cmd, run.log)
+    or a command bench's (command.log.cmd, command.log)."""
     out = []
     for folder, _dirs, files in os.walk(root):
-        if "run.log.cmd" not in files:
+        kind = next((k for k in ("run", "command") if f"{k}.log.cmd" in files), None)
+        if kind is None or has_inner_run(folder):
             continue
-        if "run.log" not in files:
-            sys.exit(f"error: {folder} has run.log.cmd but no run.log")
-        start = os.path.getmtime(os.path.join(folder, "run.log.cmd"))
-        end = os.path.getmtime(os.path.join(folder, "run.log"))
+        if f"{kind}.log" not in files:
+            sys.exit(f"error: {folder} has {kind}.log.cmd but no {kind}.log")
+        start = os.path.getmtime(os.path.join(folder, f"{kind}.log.cmd"))
+        end = os.path.getmtime(os.path.join(folder, f"{kind}.log"))
         rel = os.path.relpath(folder, root).split(os.sep)
         group = rel[1] if rel[0] == "spec" and len(rel) > 1 else "/".join(rel[:-1]) or rel[0]
         out.append((group, max(0.0, end - start)))

@@ -17,7 +17,10 @@ has its wire load; the pins are driven by the kit's standard cells; the leakage 
 the settled state. The core is drawn (bitcell, LSBD slice and the 16 x 16 array split about
 the row of slices; doc/layout.md), DRC and LVS clean, and every bench simulates the drawn
 bitcell and slice extracted; the other blocks are not drawn yet and stay schematics with
-estimated wire loads.
+estimated wire loads. The write wordline is the cells' poly (4.0 kohm across a row); the cut,
+on which the write's timing is judged, carries that resistance, and the replica write row
+follows it. The design review's cases (RWLS early, a start from W high, LD's level, the
+far-end wordline, a pin glitch, an address moving mid-write) are benches and rows.
 
 ## Block diagram
 
@@ -40,81 +43,80 @@ Pins: `tobline_macro RA0..RA3 CA0 CA1 DIN0..DIN3 CLE DRN RDE WWLS RWLS DOUT0..DO
 latch W; LD valid (replica LDR), LSBD drives, WWL opens and the read wordline closes; the
 replica write row's far end (DONE) closes WWL and clears W; the LSBD stops (replica WWLR), then
 equalize and precharge. RA, CA and DIN are held for the whole cycle, DRN and WWLS come from
-flip-flops, and the first access follows power-up by one cycle (doc/plan-changes.md, C6).
+flip-flops, and two idle cycles follow power-up (doc/plan-changes.md, C6; doc/failures.md,
+F17).
 
 ## Results
 
-Run D is `bash .ci/run` on a clean clone of commit 8602ab5, 2026-12-23, 8 workers: the
-bitcell and the LSBD slice drawn and simulated extracted (capacitance), the other blocks
-schematics with estimated wire loads; about 40 minutes (1,529 s of row simulation). Its verdict
-was SIGNOFF FAIL only because the planted CLEI-interlock fault no longer applied to the
-changed column select; the patch was remade and is caught (interlock_dip 13.5 % at ss_cold).
-Run E, the same `bash .ci/run` on a clean clone of commit ea745b0 (the remade fault patch; the
-circuits of run D), ended SIGNOFF OPEN with exit 0: every failure is on `signoff/pending`, both
-planted circuit faults were caught, and tobline_bitcell, tobline_lsbd and tobline_core each
-passed (the layout fault caught).
+Run G is `bash .ci/run` on a clean clone of commit 8454f69, 2026-12-23, 8 workers: the bitcell
+and the LSBD slice drawn and simulated extracted (capacitance), the write wordline's poly
+resistance in the cut, the other blocks schematics with estimated wire loads. It ended with exit
+0 in 1,948 s: SIGNOFF OPEN for tobline (every failure is on `signoff/pending`; both planted
+circuit faults caught), SIGNOFF PASS for tobline_bitcell, tobline_lsbd and tobline_core (the
+planted layout fault caught). signoff's table says "met on the schematic" where a row's bench
+also holds undrawn blocks.
 
-| Row | Limit | Figure (run D) | Where | Status |
+| Row | Limit | Figure (run G) | Where | Status |
 |---|---|---|---|---|
 | function_checkerboard, function_inverse | 0 bits | 0 errors | all five corners | met |
-| write_energy | at most 1.0 pJ | 1.368 pJ a write, drawn cells extracted (1,339.5 fJ VDD, 28.2 fJ VDDA) | tt | **not met** (signoff/pending) |
-| energy_vs_writeback | at least 35 % | 22.30 % (reference 1,760.1 fJ; its driver not drawn); 30.0 % with both drivers as schematics (`signoff sim signoff/tobline.toml energy_vs_writeback --corner tt --schematic`, run ewb_sch) | tt | **not met** (signoff/pending) |
+| write_energy | at most 1.0 pJ | 1.368 pJ a write, drawn cells extracted (1,339.8 fJ VDD, 28.3 fJ VDDA) | tt | **not met** (signoff/pending) |
+| energy_vs_writeback | at least 35 % | 22.35 % (reference 1,762.0 fJ; its driver not drawn); 30.0 % with both drivers as schematics (`signoff sim signoff/tobline.toml energy_vs_writeback --corner tt --schematic`, run ewb_sch, before this release's last change) | tt | **not met** (signoff/pending) |
 | half_select | 0 cells | 0 flips | 5 corners x 40 samples | met |
 | write_margin | mean - 3 sigma at least 100 mV | 251.6 mV (fs, 1.14 V, 0 C) | 40 samples a corner | met |
-| read_access | at most 10 ns | 5.20 ns (ss_cold); 1.44 ns and up elsewhere | all five corners | met |
+| read_access | at most 10 ns | 5.21 ns (ss_cold); 1.44 ns and up elsewhere; on the cut | all five corners | met |
 | leakage | at most 1.0 nA | 0.0097 nA (ff_hot) | all five corners | met |
-| power | at most 100 uW | 52.3 uW | tt | met |
+| power | at most 100 uW | 52.1 uW | tt | met |
 | model_read_access, sequencer_* | | not built (third release) | | signoff/pending |
 | half_select_rwl_early (project) | 0 cells | 0 flips | 5 corners x 40 samples | met |
-| interlock_dip (project) | at least 75 % of VDDA | 91.33 % (ss_cold) | all five corners, nominal | met |
+| interlock_dip (project) | at least 75 % of VDDA | 92.43 % (ss_cold) | all five corners, nominal | met |
 | leakage_settled (project) | at most 5 % | 0.165 % (ss_cold) | all five corners | met |
-| ldr_margin (project, R12) | more than 0 ns | 0.159 ns worst (ff_hot) | 5 corners x 40 samples | met |
-| wwl_before_drni (project, R12) | more than 0 ns | 0.231 ns worst (ff_hot) | 5 corners x 40 samples | met |
-| write_done_margin (project, C6) | more than 0 ns | 0.081 ns worst (sf_cold) | 5 corners x 40 samples | met |
-| write_end (project, C6) | at most 19 ns | 18.25 ns worst (ss_cold) | 5 corners x 40 samples | met |
+| ldr_margin (project, R12) | more than 0 ns | 0.176 ns worst (ff_hot) | 5 corners x 40 samples | met |
+| wwl_before_drni (project, R12, P5) | more than 0 ns | 0.026 ns worst (fs_hot): the far-end WWL at 0.1 VDD | 5 corners x 40 samples | met, thin (doc/failures.md, F18, F19) |
+| write_done_margin (project, C6) | more than 0 ns | 0.153 ns worst (ss_cold), at each cell's own WWL | 5 corners x 40 samples | met |
+| write_end (project, C6) | at most 19 ns | 18.48 ns worst (ss_cold) | 5 corners x 40 samples | met |
 | wordline_pulses (project, C6) | 0 | 0 | 5 corners x 40 samples | met |
+| ld_level (project, P3) | at least 75 % | 99.89 % worst (ff_hot) | 5 corners x 40 samples | met |
+| review_rwls_early (project, P2) | 0 cells | 0 flips (RWLS 3 ns early; RWLS before LDR) | all five corners, nominal | met |
+| review_powerup (project, P8) | 0 | 0: idle within two cycles from W high (W falls 0.7 to 32.2 ns after the start) | all five corners, nominal | met |
 | tobline_bitcell, tobline_lsbd, tobline_core (analog configurations) | DRC, LVS, own rows | SIGNOFF PASS each; cut capacitance within 1.1 % | | met |
 
-Also measured, not judged: the write-margin and half-select margins above are the worst of 200
-samples each. At ss_cold the lowest high node of a half-selected cell fell to 58 % of VDDA in 12
-mismatch samples with the drawn cells (`signoff sim signoff/tobline.toml half_select --corner
-fs_hot,ss_cold --samples 12`, run pre_e_hs, 2026-12-23; the plan's budget is 75 %; no cell
-flipped), a cost of
-the longer self-timed wordline pulse there (doc/failures.md, F11). The three crossings of the
-supply and temperature ranges pass with the final circuits (doc/crossings.md). Energy by block
-and by net: doc/energy.md, doc/energy-nets.md.
+Also measured, not judged (benches/review_cases.sp, run G): a 300 ps pulse on DRN and WWLS in a
+read writes the word at tt, ff_hot and fs_hot (the sequencer's flip-flops are to rule it out;
+signoff/pending, p7_glitch); RA0, CA and DIN moving 10 ns into a write left every cell right at
+every corner. At ss_cold the lowest high node of a half-selected cell fell to 58 % of VDDA in
+12 mismatch samples with the drawn cells (`signoff sim signoff/tobline.toml half_select
+--corner ss_cold --samples 12`, run pre_e_hs, 2026-12-23, before the wordline's resistance; the
+plan's budget is 75 %; no cell flipped), a cost of the longer self-timed wordline pulse there
+(doc/failures.md, F11). The three crossings of the supply and temperature ranges pass with the
+circuits of run D (doc/crossings.md). Energy by block and by net: doc/energy.md,
+doc/energy-nets.md.
 
-Run times (one ngspice thread a run; doc/run-times.md names each run, its load and the
-agreement of every changed deck with run C). "Today" is one run at tt of the present decks on
-2026-12-23, beside 2 to 7 other processes, standing for every corner; run C is the sign-off of
-commit 614b8cc with 7 workers.
+Run times of run G (`python3 tools/run_times.py` on its build folder: each run's wall time,
+one ngspice thread a run, 8 workers side by side; doc/run-times.md gives the earlier runs):
 
-| Bench | Runs in the sign-off | Time a run (today, tt) | Core-minutes (today) | Core-minutes (run C) |
-|---|---|---|---|---|
-| checkerboard (133 cycles) | 5 | 7.1 min | 35.4 | 50.2 |
-| inverse (133 cycles) | 5 | 6.4 min (7.4 at ss_cold) | 31.9 | 54.2 |
-| half_select samples (rows half_select, half_select_rwl_early, ldr_margin, wwl_before_drni) | 200 | 17.9 s (11.4 to 12.1 s beside 2 runs) | 59.7 | 61.6 |
-| interlock (nominal) and its planted fault | 10 | 13 to 16 s | 2.4 | 3.0 |
-| write_margin samples | 200 | 0.8 s (run C) | 2.6 | 2.6 |
-| read_access and its planted fault | 10 | 64 s | 10.7 | 19.9 |
-| leakage | 5 | 76 s (tt), 123 s (fs_hot) | 5.9 | 12.0 |
-| write_energy (one macro, 32 writes) | 1 | 3.6 min | 3.6 | 4.4 |
-| energy_vs_writeback (one macro, then the other; 32 writes) | 1 | 6.7 min | 6.7 | 27.1 (two macros in one circuit) |
-| power | 1 | 3.2 min | 3.2 | 4.2 |
-| **sum** | 438 | | **162**, against 180 | **239** |
+| Bench | Runs | Shortest | Median | Longest | Core-minutes |
+|---|---|---|---|---|---|
+| checkerboard | 5 | 749 s | 773 s | 858 s | 66.4 |
+| inverse | 5 | 700 s | 760 s | 868 s | 64.2 |
+| half_select | 200 | 11 s | 17 s | 25 s | 58.2 |
+| energy_vs_writeback | 1 | 546 s | 546 s | 546 s | 9.1 |
+| leakage | 5 | 52 s | 61 s | 129 s | 6.5 |
+| write_energy | 1 | 264 s | 264 s | 264 s | 4.4 |
+| power | 1 | 246 s | 246 s | 246 s | 4.1 |
+| review_cases | 5 | 44 s | 47 s | 58 s | 4.0 |
+| write_margin | 200 | 1 s | 1 s | 1 s | 2.7 |
+| read_access | 5 | 23 s | 31 s | 32 s | 2.4 |
+| read_access, planted fault slow_rwl_driver | 5 | 25 s | 28 s | 31 s | 2.4 |
+| interlock, planted fault no_clei_interlock | 5 | 14 s | 16 s | 18 s | 1.3 |
+| interlock | 5 | 12 s | 15 s | 18 s | 1.3 |
+| **sum** | 443 | | | | **226.9** |
 
-Met: one macro in memory in every deck of the sign-off (2.63 GB a run), so `make test` runs 8
-workers; a write-margin sample under 3 s; a half-select sample under 15 s on a lightly loaded
-machine (11.4 to 12.1 s). Not shown: 180 core-minutes, which today's runs meet on an estimate
-(162), but which the slower runs under the sign-off's own 8 workers would pass (near 200);
-no whole run was measured. Not met: a
-pattern run within 7 minutes (checkerboard 7.1 to 8.5 at tt as the load rose, inverse 7.4 at ss_cold); a half-select
-sample under load (17 to 19 s). Not measured: 40 minutes for the whole run with these decks
-(estimated 20 to 25 minutes on 8 workers).
-
-Run D, the whole `.ci/run` on 8 workers, took about 40 minutes; with the drawn cells extracted a
-pattern run takes about 14 minutes on the loaded machine, so the table above (schematic runs)
-is low for them and the budget of 180 core-minutes is not met (signoff/pending, run_budget).
+Met: 40 minutes on this machine (32.5 for the whole `.ci/run`); one macro in memory in every
+deck (2.63 GB, the cut 1.21 GB), so `make test` runs 8 workers; a write-margin sample under 3
+s. Not met: 180 core-minutes (226.9), a pattern run within 7 minutes (11.7 to 14.5) and a
+half-select sample within 15 s under the sign-off's load (median 17 s). A pattern run is
+50,000 Newton iterations, a third dearer each on the extracted cells than on the schematic;
+the attempts and the analysis are in doc/run-times.md and signoff/pending (run_budget).
 
 ## Set-up and use
 
@@ -136,7 +138,9 @@ than sky130A (`make PDK=nokit`), stops with a clear error.
   tobline_lreplica, tobline_sense. `spice/top/`: the levels above (array, cut, macro), generated
   by `tools/gen_levels.py` and included by the decks.
 - `benches/`: plain ngspice decks, generated by `tools/gen_*.py` from the pin timing in
-  `tools/stim.py`; `benches/ref/`: the write-back reference (a bench part, not product).
+  `tools/stim.py`; `benches/ref/`: the write-back reference (a bench part, not product);
+  `benches/review_cases.sp`: the design review's cases P2, P7, P8 and P11.
+- `tools/run_times.py`: the run-time table of a sign-off, from its run folders.
 - `signoff/tobline.toml`: the configuration (includes the locked `signoff/tobline.limits.toml`);
   `signoff/pending`: what is not met or not built yet.
 - `doc/`: the review table (`design_review.rst`), design failures (`failures.md`), the energy

@@ -28,14 +28,21 @@ must not start while WWL is open.
 | ldr_margin_ns | LDR rise minus the slowest real LD rise, columns reading 1, worst write; positive: the replica is slower [R2] |
 | wwl_opened | writes (of 2) in which WWL0 opened |
 | drn_to_wwl_ns | DRNI rise to WWL0 rise (drive before open) |
-| wwl_to_drn_ns | WWL0 fall to DRNI fall (close before the drive stops) |
+| ld_level_pct | LD's worst level over the WWL-open window, half-selected columns, as a share of VDD from the wrong rail (design review P3) |
+| wwl_to_drn_ns | the far-end cell's own WWL (column 15, through the row's poly) down to 0.1 VDD, to DRNI's fall (close before the drive stops; design review P5) |
+| write_done_ns | each selected cell's own WWL falling after the cell is written (new high node half VDDA above its new low node) |
 | drn_to_eq_ns | DRNI fall to CLEI rise (drive stops before equalize) |
 | wwl_to_pch_ns, wwl_to_pch_skew_ns | WWL0 fall to PCHBT fall (precharge after the wordline closes), worst write and write 2 |
 
 The interval figures are the worst of the two writes, positive in the right order. One run at
 tt: about 15 s on one thread (a mismatch sample the same).
 
-## read_access (tobline_macro, 5 cycles, 106 ns)
+## read_access (tobline_macro_cut, 5 cycles, 106 ns)
+
+On the cut since run G: the read row (0) and the farthest column (15) are drawn cells, the
+others their extracted port capacitances (design review R19); figures within 0.6 % of the full
+macro's (doc/run-times.md), a third of its run time. Word 31's bits 0 to 2 sit in load cells and
+read 0 trivially; its bit 3, in column 15, reads 0 against the full column's leakage.
 
 Every cell holds 1 (`.ic`) except word 31 (row 7, CA = 3), so a read of 0 sees the most
 read-stack leakage on its LRBL and global bitline. Cycles: read word 31 (its 0s held since the
@@ -70,3 +77,12 @@ cells (CLE high, strobes, RDE, address and data low): `macro_idle_na` is I(VDD) 
 that did not keep their state; it must be 0. Row: leak_per_bit_na at most 1.0 nA (ff_hot the
 specified corner). One run: 2.5 to 3.5 minutes on one thread, 7 at fs_hot (gmin stepping of
 the array's operating point), 2.63 GB (doc/failures.md, F10).
+
+## review_cases (tobline_macro_cut, 6 cycles, 122 ns)
+
+The design review's cases on the cut, nominal devices, one run a corner (tools/gen_rw.py):
+power-up with the write latch W high and a 0.2 fC kick into DONEB (P8; doc/failures.md, F17),
+two idle cycles; a write with RWLS 3 ns early and one with RWLS falling 0.3 ns after it rose,
+before LDR (P2); a write whose RA0, CA and DIN move at 10 ns (P11); a read with a 300 ps pulse
+on DRN and WWLS (P7). Judged: pu_stuck (row review_powerup) and p2_flips (row
+review_rwls_early); printed: pu_recover_ns, pu_pulses, p11_flips, p7_write.

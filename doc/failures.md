@@ -270,7 +270,7 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
   datasheet (third release) states the rule.
 
 ## F18. The wordline's poly resistance ate the WWL-to-DRNI interval at ff_hot
-- Seen: with the write wordline's poly resistance in the array levels (design review P5: two
+- Seen: with the write wordline's poly resistance in the levels (design review P5: two
   0.30 um poly lines, 252 ohm a cell, 4.0 kohm across the row, at the kit's sw_rp1), the
   far-end cell's WWL reached 0.1 VDD only 0.029 ns before DRNI fell at ff_hot, 0.095 ns at
   fs_hot (half_select, nominal, trial runs hsr_ff_hot and hsr_fs_hot, 2026-12-23).
@@ -278,9 +278,10 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
   capacitance lumped at its driver, so it followed the row's near end, not its far end.
 - Fix: the replica row's load is four poly sections with the resistance that gives a quarter
   of the load the row's Elmore delay (71 squares a section, tobline_wldrv). Nominal: 0.087 ns
-  at ff_hot, 0.156 ns at fs_hot (hsr2_*); 40 samples: at least 0.036 ns at ff_hot and 0.026 ns
-  at fs_hot, 0.198 ns at tt, 0.68 ns or more at the cold corners (hs40_*). The interval is
-  thin at the hot corners; the cells' access devices are off well above 0.1 VDD.
+  at ff_hot, 0.156 ns at fs_hot (trial runs hsr2_*); over 40 samples in run G the worst is
+  0.026 ns (fs_hot sample 22), row wwl_before_drni met at every corner. The interval is thin
+  at the hot corners (and reads about 0.02 ns high at the 0.1 ns step, F19); the cells'
+  access devices are off well above 0.1 VDD.
 
 ## F19. With the wordline's poly in the full array, the pattern decks missed writes
 - Seen: run F (`bash .ci/run` on a clean clone of commit 6468b86, 2026-12-23):

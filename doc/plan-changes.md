@@ -113,8 +113,9 @@ after trial runs, doc/failures.md F11):
   in series on about one real LRBL's capacitance), since the write no longer has to fit the
   strobe window.
 - Power-up: W and A have no defined state; from W high the macro runs one self-timed write of
-  the addressed row and clears. Every bench sets W and A low with `.ic`, as it sets the cells
-  and the pins (F12). A retention mode (VDDA kept while VDD cycles, not in this release) would
+  the addressed row and clears, within two idle cycles at ss_cold (benches/review_cases.sp,
+  row review_powerup; F17), so two idle cycles follow power-up. Every other bench sets W and A
+  low with `.ic`, as it sets the cells and the pins (F12). A retention mode (VDDA kept while VDD cycles, not in this release) would
   need a reset input for both latches (P8).
 - Pins: the pin table is unchanged, but RA, CA and DIN must now be held until the next cycle
   starts (the write may end up to about 17 ns into the cycle at ss_cold), and DRN and WWLS must

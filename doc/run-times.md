@@ -223,3 +223,40 @@ times the time a run.
   ss_cold, where the bench's own note already puts the gmin floor's effect at 24 %; it was not
   kept, and whether the figure or the time matters more is the lead's choice.
 - static_reference and energy_ledger still hold two macros (5.3 GB); no row reads them.
+
+## The extracted cells, and the budget's third attempt (2026-12-23, later)
+
+Runs on this machine with nothing else running unless said, `signoff sim ... -j 1` (folders
+under build/rb, not committed).
+
+| Run | What | Wall | Newton iterations | Result |
+|---|---|---|---|---|
+| cb_ext (beside cb_sch) | checkerboard, tt, the drawn cells extracted | 701 s (11.7 min) | 50,072 over 7,903 points | 0 errors |
+| cb_sch (beside cb_ext) | the same, `--schematic` | 523 s (8.7 min) | 50,361 over 7,921 points | 0 errors |
+| hs, tt_sample_5 rerun alone | one half-select sample on the cut | 11.4 s: 0.2 s reading, 2.8 s subcircuit expansion, 1.1 s parsing, 1.2 s operating point, 7.1 s transient (2,010 iterations, 466 points) | | |
+| ra_full_tt, ra_full_ss_cold | read_access on the full macro (the committed deck of run E) | 106 s, 134 s (beside 5 cut runs) | | access_ns 2.6005, 5.205 |
+| ra_cut | read_access on the cut, the five corners side by side | 38 to 41 s | | access_ns 2.6153, 5.2134 (+0.57 %, +0.16 %) |
+
+- **The extracted cells cost a third per iteration, not more iterations.** The checkerboard
+  run takes the same 50,000 Newton iterations on the extracted and the schematic cells, at
+  14.0 against 10.4 ms each. On the first 400 ns of the deck (20 cycles, build/rb copies run
+  by `ngspice -b` with signoff's start-up file), the matrix load took 9.7 against 6.7 ms an
+  iteration and the time-step control 4.3 against 0.8 s: the 12,600 capacitors of the
+  extraction (41 a bitcell, about 130 a slice). A pattern run of 133 cycles is 7.2 iterations
+  a time point; 7 minutes would need some 40 % fewer iterations or cheaper ones.
+- **Solver options, tried on those 20 cycles and not adopted** (transient analysis time against
+  103.5 s): bypass off 112.7 s (+9 %); rshunt=1e12 96.5 s (-7 %); abstol=1e-11 93.7 s (-9 %).
+  Each loosens the solution (a shunt at every node, a tenfold current tolerance) for less
+  than a tenth of the time.
+- **read_access on the cut** (design review R19: the critical row and column as drawn cells,
+  the others as their extracted port capacitances). The read row and the farthest column are
+  whole, with that column's read-stack leakage; the figures move by at most 0.6 % (the cut's
+  slowest bit is bit 0, 0.016 ns slower than bit 3, where the full macro's was bit 3). Each of
+  the ten runs (five corners and the planted fault's) falls from about 110 to 40 s.
+- **A pitfall met on the way:** without signoff's start-up file (`set num_threads=1`,
+  `ngbehavior=hsa`, `ng_nomodcheck`), ngspice spent 35 s expanding the cut's subcircuits in
+  place of 2.8 s, and the full macro's 230 s (beside three other runs); runs outside signoff
+  must use that file.
+
+Run G (the README's run-time table) is the whole `.ci/run` with these decks; its table comes from
+`python3 tools/run_times.py`, which reads each run folder's start and end.
