@@ -9,8 +9,8 @@ driver (LSBD) with nMOS pull-ups restore the half-selected columns to VDD - Vtn;
 stays low during writes (after "A 40-nm 0.5-V 12.9-pJ/Access 8T SRAM Using Low-Power Disturb
 Mitigation Technique", Kobe University).
 
-The first release put the whole macro on transistors (hand-written SPICE). The second release,
-in progress, repairs what that release's review found: the write's self-timing and read path
+The first release put the whole macro on transistors (hand-written SPICE). The second release
+repairs what that release's review found: the write's self-timing and read path
 were changed for energy and margin, and the write now ends when the macro has written it
 (doc/plan-changes.md, each change reviewed before it was built); every net longer than a cell
 has its wire load; the pins are driven by the kit's standard cells; the leakage bench measures
@@ -116,7 +116,10 @@ deck (2.63 GB, the cut 1.21 GB), so `make test` runs 8 workers; a write-margin s
 s. Not met: 180 core-minutes (226.9), a pattern run within 7 minutes (11.7 to 14.5) and a
 half-select sample within 15 s under the sign-off's load (median 17 s). A pattern run is
 50,000 Newton iterations, a third dearer each on the extracted cells than on the schematic;
-the attempts and the analysis are in doc/run-times.md and signoff/pending (run_budget).
+the attempts and the analysis are in doc/run-times.md and signoff/pending (run_budget). Run H,
+the same `bash .ci/run` on a clean clone of commit 0e11afe (docs and the open list after run
+G), ended the same way (exit 0, SIGNOFF OPEN, the three drawn blocks SIGNOFF PASS) in 2,181 s,
+36.3 minutes, with 252.2 core-minutes of simulation: the times vary by a tenth between runs.
 
 ## Set-up and use
 
