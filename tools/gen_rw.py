@@ -86,12 +86,25 @@ def supplies_and_loads(macro):
             "Cd0 DOUT0 0 10f", "Cd1 DOUT1 0 10f", "Cd2 DOUT2 0 10f", "Cd3 DOUT3 0 10f"]
 
 
+def on_cut(stim, cells):
+    """The deck lines that put the macro on the cut (tobline_macro_cut: row 0 and column 15
+    drawn cells, the rest load cells), with its supplies and loads, the pins driven from stim
+    through the kit's cells, and the drawn cells set by .ic: cells is a list of (row, col, q)
+    of the cut's drawn cells."""
+    return ([".include spice/top/tobline_cut.spice",
+             ".include spice/top/tobline_macro_cut.spice"]
+            + supplies_and_loads("tobline_macro_cut") + pin_drivers(stim)
+            + ic_cells("xm.xarr", cells))
+
+
 # ---------------------------------------------------------------------------------------------
 # half_select
 # ---------------------------------------------------------------------------------------------
 # Row 0 before the first write: both values among the half-selected cells of each write.
 Q0 = [0, 1, 0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 1, 0, 0]
 CA1, CA2 = 1, 2          # columns written by the first and the second write
+# the cut's drawn cells at the start: row 0 as Q0, column 15 below row 0 alternating
+HS_CELLS = [(0, c, Q0[c]) for c in range(16)] + [(r, 15, r % 2) for r in range(1, 16)]
 # ns of idle before the first write: the operating point is the idle state, so nothing moves
 # before the pins do; 1 ns in place of the other benches' 5 ns saves 40 of the run's 450 steps
 # of 0.1 ns, 200 samples a sign-off (doc/run-times.md)
@@ -153,14 +166,8 @@ def half_select():
          "*   write_end_ns   DRNI's fall after the cycle's start, later write: the self-timed",
          "*                  write's end, which the restore half follows (design review P9)",
          "*   extra_pulses   wordline pulses beyond one WWL0 and one RWL0 pulse a write (a",
-         "*                  write twice, or the read wordline opening again) (P9, P12)",
-         ".include spice/top/tobline_cut.spice",
-         ".include spice/top/tobline_macro_cut.spice"]
-    L += supplies_and_loads("tobline_macro_cut")
-    L += pin_drivers(s)
-    # row 0 and the full column 15 set; column 15 below row 0 alternating
-    cells = [(0, c, Q0[c]) for c in range(16)] + [(r, 15, r % 2) for r in range(1, 16)]
-    L += ic_cells("xm.xarr", cells)
+         "*                  write twice, or the read wordline opening again) (P9, P12)"]
+    L += on_cut(s, HS_CELLS)
     L += latch_ic("xm")
     nodes = [f"v({cell(0, c, n)})" for c in range(16) for n in ("q", "qb")]
     nodes += [f"v(xm.ld{c})" for c in range(16)]
@@ -337,13 +344,8 @@ def review_cases():
          "*   p2_flips       wrong cells of row 0 after cycles 2 and 3: half-selected cells",
          "*                  that changed and selected cells that missed their data (judged)",
          "*   p11_flips      the same after cycle 4, with row 1 column 15 (moved-to address)",
-         "*   p7_write       1 if WWL0 opened in the read cycle 5",
-         ".include spice/top/tobline_cut.spice",
-         ".include spice/top/tobline_macro_cut.spice"]
-    L += supplies_and_loads("tobline_macro_cut")
-    L += pin_drivers(s)
-    cells = [(0, c, Q0[c]) for c in range(16)] + [(r, 15, r % 2) for r in range(1, 16)]
-    L += ic_cells("xm.xarr", cells)
+         "*   p7_write       1 if WWL0 opened in the read cycle 5"]
+    L += on_cut(s, HS_CELLS)
     L.append("* power-up state: W high, A low (design review P8)")
     L.append(".ic v(xm.xcs.w)={vdd} v(xm.xcs.wqb)=0 v(xm.xcs.a)=0 v(xm.xcs.an)={vdd}")
     L.append("* The operating point under that .ic is a DC state of the self-timed write's loop (W,")
@@ -443,14 +445,10 @@ def read_access():
          "*   read0_ok        1 when every DOUT stayed below VDD/2 while reading the 0s",
          "*   read0_max_mv    highest DOUT level while reading the 0s",
          "*   write0_ok       1 when the four cells hold 0 before that read",
-         "*   read0_held_ok   1 when every DOUT stayed below VDD/2 reading word %d" % A_HELD,
-         ".include spice/top/tobline_cut.spice",
-         ".include spice/top/tobline_macro_cut.spice"]
-    L += supplies_and_loads("tobline_macro_cut")
-    L += pin_drivers(s)
+         "*   read0_held_ok   1 when every DOUT stayed below VDD/2 reading word %d" % A_HELD]
     # the cut's drawn cells: row 0 and column 15
-    L += ic_cells("xm.xarr", [(r, c, int(r != 7 or c % 4 != 3))
-                              for r in range(16) for c in range(16) if r == 0 or c == 15])
+    L += on_cut(s, [(r, c, int(r != 7 or c % 4 != 3))
+                    for r in range(16) for c in range(16) if r == 0 or c == 15])
     L += latch_ic("xm")
     word = [4 * b + A_FAR for b in range(4)]
     nodes = ["v(rwls)", "v(vdda)"] + [f"v(dout{b})" for b in range(4)]
