@@ -76,11 +76,7 @@ def array(name="tobline_array", full=lambda r, c: True, wwl_r=False):
            "* tobline_array: 16 rows x 16 columns of tobline_bitcell, each its own instance (one",
            "* mismatch draw each; the cells are drawn, so their wires come with their extracted",
            "* netlists. Rows 0-7 read into LRBLT<c>, rows 8-15 into LRBLB<c>."]
-    if wwl_r:
-        out += ["* Each row's write wordline is the cells' poly: the resistors RW<r>_<c> between the",
-                "* cells' WWL ports (WWL<r>_<c>) are its resistance, which the capacitance-only",
-                "* extraction leaves out (tools/gen_levels.py, R_WWL_CELL; design review P5)."]
-    else:
+    if not wwl_r:
         out += ["* The write wordlines' poly resistance is in the cut (tobline_cut), whose benches",
                 "* judge the timing; here each row is one node (doc/failures.md, F19)."]
     out += [f".subckt {name}"] + wrap(ports)
@@ -104,6 +100,9 @@ def cut():
     load = [HEAD.rstrip(),
             f"* tobline_cut: the array with row {CUT_ROW} and column {CUT_COL} as full cells; every other",
             "* cell is tobline_loadcell, which keeps the capacitance a cell puts on its ports.",
+            "* Each row's write wordline is the cells' poly: the resistors RW<r>_<c> between the",
+            "* cells' WWL ports (WWL<r>_<c>) are its resistance, which the capacitance-only",
+            "* extraction leaves out (tools/gen_levels.py, R_WWL_CELL; design review P5).",
             ".subckt tobline_loadcell WBL WBLB LRBL WWL RWL VDDA VSS",
             f"CBL WBL VSS {LOAD['WBL']}", f"CBLB WBLB VSS {LOAD['WBL']}",
             f"CRBL LRBL VSS {LOAD['LRBL']}", f"CWWL WWL VSS {LOAD['WWL']}",
