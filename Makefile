@@ -43,6 +43,8 @@ generated:
 	$(PYTHON) tools/gen_energy.py
 	$(PYTHON) tools/gen_rw.py
 	$(PYTHON) tools/gen_leakage.py
+	$(PYTHON) tools/gen_powerup.py
+	$(PYTHON) tools/half_step.py
 
 # Fails when a committed generated file differs from what its generator writes now.
 check-generated: generated

@@ -14,11 +14,15 @@
 *           and the read ends as the write wordline opens
 *   CLEI  = CLE and not DRNI and not W              equalize only with driver off, write over
 *   POFF  = RWLS or RWLR or WWLR or DRNI            precharge held off while any is high
+*   CLR   = the clear (high): holds W and A low, and so WWLSI, every write wordline, DRNI and
+*           the replica rows low, and holds CLEI low until it is released (design review R21,
+*           R30). The read wordlines then follow RWLS alone, which the sequencer holds low in
+*           its reset
 *   PCHBT = POFF and not RA3, PCHBB = POFF and RA3  (high = precharge of that half off)
 *   PCHBR = POFF                                    replica LRBL's precharge
 * Order in a write: LD valid (LDR), LSBD drives, WWL opens; WWL closes (WWLR), LSBD stops,
 * then equalize and precharge. Device rule: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
-.subckt tobline_colsel CA0 CA1 RA3 CLE DRN RDE RWLS WWLS WWLR RWLR LDR
+.subckt tobline_colsel CA0 CA1 RA3 CLE DRN RDE RWLS WWLS CLR WWLR RWLR LDR
 + SEL0 SEL1 SEL2 SEL3 RDE0 RDE1 RDE2 RDE3 RDES CLEI DRNI DRNB WWLSI RWLSI PCHBT PCHBB PCHBR VDD VSS
 
 * --- column address complements and read-enable buffer (minimum: pin load under 10 fF) ---
@@ -99,8 +103,12 @@ XRD3N3 R3N AN  R3K  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.185
 XRD3N4 R3K DONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XRDO RWLSI RD3 WWLSI VDD VSS tobline_colsel_nor2b
 
-* --- CLEI = NOR3(not CLE, DRNI, W), then a driver for 16 equalizer gates and 88 um ---
-XCLB CLB CLE VDD VSS tobline_colsel_inv
+* --- CLEI = NOR3(not (CLE and not CLR), DRNI, W), then a driver for 16 equalizer gates and 88 um.
+*     The clear holds CLEI low (R30): a clear that lands in mid-write drops W and then DRNI
+*     while the wordline is still closing, and CLE is high in reset, so without it the pairs
+*     would be equalized under the open row. A NAND2 in place of CLE's inverter: one more
+*     series nMOS on CLE's edge, which is on no critical path (CLEI waits for DRNI) ---
+XCLB CLB CLE CLRB VDD VSS tobline_colsel_nand2
 XQP1 QX  CLB  VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XQP2 QY  DRNI QX  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XQP3 CQ  W    QY  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
@@ -120,6 +128,8 @@ XCLD CLEI CQB VDD VSS tobline_colsel_drv
 * into the next cycle (trial run c6_dbg_ss)
 XDNN DONEB WWLR VDD VSS tobline_colsel_inv
 XDNI DONE DONEB VDD VSS tobline_colsel_inv
+* The clear's complement: a minimum inverter for four gates (CLR is a pin: under 10 fF)
+XCRB CLRB CLR VDD VSS tobline_colsel_inv
 * W: WQB = not((DRN and WWLS and AN) or W) and DONEB), W = not WQB; reset dominant (DONE opens
 * the pull-up and cuts the pull-down whatever the set inputs are). Minimum devices and a
 * minimum inverter for W's 8 fF of local gates: W's edges are on no critical path (DONEB closes
@@ -131,10 +141,16 @@ XWP3 WQB  DRN   WPM VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.182
 XWP4 WQB  WWLS  WPM VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 XWP5 WQB  AN    WPM VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 XWN1 WQB  DONEB WNM VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XWN2 WNM W     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWN2 WNM W     WNC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWN3 WNM DRN   WS1 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XWN4 WS1 WWLS  WS2 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XWN5 WS2 AN    VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XWN5 WS2 AN    WNC VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* the clear (R21): CLRB cuts both pull-down paths of WQB and pulls WQB up, so W is low
+* whatever the other inputs, and the loop has one state. The series nMOS is 1.00 um, wider
+* than the stack above it, so W's set (on no critical path: DRNI waits for LDR) slows by
+* a few percent; the pull-up is minimum, since WQB is only held, never raced, while CLR is high
+XWN6 WNC CLRB  VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XWP6 WQB CLRB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWI  W   WQB    VDD VSS tobline_colsel_inv
 * A: AN = not((DRN or RD2) and (DONE or A)), A = not AN; reset dominant (both strobes low
 * open a pull-up path and cut the pull-down). RD2 is RWLS two inverters on, the very node
@@ -146,8 +162,11 @@ XAP3 AQ2 DONE  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XAP4 AN  A     AQ2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XAN1 AN  DRN   AM  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XAN2 AN  RD2   AM  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAN3 AM  DONE  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAN4 AM  A     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAN3 AM  DONE  AC  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAN4 AM  A     AC  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the clear (R21): A low whatever the strobes, as W; 0.84 um in series, twice the stack's
+XAN5 AC  CLRB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XAP5 AN  CLRB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XAI  A   AN    VDD VSS tobline_colsel_inv
 
 * --- POFF = (RWLS or RWLR) or (WWLR or DRNI) ---

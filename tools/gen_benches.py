@@ -27,10 +27,9 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from stim import Stimulus, cell_ic, checker, pin_drivers  # noqa: E402
+from stim import macro_pins, Stimulus, cell_ic, checker, pin_drivers  # noqa: E402
 
-MACRO = ("Xm RA0 RA1 RA2 RA3 CA0 CA1 DIN0 DIN1 DIN2 DIN3 CLE DRN RDE WWLS RWLS "
-         "DOUT0 DOUT1 DOUT2 DOUT3 VDD VDDA 0 tobline_macro")
+MACRO = f"Xm {macro_pins()} VDD VDDA 0 tobline_macro"
 
 
 def pattern_word(addr, inverse):

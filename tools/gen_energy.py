@@ -33,7 +33,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gen_levels                      # noqa: E402  the macro writer, reused for the variants
-from stim import (Stimulus, cell_ic, checker, pin_drivers, T_START, PERIOD, T_STROBE,  # noqa: E402
+from stim import (Stimulus, macro_pins, cell_ic, checker, pin_drivers, T_START, PERIOD, T_STROBE,  # noqa: E402
                   T_FALL, DRIVER_INCLUDE)
 
 COLS = 16
@@ -82,8 +82,8 @@ def split(name, driver, about):
             inst = next((p for p in SPLIT if ln.split()[0].rstrip("0123456789") == p), None)
         if " VDD VSS " in ln + " " and inst:
             ln = (ln + " ").replace(" VDD VSS ", f" {SPLIT[inst]} VSS ").rstrip()
-        if ln.startswith("+ DOUT1 DOUT2 DOUT3 VDD VDDA VSS"):
-            ln = "+ DOUT1 DOUT2 DOUT3 " + " ".join(SPLIT.values()) + " VDDA VSS"
+        if ln.startswith("+ ") and ln.endswith(" DOUT3 VDD VDDA VSS"):     # the port list's end
+            ln = ln[:-len(" VDD VDDA VSS")] + " " + " ".join(SPLIT.values()) + " VDDA VSS"
         out.append(ln)
     assert not any(" VDD " in ln + " " for ln in out if not ln.startswith("*")), name
     return own("\n".join(out) + "\n")
@@ -92,9 +92,7 @@ def split(name, driver, about):
 # ---------------------------------------------------------------- deck pieces
 
 def pins(suffix):
-    p = ["RA0", "RA1", "RA2", "RA3", "CA0", "CA1", "DIN0", "DIN1", "DIN2", "DIN3",
-         "CLE", "DRN", "RDE", "WWLS", "RWLS"]
-    return " ".join(x + suffix for x in p) + " " + " ".join(f"DOUT{b}{suffix}" for b in range(4))
+    return macro_pins(suffix)
 
 
 def dout_loads(suffix):

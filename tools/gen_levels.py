@@ -17,6 +17,12 @@
 Run from the project's root: python3 tools/gen_levels.py
 """
 
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import stim                                  # noqa: E402  the macro's pin list
+
 ROWS, COLS, GROUPS = 16, 16, 4
 # The bitcell and the LSBD slice are drawn (layout/tobline_core.py) and simulated extracted, so
 # the array has no wire loads of its own: each cell's wires are in its extracted netlist.
@@ -110,15 +116,14 @@ def cut():
     return "\n".join(load) + "\n.subckt" + body
 
 
-PINS = (seq("RA", 4) + seq("CA", 2) + seq("DIN", 4) + ["CLE", "DRN", "RDE", "WWLS", "RWLS"]
-        + seq("DOUT", 4) + ["VDD", "VDDA", "VSS"])
+PINS = stim.macro_pins().split() + ["VDD", "VDDA", "VSS"]
 
 
 def macro(name, driver, about, core="tobline_array"):
     out = [HEAD.rstrip()] + about + [f".subckt {name}"] + wrap(PINS)
     out.append("Xwl RA0 RA1 RA2 RA3 WWLSI RWLSI")
     out += wrap(seq("WWL", ROWS) + seq("RWL", ROWS) + ["WWLR", "RWLR", "RWLRW", "VDD", "VSS", "tobline_wldrv"])
-    out.append("Xcs CA0 CA1 RA3 CLE DRN RDE RWLS WWLS WWLR RWLR LDR")
+    out.append("Xcs CA0 CA1 RA3 CLE DRN RDE RWLS WWLS CLR WWLR RWLR LDR")
     out += wrap(seq("SEL", 4) + seq("RDEC", 4) + ["RDES", "CLEI", "DRNI", "DRNB", "WWLSI", "RWLSI",
                                                   "PCHBT", "PCHBB", "PCHBR", "VDD", "VSS",
                                                   "tobline_colsel"])

@@ -17,8 +17,15 @@ T_EDGE = 0.1      # ns, every pin edge
 T_SAMPLE = 9.8    # ns after t0: DOUT sampled, before the latch at the falling edge
 T_START = 5.0     # ns of idle before the first cycle
 
+# the macro's input pins in its port order; CLR is the clear (design review R21), low in use
 PINS = ["RA0", "RA1", "RA2", "RA3", "CA0", "CA1", "DIN0", "DIN1", "DIN2", "DIN3",
-        "CLE", "DRN", "RDE", "WWLS", "RWLS"]
+        "CLE", "DRN", "RDE", "WWLS", "RWLS", "CLR"]
+OUTS = ["DOUT0", "DOUT1", "DOUT2", "DOUT3"]
+
+
+def macro_pins(suffix=""):
+    """The macro's signal pins in port order (inputs, then DOUT), each with suffix."""
+    return " ".join(p + suffix for p in PINS + OUTS)
 
 
 class Stimulus:
@@ -89,8 +96,9 @@ class Stimulus:
         """ngspice lines: one PWL source a pin, levels 0 and {vdd}, into node (by default the
         pin itself; pin_drivers() puts them on the drivers' inputs)."""
         out = []
+        first = self.level0()
         for pin in PINS:
-            start = 1 if pin == "CLE" else 0
+            start = first[pin]
             pts = [("0", "{vdd}" if start else "0")]
             for t, old, new in self.events[pin]:
                 pts.append((f"{t:.3f}n", "{vdd}" if old else "0"))
