@@ -2,8 +2,10 @@ Tobline design review table
 ===========================
 
 Each finding of the design reviews of the plan (R1 to R8, and the second review of the plan's
-two cases), of the review of the first release and of the second-release plan (R9 to R19), and
-of the review of this release's plan changes (doc/plan-changes.md; findings P1 onwards): the
+two cases), of the review of the first release and of the second-release plan (R9 to R19), of
+the second release's plan changes (doc/plan-changes.md; findings P1 onwards), and of the review
+of the second release and of the plan after it (R20 to R30; R27 to R29 are the fourth
+release's, with no test yet): the
 failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 Rows named ``tobline:...`` are in ``signoff/tobline.toml`` and its locked limits; "run" names a
 ``signoff sim`` or ``signoff run`` of this project. Every figure here is on the schematic but
@@ -111,9 +113,9 @@ cut).
        tools/stim.py pin_drivers, used by every generator; signoff supplies the cells from the
        kit's SPICE. At tt a pin's edge is 0.36 ns late and 1.2 ns from 20 to 80 % into 10 fF
        (1.05 ns late at ss_cold).
-     - Every bench of the sign-off. write_energy at tt went from 1.103 pJ (ideal pins, the
-       lead's trial deck) to 1.131 pJ with the drivers (`signoff sim ... write_energy --corner
-       tt`, 2026-12-23): the slower edges cost the macro's input gates short-circuit current.
+     - Every bench of the sign-off. write_energy at tt is 1.131 pJ with the drivers (run C);
+       the figure with ideal pins came from an uncommitted deck and is withdrawn (R24). The
+       slower edges cost the macro's input gates short-circuit current.
    * - R11
      - tt leakage (0.18 nA a bit) above ff_hot's (0.015 nA): the 50 ns window measured
        settling, not leakage.
@@ -229,7 +231,7 @@ cut).
        (1.85 ns at ss_cold) and tobline_core:spec:cut_capacitance (1.10 %) met; half_select at
        ss_cold, nominal devices: flips 0 (2026-12-23). Open: the 18.7 fF of wire aimed at.
    * - P1
-     - Review of the plan changes (one reviewer with the specification and the changed plan
+     - Review of the plan changes (a fresh review given the specification and the changed plan
        only; single-device and race decks of its own in the kit). ss_cold, a half-selected cell
        holding 1 whose read device is 3 sigma slow: the planned replica (two 0.84/0.30 devices,
        low-trip inverter) reaches its trip in 425 ps, the slow real column needs 1,084 ps; with
@@ -293,7 +295,7 @@ cut).
        wwl_before_drni), and write_done_ns each selected cell's own WWL; five corners, 40
        samples, met in run G.
    * - P6
-     - Review of plan change C6, the self-timed write (one reviewer with the specification and
+     - Review of plan change C6, the self-timed write (a fresh review given the specification and
        the changed plan only; single-cell and latch decks of its own in the kit, 30 to 50
        mismatch samples). ss_cold, a 1 to 0 write: Q reaches 50 % 167 ps after WWL's 50 % (at
        most 180), but the shortest wordline pulse that still writes is 338 ps (at most 350): a
@@ -317,7 +319,7 @@ cut).
        delayed copy of the strobes would cost energy and time on every write.
      - benches/review_cases.sp runs the glitch, 300 ps on DRN and WWLS at 5 ns in a read
        (review_cases.p7_write, shown, not judged): the word is written at tt, ff_hot and fs_hot,
-       not at the cold corners (run G), as the reviewer found. Open until the sequencer exists
+       not at the cold corners (run G), as the review found. Open until the sequencer exists
        (third release): its flow is to check that DRN and WWLS are flip-flop outputs
        (signoff/pending, p7_glitch).
    * - P8
@@ -331,9 +333,10 @@ cut).
        chip); such a mode would need a reset input for both latches.
      - benches/review_cases.sp starts from W high with the pins idle, and a 0.2 fC kick into
        DONEB stands for noise (without it the solver holds the loop's mid-rail DC state;
-       doc/failures.md, F17): the macro is idle again 0.7 to 4.1 ns after the start at tt and
-       the hot corners, 16.5 ns at sf_cold and 32.2 ns at ss_cold (trial run rc7), so two idle
-       cycles follow power-up (row review_powerup, five corners, nominal: met in run G).
+       doc/failures.md, F17): the macro is idle again 0.7 to 32.2 ns after the start, the
+       longest at ss_cold (run G, review_cases.pu_recover_ns), so two idle cycles follow
+       power-up (row review_powerup, five corners, nominal: met in run G). Third release: the
+       clear (R21, F20) defines power-up in place of the idle cycles.
    * - P9
      - 40 samples of four cells see a one-in-740 failure with probability 0.2 only; the planned
        row saw neither the write's direction, nor the restore half's slack, nor the write's end
@@ -379,3 +382,99 @@ cut).
      - None: an equalizer that stops short costs energy, not data (the LSBD drives every pair
        before WWL opens); the energy figures are at tt, where the equalizer finishes.
      - The function benches at ss_cold (writes back to back).
+   * - R20
+     - Write energy rose on the drawn cells: write_energy 1.368 pJ at tt with the bitcell and
+       slice extracted (limit 1.0), energy_vs_writeback 22.35 % (limit 35 %); the ledger by net
+       puts 614 of 1,368 fJ in Tobline's own row and strip lines, and in the line buffer's own
+       order 12 of 16 columns are driven back to the levels they hold.
+     - serious
+     - Fourth release: a same-row burst, one enable line a column position and a leaner slice,
+       budgeted by item from the extracted ledger and reviewed before it is built
+       (architecture, After the second release's review). The third release leaves the energy
+       circuits as they are.
+     - write_energy and energy_vs_writeback on the extracted cells (run I: @@EW@@); both stay on
+       signoff/pending with their attempts.
+   * - R21
+     - From ngspice's operating point with no .ic on the write latches, the macro sat at
+       ss_cold with W at 0.98 V, a wordline open, through both idle cycles and both first
+       writes (32 of 188 bits wrong).
+     - serious
+     - The clear CLR (tobline_colsel): it holds W and A low, and so every write wordline, DRNI
+       and the replica rows, and holds CLEI low until it is released; the sequencer drives it
+       from its reset (doc/failures.md, F20).
+     - Bench powerup (tools/gen_powerup.py): the whole macro from its operating point, no .ic on
+       any latch or cell, the clear for one cycle, writes and reads in both halves; project row
+       powerup_clear, 0 errors at every corner (run I: @@PU@@). The same deck with CLR low
+       (bench powerup_noclr, no row): @@NOCLR@@.
+   * - R22
+     - Margins held in every one of 40 samples but were never read at 3 sigma: the dip's mean
+       - 3 sigma 64.4 % at sf_cold, and two self-timing intervals below 0 at 3 sigma.
+     - moderate
+     - Rows at 3 sigma on the hazards themselves, from half_select: ld_before_wwl (the latest
+       LD of a half-selected column reading 1 before WWL0 opens), eq_after_wwl (CLEI after the
+       far-end WWL is at 0.1 VDD), dip_3sigma (at least 60 % of VDDA). The every-sample rows
+       stay. None missed, so no circuit change.
+     - Run I, 40 samples at each corner: @@S3@@.
+   * - R23
+     - The pattern decks' answer moved with the time step (F19); a bench whose answer moves with
+       its step can pass a bad circuit.
+     - serious
+     - Each deck form (pattern, energy, power, leakage, half_select, powerup) has a half-step
+       form, benches/step/, written by tools/half_step.py, with a [[bench]] that no row reads;
+       each was run at tt and at the corner nearest its limit against the ordinary deck, with
+       the tolerance stated (doc/run-times.md). The full array keeps one node a row for its
+       write wordline; doc/run-times.md says what that moves.
+     - Runs step_tt, step_ss, step_lim (doc/run-times.md): @@STEP@@.
+   * - R24
+     - Documents cited runs that no one could rerun (trial configurations and decks outside the
+       project) and said who ran them.
+     - moderate
+     - Every figure in doc/ and the README now names a committed bench or configuration; the
+       figures of uncommitted decks are withdrawn and said so where they stood (doc/energy.md,
+       doc/failures.md, doc/crossings.md, doc/run-times.md); the documents speak of the
+       project alone. Trial benches a figure rests on are committed with a [[bench]] that no
+       row reads (powerup_noclr, the step_* benches).
+     - Read through doc/ and README for each figure's run (this release).
+   * - R25
+     - The review's clean-clone run took 45.5 minutes and 300 core-minutes, against 40 minutes.
+     - moderate
+     - As R17; the third release's additions are short (powerup five runs of about three
+       minutes, the logic benches under a minute or two, model_read_access a short run a
+       corner). The README's run-time table reports the whole .ci/run.
+     - Run I: @@CI@@; run_budget stays on signoff/pending while 180 core-minutes is not met.
+   * - R26
+     - energy_vs_writeback sets Tobline's extracted slice against the reference's driver as a
+       schematic without internal wire: conservative, and unstated.
+     - minor
+     - Allowed, since it favours the reference; the datasheet says so beside the figure.
+     - doc/datasheet.md, section 7.
+   * - R27
+     - (Fourth release.) In a naive burst the restore half's equalize destroys the kept charge
+       of the half-selected pairs.
+     - serious
+     - The sequencer looks one command ahead and equalizes only when the next command is not a
+       burst write (fourth release).
+     - No test yet: half_select over a whole row in a burst, fourth release.
+   * - R28
+     - (Fourth release.) With no read there is no LDR, so a burst never drives and W stays set.
+     - serious
+     - The replica read keeps running in a burst; only the 16 real read wordlines are gated
+       (fourth release).
+     - No test yet: the burst benches with a read right after a burst, fourth release.
+   * - R29
+     - (Fourth release.) A burst still swings about 0.76 to 0.86 pJ a write: about 1.0 pJ over
+       one ordinary and three burst writes, no margin.
+     - serious
+     - A budget by item from the extracted ledger with the leaner slice's numbers, reaching
+       0.90 pJ in the row's sequence on paper, before building (fourth release).
+     - No test yet: write_energy in the row's own sequence, fourth release.
+   * - R30
+     - A clear in the nanosecond between DRNI's rise and WWLR's, with CLE high as in reset,
+       drops W and then DRNI and lets CLEI equalize under the still-open row.
+     - moderate
+     - The clear also holds CLEI low until it is released (tobline_colsel: CLE's inverter is a
+       NAND2 with CLR's complement).
+     - Bench powerup: its second clear is landed by the bench itself between DRNI's rise and
+       WWLR's at each corner (it prints DRNI and WWLR at that instant), and errors counts any
+       moment of CLEI above half VDD while row 2's WWL is above 0.1 VDD; row powerup_clear
+       (run I: @@R30@@).

@@ -121,11 +121,10 @@ XCLD CLEI CQB VDD VSS tobline_colsel_drv
 * --- the self-timed write (plan change C6): the pins start a write, the macro ends it ---
 * DONE = WWLR, buffered: the replica write row's far end has risen, so every cell of the real
 * row has its wordline open. No delay line: the path back from DONE through W, WWLSI and the
-* decoder to WWL's fall (about 1.9 ns at tt, 3 ns at ss_cold) already holds WWL0 open about
-* three times a selected cell's flip at tt and twice its slowest (3 sigma) flip at ss_cold
-* (flip 0.66 ns tt, 1.4 to 1.8 ns ss_cold: trial runs c6_dbg_tt, hsf_ss, 2026-12-23); a
-* four-stage line of cell-sized inverters added 3.6 ns at ss_cold and pushed the write's end
-* into the next cycle (trial run c6_dbg_ss)
+* decoder to WWL's fall already holds WWL0 open past each selected cell's written point (row
+* write_done_margin, half_select, every sample at every corner); a four-stage line of
+* cell-sized inverters pushed the write's end into the next cycle at ss_cold (doc/failures.md,
+* F11)
 XDNN DONEB WWLR VDD VSS tobline_colsel_inv
 XDNI DONE DONEB VDD VSS tobline_colsel_inv
 * The clear's complement: a minimum inverter for four gates (CLR is a pin: under 10 fF)

@@ -57,7 +57,9 @@ def deck_for_run(path, header, netlist, root):
     return "\n".join(out) + "\n"
 
 
-def run(name, path, names, header, netlist, folder, root):
+def run(name, path, names, header, netlist, folder, root, bench="energy_vs_writeback"):
+    """Runs one deck (deck_for_run) with ngspice in folder and returns its figures names; exits
+    non-zero, naming bench, on an ngspice error, a failed measure or a missing figure."""
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as f:
         f.write(deck_for_run(path, header, netlist, root))
@@ -78,7 +80,7 @@ def run(name, path, names, header, netlist, folder, root):
                 pass
     missing = [n for n in names if n not in found]
     if code or bad or missing:
-        print(f"energy_vs_writeback: the {name} run failed (ngspice exit {code}; "
+        print(f"{bench}: the {name} run failed (ngspice exit {code}; "
               f"{bad[:3]}; missing {missing}); see {log}", file=sys.stderr)
         sys.exit(1)
     print(f"* {name}: {path}, {time.time() - start:.0f} s of wall time", file=sys.stderr)

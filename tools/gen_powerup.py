@@ -33,6 +33,12 @@ Figures:
   cut_drni_v, cut_wwlr_v  DRNI and WWLR when the second clear reaches half VDD: where in the
                   write it landed at this corner (DRNI high and WWLR low: R30's window)
 
+benches/powerup_noclr.sp is the same deck with CLR held low throughout, as the second release
+had no clear: no bench row reads it (its bench powerup_noclr shows the failure that the clear
+guards against, design review R21). Its errors count the reads and W, A, DRNI and the
+wordlines at the two instants where the clear would end (CLEI is not checked: no clear holds
+it), and its cut write runs to its end.
+
 Run from the project's root: python3 tools/gen_powerup.py
 """
 import os
@@ -52,9 +58,9 @@ def ns(t):
     return f"{t:.3f}n"
 
 
-def deck():
+def deck(clear=True):
     s = Stimulus()
-    s.level["CLR"] = 1                       # high from power-up
+    s.level["CLR"] = int(clear)              # high from power-up
     s.idle(1)                                # cycle 0: the clear holds
     rel1 = s.t0()
     s.set("CLR", 0, rel1)                    # cycle 1: released at its start, idle
@@ -76,11 +82,11 @@ def deck():
     t_end = s.stop()
 
     wl = [f"xm.wwl{r}" for r in range(16)] + [f"xm.rwl{r}" for r in range(16)]
-    state = ["xm.xcs.w", "xm.xcs.a", "xm.drni", "xm.clei"]
+    state = ["xm.xcs.w", "xm.xcs.a", "xm.drni"] + (["xm.clei"] if clear else [])
     save = [f"v({n})" for n in state + wl + ["xm.wwlr", "clr", "vdda"]] + [
         f"v(dout{b})" for b in range(4)]
     L = [f"Tobline powerup: the macro from its operating point, no .ic on any latch or cell, "
-         "through the clear",
+         + ("through the clear" if clear else "with CLR held low (no clear)"),
          HEAD]
     L += ["* " + ln for ln in __doc__.split("Figures:")[1].split("Run from")[0].strip().splitlines()]
     L += [".include spice/top/tobline_array.spice",
@@ -93,16 +99,16 @@ def deck():
     # the timed sources of the reset's pins feed <PIN>_t; <PIN>_s, the drivers' input, takes
     # the reset's level while CEV (the clear event) is high
     drv = pin_drivers(s)
-    for pin in RESET:
+    for pin in RESET if clear else []:
         drv = [ln.replace(f" {pin}_s 0 pwl(", f" {pin}_t 0 pwl(") for ln in drv]
     L += drv
-    L += ["* the clear event: LAT charges at 2 mA into 1 pF (0.3 ns to half VDD) once DRNI is",
+    L += [] if not clear else ["* the clear event: LAT charges at 2 mA into 1 pF (0.3 ns to half VDD) once DRNI is",
           "* high in the cut write, and CEV holds the reset's levels until the second release",
           f"Blat 0 LAT I = 2m*(v(xm.drni) > 0.5*{{vdd}})*(v(LAT) < {{vdd}})*(time > {ns(cut0)})",
           "Clat LAT 0 1p",
           "Rlat LAT 0 1G",
           f"Bcev CEV 0 V = (v(LAT) > 0.5*{{vdd}})*(time < {ns(rel2)})"]
-    for pin, lvl in RESET.items():
+    for pin, lvl in RESET.items() if clear else []:
         L.append(f"B{pin}_r {pin}_s 0 V = v({pin}_t)*(1 - v(CEV)) + {lvl}*v(CEV)")
     L += [".save " + " ".join(save[i:i + 8]) for i in range(0, len(save), 8)]
     L += [f".tran 0.1n {ns(t_end)}", ".control", "run",
@@ -117,14 +123,14 @@ def deck():
             L.append(f"let errors = errors + (h{k}_{tag} gt vl)")
     # release to idle: CLR's fall to CLEI's rise, each at half VDD
     L.append("let release_idle = 0")
-    for k, t in enumerate((rel1, rel2)):
+    for k, t in enumerate((rel1, rel2) if clear else ()):
         L += [f"meas tran rc{k} when v(clr)=$&vh fall=1 from={ns(t - 0.5)} to={ns(t + 2)}" + QUIET,
               f"meas tran ri{k} when v(xm.clei)=$&vh rise=1 from={ns(t - 0.5)} to={ns(t + PERIOD - 1)}"
               + QUIET,
               f"let x = 1e9*(ri{k} - rc{k})",
               "let release_idle = (x gt release_idle)*x + (x le release_idle)*release_idle"]
     # where the second clear landed, and R30: no equalize under row 2's open wordline
-    L += [f"meas tran tclr when v(clr)=$&vh rise=1 from={ns(cut0)} to={ns(rel2)}" + QUIET,
+    L += [] if not clear else [f"meas tran tclr when v(clr)=$&vh rise=1 from={ns(cut0)} to={ns(rel2)}" + QUIET,
           "meas tran cut_drni find v(xm.drni) at=$&tclr" + QUIET,
           "meas tran cut_wwlr find v(xm.wwlr) at=$&tclr" + QUIET,
           f"let eq_open = (v(xm.clei) gt vh)*(v(xm.wwl{ROW2}) gt vl)",
@@ -136,16 +142,16 @@ def deck():
             op = "lt" if (word >> b) & 1 else "gt"
             L += [f"meas tran d{i}_{b} find v(dout{b}) at={ns(t0 + T_SAMPLE)}" + QUIET,
                   f"let errors = errors + (d{i}_{b} {op} vh)"]
-    L += ['echo "errors = $&errors"',
-          'echo "release_idle_ns = $&release_idle"',
-          'echo "w_start_v = $&w_start"',
-          'echo "cut_drni_v = $&cut_drni"',
-          'echo "cut_wwlr_v = $&cut_wwlr"',
-          ".endc", ".end"]
-    with open("benches/powerup.sp", "w") as f:
+    L += ['echo "errors = $&errors"', 'echo "w_start_v = $&w_start"']
+    L += ['echo "release_idle_ns = $&release_idle"', 'echo "cut_drni_v = $&cut_drni"',
+          'echo "cut_wwlr_v = $&cut_wwlr"'] if clear else []
+    L += [".endc", ".end"]
+    name = "benches/powerup.sp" if clear else "benches/powerup_noclr.sp"
+    with open(name, "w") as f:
         f.write("\n".join(L) + "\n")
-    print("wrote benches/powerup.sp")
+    print(f"wrote {name}")
 
 
 if __name__ == "__main__":
     deck()
+    deck(clear=False)

@@ -168,17 +168,18 @@ def checker(r, c):
     return (r ^ c) & 1
 
 
-def cell_ic(prefix, value_of, both=True):
+def cell_ic(prefix, value_of, both=True, latches=True):
     """.ic lines that set every cell: value_of(row, col) -> 0/1 for Q. Where prefix is a
     macro's array (MACRO.xarr), the macro's self-timed write latches are set too (latch_ic).
-    both=False sets Q alone: in the operating point the cell's own inverter then sets QB, to
+    latches=False leaves the latches to the operating point (a bench that starts in the
+    clear). both=False sets Q alone: in the operating point the cell's own inverter then sets QB, to
     the same state. Each .ic node costs the transient's operating point a pass over every node of
     the circuit in each Newton iteration (ngspice's handling of .ic, ZeroNoncurRow), so Q and
     QB of 256 cells took 27 s of the full macro's run at tt and Q alone 11 s (doc/run-times.md,
     runs o1 and o6). The one-macro benches set Q alone; the leakage bench, whose settled figure
     moved by 3 % at ss_cold with Q alone, and the two-macro decks outside the sign-off keep
     both."""
-    out = latch_ic(prefix[:-len(".xarr")]) if prefix.endswith(".xarr") else []
+    out = latch_ic(prefix[:-len(".xarr")]) if latches and prefix.endswith(".xarr") else []
     for r in range(16):
         words = []
         for c in range(16):

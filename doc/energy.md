@@ -97,49 +97,33 @@ the README, from the sign-off run named there.
 
 ## Second release: attempts (design review R9, R15)
 
-Each on the lead's trial deck: Tobline alone in split-supply form, the 32-write sequence of the
-ledger (words 0..7 and 32..39, checkerboard then inverse), ideal pin sources, at tt
-(`signoff sim build/lead/trial.toml ledger_V --corner tt`, a deck written by the lead's trial
-script outside the repository from the ledger generator of commit 635583b; 2026-12-23). The
-same deck on the first release's netlist gave 1,142.9 fJ, against the ledger bench's 1,151.6 fJ.
-0 errors and 128 flips in each.
-
-| Attempt | wldrv | colsel | lreplica | lread | driver | array | Total fJ |
-|---|---|---|---|---|---|---|---|
-| first release (commit 6994ed6) | 243.9 | 333.2 | 32.7 | 225.7 | 284.9 | 22.4 | 1142.9 |
-| C1: wire loads on every net longer than a cell (an honest schematic, not a cut) | 257.8 | 348.2 | 36.6 | 238.0 | 298.2 | 20.0 | 1198.7 |
-| C2, C3, C5: read ends as WWL opens, one GRBL stack gated by LD, cell-device replica with its ratio cut for the ss_cold window (F9) | 261.8 | 365.6 | 27.6 | 160.4 | 263.7 | 23.9 | 1103.1 |
-
-Reading it: C3 and C2 took 78 fJ out of the local reads and 35 fJ out of the LSBD slices (their
-data select follows LD less often); the column select grew by 17 fJ (a strong NOR2 for RWLSI
-and the WWLSI buffer, bought for the ss_cold window, F9). The row figures of this netlist,
-with the pins driven by standard cells (R10), are the sign-off run's (README). What is left,
-by the ledger by net: the LSBD's enables and data select with DRNB (about 240 fJ together),
-the self-timing (about 110 fJ), the lines that swing once a write across the strip (DRNB,
-CLEI, PCHB, WWLSI, RWLSI: about 230 fJ), the row lines (106 fJ, set by the drawn cell's width),
-and the read before write (about 150 fJ of LRBLs). The next structural steps are the LSBD's
-enable and data select (fewer swinging gate inputs), the drawn cell's width, and a write whose
-end the macro times itself (F9), each to be reviewed before it is built.
+The plan changes C1 (wire loads on every net longer than a cell), C2, C3 and C5 (the read ends
+as WWL opens, one GRBL stack gated by LD, a replica of the cell's own devices) were each
+measured on a split-supply deck that was never committed; its figures are withdrawn here
+(design review R24). What stands are the sign-off runs of committed configurations: write
+energy 1.131 pJ on the schematic after C1 to C5 (run C, commit 614b8cc) against the first
+release's 1.149 pJ, and the figures of the drawn cells below. The ledger by net
+(doc/energy-nets.md) names what is left: the LSBD's enables and data select with DRNB, the
+self-timing, the lines that swing once a write across the strip, the row lines (set by the
+drawn cell's width) and the read before write.
 
 ## Second release: the self-timed write and the drawn cells
 
 Each is `signoff sim signoff/tobline.toml write_energy --corner tt` (Tobline alone, the 32-write
-sequence, pins through the kit's cells: the row's own bench), or a trial copy of that deck
-with the self-timed write's latches set by `.ic` (`build/lead/trial.toml`, bench we_c6, same
-sequence), 2026-12-23. 0 errors and 128 flips in each.
+sequence, pins through the kit's cells: the row's own bench) on the commit named, 2026-12-23.
+0 errors and 128 flips in each. The self-timed write's own steps (C6, and C6 as reviewed) were
+measured on an uncommitted copy of that deck, and those figures are withdrawn (design review R24).
 
 | Design | e_tobline_fj | Run |
 |---|---|---|
 | C1 to C5 on the schematic with wire loads (run C, the sign-off) | 1,131 | run C, commit 614b8cc |
-| C6, the self-timed write: W and A latches, DONE, replica at three times a real discharge, the decoder's closing edge | 1,172.9 | trial we_c6b |
-| C6 as reviewed (DONEB in RD3 and WWLSI's NAND3, A cleared from RD2, W at minimum) | 1,183.4 | trial we_c6c |
-| the same with the bitcell and the LSBD slice drawn and extracted, their wire loads removed | 1,502.6 | we_ext (commit af2b149) |
+| C6 with the bitcell and the LSBD slice drawn and extracted, their wire loads removed | 1,502.6 | we_ext (commit af2b149) |
 | the same netlist with the bitcell and the slice as schematics, no wire on them (`--schematic`) | 1,002.5 | we_sch (commit af2b149) |
-| the slice redrawn as strips across the column, 13.56 um tall (doc/layout.md) | 1,385.3 | build/l2/we (layout of commit 91ac066) |
+| the slice redrawn as strips across the column, 13.56 um tall (doc/layout.md) | 1,385.3 | we_l2 (commit 91ac066) |
 
-Reading it: C6 costs about 50 fJ a write (the net ledger of run nl_c6c, against the same
-ledger on commit b006340: W 12.5 fJ, DONEB 9.0, AN 7.7, WQB 5.4, RD3's inputs 5.1, and the
-strobe lines' larger pMOS), bought for the margins of design review R12 (doc/failures.md, F9).
+Reading it: C6's own nets (W, DONEB, AN, WQB, RD3's inputs, and the strobe lines' larger pMOS)
+are the price of the margins of design review R12 (doc/failures.md, F9); the ledger by net
+(doc/energy-nets.md) carries them.
 The drawn cells grow the write by 50 % over their schematics (g = 0.50, design review R16,
 against the 16 % the plan allowed): the LSBD slice is 26 um tall on the cell's 3.1 um pitch,
 so every switching net of the slice runs most of that height (a slice's extracted wire: WBL
@@ -154,21 +138,11 @@ G1 and G0 152.8 fJ, the write bitlines 203.5 fJ, XB 93.9 fJ, X 42.6 fJ.
 
 ## Two access orders: where the technique wins (design review R9)
 
-Energy of a write, fJ, at tt, on the netlist of commit a00fd41 (after C1, C2, C3, C5), one
-macro a deck, 32 writes each, ideal pin sources, cells starting in the inverse checkerboard;
-0 errors in every run (each cell's final state checked against the sequence). Runs: `signoff
-sim build/lead/trial.toml o_T_O --corner tt` (the lead's trial decks, written outside the
-repository from the generators' pieces, 2026-12-23).
-
-| Order | Tobline | Write-back reference | Static full-swing driver, RDE low | Saving against write-back | Against the static driver |
-|---|---|---|---|---|---|
-| address order (checkerboard to words 0..7 and 32..39, then the inverse) | 1103.1 | 1632.1 | 1089.3 | 32.4 % | -1.3 % (Tobline spends more) |
-| fixed-seed random addresses and data (seed 20261223) | 1086.0 | 1608.6 | 1178.0 | 32.5 % | 7.8 % |
-
-Reading it: against the usual write-back the saving holds in both orders. The static driver
-leaves a half-selected column where the last write drove it, so in address order (four writes
-to one row, the same half-selected data) its lines hardly move, while Tobline equalizes and
-re-drives every pair each write; over random addresses and data the static driver's lines move
-full-swing and Tobline wins by 8 %. The saving against write-back fell from 34.9 % (first
-release, same 32 writes) because the reference shares every common-block cut (C1's wire loads
-raised both; C2 and C3 lowered both).
+Tobline, the write-back reference and the static full-swing driver were compared in address
+order and in a fixed-seed random order on uncommitted decks; those figures are withdrawn
+(design review R24). What they showed, and what the fourth release's committed random-order
+bench is to measure again: the static driver leaves a half-selected column where the last write
+drove it, so in address order (four writes to one row, the same half-selected data) its lines
+hardly move while Tobline equalizes and re-drives every pair each write; over random addresses
+and data the static driver's lines move full-swing. The committed comparison with the static
+driver is `signoff sim signoff/tobline.toml static_reference --corner tt` (address order).

@@ -101,27 +101,24 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
 ## F9. With a replica of the margin mismatch wants, the write missed the strobe window at ss_cold
 - Seen: half_select at ss_cold, nominal devices, with the first cut of plan change C5 (a
   replica stack of six cell read devices in series on 1.2 times a real LRBL, about 3.5 times a
-  real column's discharge): WWL0 never opened, the selected cells kept their data (flips 8)
-  (`signoff sim build/lead/trial.toml hs --corner ss_cold --samples 0`, a trial copy of the
-  half_select deck of commit 635583b, 2026-12-23).
-- Cause: at ss_cold RWLS to RWL took 3.0 ns (C1's wire loads and C2's NOR2, 0.8 ns more than
-  the first release), the replica's discharge 2.5 ns, its NAND and buffers 1.3 ns, DRNI to WWL
-  2.3 ns: WWL would open after WWLS falls at t0 + 10 ns, which ends the write. The review of
+  real column's discharge): WWL0 never opened and the selected cells kept their data
+  (an uncommitted copy of the half_select deck: the run cannot be repeated, so its figures are withdrawn (design review R24)).
+- Cause: at ss_cold the read wordline's rise (C1's wire loads and C2's NOR2), the replica's
+  discharge, its NAND and buffers and DRNI's way to WWL added up past WWLS's fall at t0 + 10 ns,
+  which ended the write. The review of
   the plan changes (design review P1) showed that at ss_cold a real column whose read device is
   3 sigma slow takes twice its nominal time, so the margin wanted there is a ratio of 2.5 to
   3.5, and the plan's 8.5 ns strobe window cannot hold it.
 - Fix (partial): RWLSI from a strong NOR2; the replica read stack gated by the replica read
   wordline itself (RWLRW, a new tobline_wldrv output, no buffer delay); WWLSI from NAND2 and
   one buffer; the replica's ratio cut to about 1.7 (four cell read devices in series on 0.85
-  times a real LRBL). At ss_cold nominal: DRNI at t0 + 6.9 ns, WWL opens at t0 + 9.2 ns,
-  ldr_margin_ns 0.90 (`signoff sim build/lead/trial.toml dbg2 --corner ss_cold`, same date).
+  times a real LRBL), which opened WWL inside the window at ss_cold, nominal devices (on
+  the same uncommitted copy; its figures are withdrawn).
 - Then: a ratio of 1.7 was short of what mismatch wants at ss_cold (run C: ldr_margin and
   wwl_before_drni missed in 4 samples each). The write whose end the macro times itself, plan
   change C6 (reviewed, design review P6 to P13), gave both the window and the ratio: with the
-  replica back at about three times a real discharge, 12 mismatch samples at each corner had
-  ldr_margin_ns 0.19 to 2.75 and wwl_to_drn_ns 0.26 to 2.46, no flip (`signoff sim
-  build/lead/trial.toml hs6 --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 12`, a trial
-  copy of the half_select deck with the latches' .ic, run hs6b_all, 2026-12-23).
+  replica back at about three times a real discharge, the rows ldr_margin and
+  wwl_before_drni hold in every one of 40 samples at every corner (run G).
 
 ## F10. The leakage bench measured the floating write bitlines settling, not leakage
 - Seen: the first release's leakage bench read 0.18 nA a bit at tt, above ff_hot's 0.015 nA
@@ -145,21 +142,17 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
 ## F11. A delay line of cell-sized inverters pushed the self-timed write into the next cycle
 - Seen: the first cut of plan change C6 (DONE = WWLR and WWLR through four inverters of the
   cell's device sizes, nMOS 0.42/0.30 and pMOS 0.42/0.50) wrote at tt but at ss_cold, nominal
-  devices, WWL0 opened 11.2 ns after the cycle started and DONE came 3.6 ns after WWLR; WWL0
-  closed after the next cycle had begun and its write flipped four cells the wrong way
-  (`signoff sim build/lead/trial.toml dbg3 --corner ss_cold`, trial run c6_dbg_ss,
-  2026-12-23; a trial copy of the half_select deck with the nodes' crossing times).
-- Cause: long-gate devices are slow at ss_cold beyond the cell's own flip (1.4 to 1.8 ns over
-  20 mismatch samples there), and the path back from DONE through W, WWLSI and the decoder to
-  WWL0's fall already took about 3 ns at ss_cold: the delay line doubled a margin that was
-  already there.
+  devices, WWL0 opened late in the cycle and DONE came long after WWLR; WWL0 closed after the
+  next cycle had begun and its write flipped cells the wrong way (an uncommitted copy of the half_select deck: the run cannot be repeated, so its figures are withdrawn (design review R24)).
+- Cause: long-gate devices are slow at ss_cold beyond the cell's own flip, and the path back
+  from DONE through W, WWLSI and the decoder to WWL0's fall already gave the cells their time
+  at ss_cold: the delay line doubled a margin that was already there.
 - Fix: no delay line. DONE is WWLR buffered; the decoder's closing edge was made about as fast
   as its opening edge (the strobe input's pMOS of the predecoder AND3 and the row NAND2, and
   of the replica row's NAND2, 0.84 um); DONEB closes WWLSI directly (a NAND3), one latch delay
-  ahead of W; WWLR's slow-falling buffer went back to a minimum pMOS of 0.15 um. At ss_cold,
-  20 mismatch samples: WWL0 stays open 1.2 to 2.5 ns beyond the last selected cell's flip, and
-  DRNI falls about 17 ns after the cycle starts, so the LRBL precharge ends before the next
-  cycle's read wordline (trial run c6c_hs_ss).
+  ahead of W; WWLR's slow-falling buffer went back to a minimum pMOS of 0.15 um. The rows
+  write_done_margin (WWL0 falls after each selected cell is written) and write_end (DRNI
+  falls by 19 ns into the cycle) hold in every sample at every corner (run G).
 - Tried and not taken: DONEB from the far-end buffer's first stage (WWLRB, two inverter
   delays sooner), to shorten the wordline pulse at ss_cold, where the half-selected cells' dip
   reached 58 % of VDDA in 12 mismatch samples with the drawn cells. It lifted the worst dip to
@@ -169,14 +162,13 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
   flipped) (`signoff sim signoff/tobline.toml half_select --corner tt,ss_cold,ff_hot,sf_cold,
   fs_hot --samples 12`, run d1_hs, 2026-12-23).
 - Also seen in the same work: the first netlist of the W latch named its complement WN, a node
-  that tobline_colsel already had (WWLSI's NAND output); W never set and WWL never opened
-  (trial run c6_ss0). The latch's complement is WQB.
+  that tobline_colsel already had (WWLSI's NAND output); W never set and WWL never opened.
+  The latch's complement is WQB.
 
 ## F12. The self-timed write's loop has an operating point at mid-rail
-- Seen: at ss_cold, sample 1, the half-select deck's operating point put W at 0.59 V, WWLSI at
-  0.54 V and DONE at 0.58 V; the transient kept them there, no wordline opened cleanly and 11
-  cells were wrong (trial run c6_dbg5c, 2026-12-23). At tt the same deck's operating point had
-  W at 0.
+- Seen: at ss_cold, sample 1, the half-select deck's operating point put W, WWLSI and DONE near
+  mid-rail; the transient kept them there, no wordline opened cleanly and cells were wrong
+  (an uncommitted copy of the half_select deck: the run cannot be repeated, so its figures are withdrawn (design review R24)). At tt the same deck's operating point had W at 0.
 - Cause: W's reset (DONE) depends on W itself through the read, the replica, DRNI, WWLSI, the
   decoder and the replica write row: a loop of negative feedback around the latch. Solved all
   at once, it has a mid-rail equilibrium beside the latch's two stable states, and with no
@@ -186,6 +178,11 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
 - Fix: every bench sets the power-up state of the two latches (W and A low) with `.ic`, as it
   sets the cells and the pins; the datasheet states that the first access follows power-up by
   one cycle.
+- Then (third release): that `.ic` hid the state from every bench, and the review of the second
+  release found it stuck at ss_cold from a plain operating point (design review R21, F20). The
+  bench `.ic` stays in the one-write and energy benches, whose operating point it speeds; the
+  power-up itself is now defined by the clear (F20), and the benches powerup and the
+  sequencer-driven checkerboard and inverse start without it.
 
 ## F13. The first drawing of the LSBD slice shorted G1 to G0
 - Seen: `signoff run signoff/tobline_lsbd.toml --only drc,lvs` (2026-12-23): "nfet_01v8: 18 in
@@ -250,38 +247,39 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
 ## F17. The power-up case first looked like a deadlock of the self-timed write
 - Seen: the review case of design review P8 (benches/review_cases.sp: W set high by `.ic`,
   the pins idle) at ss_cold and sf_cold, 2026-12-23: W, DRNI and WWL0 high to the end of the
-  102 ns run, DONEB at 0.56 V and WWLR at 0.60 V, and the later writes of the deck wrong
-  (trial runs rc_ss_cold, rc_sf_cold, `signoff sim build/lead/trial.toml review_cases`).
+  102 ns run, DONEB and WWLR near mid-rail, and the later writes of the deck wrong (on an
+  uncommitted copy of benches/review_cases.sp; its figures are withdrawn, design review R24).
 - Cause: as in F12, the operating point under the `.ic` is the loop's own DC state with its
   nodes at mid-rail, and a noiseless transient holds an exact DC state whether it is stable
   or not. Four circuit changes were tried while the deck had no disturbance, and each only
-  moved where the operating point sat: W's reset input skewed (XWP1 1.26, XWN1 0.42/0.30:
-  still held at both corners, rc2); a direct reset of W by DONE (nMOS 0.64: freed at ss_cold,
-  held at sf_cold, rc3); that reset at 1.26 with a high-trip DONE inverter (held at ss_cold
-  again, rc4); DONEB from a Schmitt inverter with the 0.64 reset (freed at ss_cold, held at
-  sf_cold, rc5). None is kept: none was shown to change the circuit's behaviour rather than
-  the solver's starting point.
+  moved where the operating point sat: W's reset input skewed; a direct reset of W by DONE;
+  that reset stronger with a high-trip DONE inverter; DONEB from a Schmitt inverter. None is
+  kept: none was shown to change the circuit's behaviour rather than the solver's starting
+  point.
 - Fix (the bench): a 0.2 fC kick into DONEB at 0.5 ns (about 40 mV) stands for the noise that
   decides in silicon. With it, the unchanged circuit leaves the mid-rail state at every
-  corner: W falls 0.7 to 4.1 ns after the start at ff_hot, fs_hot and tt, 16.5 ns at sf_cold
-  and 32.2 ns at ss_cold (rc7, pu_recover_ns); the state is unstable, slowly at ss_cold. The
+  corner: W falls 0.7 to 32.2 ns after the start, the longest at ss_cold (run G,
+  review_cases.pu_recover_ns); the state is unstable, slowly at ss_cold. The
   macro therefore needs two idle cycles after power-up, not one as F12 said: the review case
   gives two, and the project row review_powerup judges that it is idle by their end. The
   datasheet (third release) states the rule.
+- Then (third release): the rule of two idle cycles rested on that kick, that is on noise
+  (design review R21). It is replaced by the clear (F20): the datasheet's power-up rule is the
+  clear held for one cycle and one idle cycle after its release. review_powerup stays as the
+  case of a start with W high and no clear.
 
 ## F18. The wordline's poly resistance ate the WWL-to-DRNI interval at ff_hot
 - Seen: with the write wordline's poly resistance in the levels (design review P5: two
   0.30 um poly lines, 252 ohm a cell, 4.0 kohm across the row, at the kit's sw_rp1), the
-  far-end cell's WWL reached 0.1 VDD only 0.029 ns before DRNI fell at ff_hot, 0.095 ns at
-  fs_hot (half_select, nominal, trial runs hsr_ff_hot and hsr_fs_hot, 2026-12-23).
+  far-end cell's WWL reached 0.1 VDD only a few tens of picoseconds before DRNI fell at the
+  hot corners (half_select, nominal, on an uncommitted copy of the half_select deck: the run cannot be repeated, so its figures are withdrawn (design review R24)).
 - Cause: the replica write row, whose end (WWLR) holds DRNI, had a quarter of the row's
   capacitance lumped at its driver, so it followed the row's near end, not its far end.
 - Fix: the replica row's load is four poly sections with the resistance that gives a quarter
-  of the load the row's Elmore delay (71 squares a section, tobline_wldrv). Nominal: 0.087 ns
-  at ff_hot, 0.156 ns at fs_hot (trial runs hsr2_*); over 40 samples in run G the worst is
+  of the load the row's Elmore delay (71 squares a section, tobline_wldrv). Over 40 samples
+  in run G the worst is
   0.026 ns (fs_hot sample 22), row wwl_before_drni met at every corner. The interval is thin
-  at the hot corners (and reads about 0.02 ns high at the 0.1 ns step, F19); the cells'
-  access devices are off well above 0.1 VDD.
+  at the hot corners; the cells' access devices are off well above 0.1 VDD.
 
 ## F19. With the wordline's poly in the full array, the pattern decks missed writes
 - Seen: run F (`bash .ci/run` on a clean clone of commit 6468b86, 2026-12-23):
@@ -295,7 +293,26 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
 - Fix: the resistance stays in the cut (tobline_cut), where half_select, read_access and
   review_cases judge the write's timing at a largest step of 0.1 ns; the full array, which
   the pattern, energy, power and leakage decks use, has each row as one node again, as in
-  run E. half_select on the cut with a 0.02 ns largest step (trial runs hsf_tt, hsf_ff_hot)
-  agrees with the 0.1 ns deck within 0.05 ns on every interval: wwl_to_drn_ns 0.307 against
-  0.314 at tt and 0.066 against 0.087 at ff_hot, write_done_ns 0.782 against 0.846 and 0.447
-  against 0.494. The thin ff_hot interval therefore reads about 0.02 ns high.
+  run E. The half-step runs of the third release (doc/run-times.md, design review R23) show
+  each deck form, half_select on the cut among them, giving the same figures at half its
+  step.
+
+## F20. From a plain operating point the self-timed write sat stuck with a wordline open
+- Seen (design review R21): a random march at the pins, started from ngspice's operating point
+  with no `.ic` on the write latches, as a chip powers up. At ss_cold W sat at 0.98 V, WWLSI and
+  WWLR near mid-rail, DRNI high and WWL0 open through both idle cycles and both first writes.
+  The benches set W and A by `.ic` (F12) and review_powerup starts from W high with a kick
+  (F17), so neither showed it.
+- Cause: the loop of F12 and F17 has a DC state with a wordline part-open; nothing in the
+  macro forces it out, and the pins' idle levels do not reach the latches.
+- Fix: a clear input CLR (tobline_colsel): CLRB cuts both pull-down paths of W's and A's
+  complements and pulls them up, so W and A are low whatever else, and a NAND2 in place of
+  CLE's inverter holds CLEI low while CLR is high, since a clear that lands between DRNI's
+  rise and WWLR's would otherwise equalize under the still-open row (design review R30). The
+  sequencer drives CLR from its reset. The bench powerup (tools/gen_powerup.py) starts the
+  whole macro from its operating point with no `.ic` on any latch or cell, with the clear high
+  for one cycle, writes and reads words in both halves, and cuts a write with a second clear
+  that the bench lands between DRNI's rise and WWLR's at each corner; project row
+  powerup_clear, 0 errors at every corner. The same deck with CLR tied low at ss_cold shows the
+  failure it guards against (doc/run-times.md, run pu_noclr).
+

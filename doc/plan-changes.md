@@ -77,12 +77,12 @@ more than 0.30 um ones, and an inverter's trip does not track a NAND's):
 
 Until now the strobes' fall at the pins (DRN and WWLS at 10 ns) ended the write: WWLSI = WWLS
 and DRNI. At ss_cold the read before write, the replica's margin and the decoder then fill the
-access half: WWL0 opens about 9.2 ns after the cycle starts (RWLS to RWL0 2.5 ns, real LD 1.3 ns
-later, LDR at 6.3 ns, DRNI 6.9 ns, DRNI to WWL0 2.3 ns), so the replica's ratio cannot exceed
-about 1.7 and mismatch still beats it (ldr_margin, wwl_before_drni open; doc/failures.md F9).
+access half: WWL0 opens late in it (the read wordline's rise, the real LD, LDR, DRNI and
+DRNI's way to WWL0 in turn), so the replica's ratio cannot exceed about 1.7 and mismatch still
+beats it (ldr_margin, wwl_before_drni open; doc/failures.md F9).
 From this change the pins start a write and the macro ends it. As built, after the review of
 this change (design review P6 to P13; the reviewed text had a delay line in DONE, removed
-after trial runs, doc/failures.md F11):
+after it pushed the write into the next cycle at ss_cold, doc/failures.md F11):
 
 - W, the write state, an SR latch in tobline_colsel: set while DRN and WWLS are high and A is
   low; reset (reset dominant) by DONE.
@@ -121,9 +121,8 @@ after trial runs, doc/failures.md F11):
   starts (the write may end up to about 17 ns into the cycle at ss_cold), and DRN and WWLS must
   come glitch-free from the sequencer's flip-flops, since W is set by their level (P7, P11).
 
-Timing, measured (trial runs on copies of the half_select deck, 2026-12-23): at tt the write
-ends (DRNI falls) about 8.7 ns after the cycle starts instead of after 10 ns; at ss_cold WWL0
-opens about 11.5 ns after the cycle starts and closes about 15 ns, and DRNI falls about 17 ns.
+Timing, measured: half_select prints write_end_ns, DRNI's fall after the cycle starts, which
+is at most 18.48 ns at ss_cold over 40 samples (run G; row write_end, at most 19 ns).
 
 Rows (R12, and the equivalent rows for the self-timed end): ldr_margin and wwl_before_drni as
 before, and, from half_select, more than 0 (or 0 extra pulses) in each of the 40 samples at

@@ -1,0 +1,165 @@
+# Tobline: 256-bit 8T SRAM line buffer, SKY130 — datasheet
+
+Third release. Every figure names the run that made it; run I is `bash .ci/run` on a clean
+clone of commit @@COMMIT@@, 2026-12-24 (the README's run-time table gives its times). "Extracted"
+means the drawn bitcell and LSBD slice simulated with their extracted capacitance, the other
+blocks as schematics with estimated wire loads (signoff's table says "met on the schematic" for
+such a bench); "transistors" means the same netlist where the specification asks for
+transistors.
+
+## 1. Description
+
+Tobline is a 16 x 16 bit (64 words of 4 bits) 8T SRAM macro for the pixel path of a CMOS image
+sensor, made for low write energy. A write does not drive every write bitline of the row full
+swing, as the usual write-back assist does: the write bitlines float, are equalized without
+precharge, and a low-swing bitline driver (LSBD) with nMOS pull-ups restores each half-selected
+column to VDD - Vtn from the row's own read, while read enable stays low during writes (after "A
+40-nm 0.5-V 12.9-pJ/Access 8T SRAM Using Low-Power Disturb Mitigation Technique", Kobe
+University). The macro orders each write itself (LD valid, LSBD drive, write wordline, end from a
+replica write row), so its pins need only the simple strobes of section 5. Blocks: bitcell array
+(two halves of 8 rows about a middle strip), NAND-inverter wordline driver, column select with
+the write's interlocks and self-timing, one LSBD slice and one local read a column, a
+skewed-inverter sense stage a group of four columns. The access sequencer `tobline_seq`
+(rtl/tobline_seq.sv, sky130_fd_sc_hd) makes the strobes from a clock and a command.
+
+The IP holds no feedback amplifier and no self-biased block (no bias generator, reference or
+regulator), so no stability, loop-gain or start-up run applies. Its only loops are digital
+latches, whose power-up state the clear defines (section 4).
+
+## 2. Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| RA0..RA3 | in | row address (word address A[5:2]) |
+| CA0, CA1 | in | column address (A[1:0]); bit i of a word sits in column 4i + CA |
+| DIN0..DIN3 | in | write data; DIN = 1 writes Q = 1 |
+| CLE | in | equalize enable: high equalizes the write bitline pairs once a write is over; low in a write's access half |
+| DRN | in | driver strobe of a write |
+| WWLS | in | write wordline strobe |
+| RWLS | in | read wordline strobe (reads, and the read before a write) |
+| RDE | in | read enable: global bitline precharge off and sense on |
+| CLR | in | clear, active high: holds the write latches low, every write wordline closed and the equalize off |
+| DOUT0..DOUT3 | out | read data (0 outside a read); drives 10 fF |
+| VDD | supply | periphery, 1.2 V |
+| VDDA | supply | bitcell array (tied to VDD on the chip) |
+| VSS | ground | |
+
+Every input loads its driver with at most 10 fF. The benches drive every pin from the kit's
+sky130_fd_sc_hd cells (two inv_1 a pin from timed sources, or the sequencer's synthesised
+netlist in the function benches).
+
+Sequencer `tobline_seq`: CLK (50 MHz, 50 % duty), RST_N (asynchronous, active low), CEN (active
+low: an access), WEN (active low: a write), A[5:0], D[3:0] and DOUT[3:0] in; RA, CA, DIN, CLE,
+DRN, RDE, WWLS, RWLS, CLR and Q[3:0] out.
+
+## 3. Operating conditions
+
+| Parameter | Min | Typ | Max |
+|---|---|---|---|
+| VDD, VDDA | 1.14 V | 1.2 V | 1.32 V |
+| Temperature | 0 C | 27 C | 70 C |
+| Clock | | 50 MHz, 50 % duty | |
+
+Corners simulated: tt (1.2 V, 27 C); ss_cold (1.14 V, 0 C, res and cap high); ff_hot (1.32 V,
+70 C, res and cap low); sf_cold (1.14 V, 0 C); fs_hot (1.32 V, 70 C). The crossings of the
+ranges (slow process at 1.32 V or 70 C, fast at 1.14 V) are in doc/crossings.md.
+
+## 4. Power-up and reset
+
+- Hold CLR high (the sequencer: RST_N low) from power-up for at least one clock cycle with the
+  supplies up. The macro's write latches then sit low and every write wordline is closed,
+  whatever state the supplies' rise left them in (design review R21; doc/failures.md, F20).
+- Release CLR at a rising clock edge. The sequencer does this itself: CLR falls at the second
+  rising edge after RST_N rises, and the cycle that begins there is idle whatever the command.
+  Commands are accepted from the next rising edge.
+- The macro is idle (equalizing, CLEI high) at most @@IDLE@@ ns after CLR falls, at the slowest
+  corner (powerup.release_idle_ns, run I), well inside that idle cycle.
+- A clear may arrive in the middle of a write (the sequencer's reset in mid-traffic): the word
+  being written is lost, no other cell is disturbed, and the equalize waits for the clear's
+  release (design review R30; bench powerup, row powerup_clear, run I).
+- Cell contents are undefined after power-up; the clear does not clear the array.
+
+## 5. Timing
+
+From the rising edge of CLK; 20 ns cycle; tS is the sequencer's decoder-settle delay (two
+sky130_fd_sc_hd__dlymetal6s6s_1, about 1.05 ns at tt, 2.9 ns at ss_cold, 0.55 ns at ff_hot on
+the kit's cell SPICE).
+
+```
+CLK      ___/~~~~~~~~~~~~~~~~~~~~~~~~\__________________________/~~~~~
+RA,CA,DIN ---X=======================================================X---   (held the whole cycle)
+                       write cycle                         read cycle
+CLE      ~~~~\________________________/~~~~~~~~~~~~~~  ~~~~~~~~~~~~~~~~~~~~   (high)
+RWLS     ________/~~~~~~~~~~~~~~~~~~~~\______________  ____/~~~~~~~~~~~~\____
+DRN,WWLS ________/~~~~~~~~~~~~~~~~~~~~\______________  ______________________ (low)
+RDE      ____________________________________________  ____/~~~~~~~~~~~~\____
+DOUT     ____________________________________________  ________/~~~~~~~~\____ (a stored 1)
+             |<-tS->|                 |10 ns                    Q latched at 10 ns
+```
+
+| Signal | Write cycle | Read cycle | Idle |
+|---|---|---|---|
+| RA, CA | from the rising edge, held through the cycle | the same | unchanged |
+| DIN | from the rising edge, held through the cycle | unchanged | unchanged |
+| CLE | falls at the rising edge, rises at the falling edge (10 ns) | high | high |
+| RWLS | tS to 10 ns | tS to 10 ns | low |
+| DRN, WWLS | tS to 10 ns, straight from flip-flops | low | low |
+| RDE | low | tS to 10 ns | low |
+| Q (sequencer) | held | DOUT latched at the falling edge | held |
+
+Rules: RA, CA and DIN are held for the whole cycle, since the self-timed write may end as late as
+@@WEND@@ ns into the cycle (half_select.write_end_ns, ss_cold, run I; row write_end at most 19
+ns). DRN and WWLS must come glitch-free straight from flip-flops: a 300 ps pulse on both in a
+read writes the word at the hot corners (design review P7; benches/review_cases.sp, run I); the
+sequencer's flow checks it (sequencer_flow.strobe_gates = @@SG@@, run I). The macro's read
+access is @@RA_SS@@ ns at ss_cold from RWLS, so with tS the data reaches the sequencer's Q flops
+before the falling edge at every corner.
+
+## 6. Results
+
+Run I unless named otherwise. "Limit" is the specification's (locked) or the project's.
+
+| Figure | Limit | Value | Corner | Netlist |
+|---|---|---|---|---|
+@@RESULTS@@
+
+Plots (made by `make plots`, doc/plots.py, from run I's spec/values.csv and run sweep_we,
+`signoff sim signoff/tobline.toml write_energy --corner tt --at vdd=1.14,1.2,1.26,1.32`):
+
+![Write energy against supply](plot_write_energy.png)
+![Read access at each corner](plot_read_access.png)
+![Write margin over the mismatch samples](plot_write_margin.png)
+![Lowest half-selected high node over the mismatch samples](plot_dip.png)
+
+## 7. Energy against the write-back and static drivers
+
+At tt, 32 writes, one macro a deck, the drawn cells extracted. The comparison sets Tobline's
+extracted LSBD slice against the write-back reference's driver as a schematic without internal
+wire (its driver is not drawn), so Tobline alone pays its drawn tracks: the figure is
+conservative and favours the reference (design review R26).
+
+@@ENERGY@@
+
+## 8. The timed model
+
+rtl/tobline_model.sv is a timed SystemVerilog model of the macro for chip simulation, with the
+macro's pins, the clear included. Its read access is the sum of its five stage delays, decoder,
+wordline, local read bitline, global bitline and sense; its energy is a write's and a read's
+energy per operation plus the array's leakage per bit. rtl/tobline_model_corners.svh (written by
+tools/gen_model_params.py from a sign-off's values) gives each corner's parameters. The model's
+read access agrees with the extracted critical path within @@MRA@@ % at every corner (row
+model_read_access, limit 15 %, run I). Energy parameters are the tt figures at every corner
+(write_energy and power are specified at tt only).
+
+## 9. Layout
+
+![The drawn core: rows 0-7, the LSBD row, rows 8-15](tobline_core.png)
+
+The bitcell (3.135 x 3.12 um) and the LSBD slice (13.56 um tall on the cell's pitch) are drawn by
+layout/tobline_core.py and pass Magic DRC and netgen LVS, alone and as the 16 x 16 core
+(signoff/tobline_bitcell.toml, tobline_lsbd.toml, tobline_core.toml; doc/layout.md). The
+wordline driver, column select, local read, replicas and sense stages are not drawn.
+
+## 10. Open items and what was not run
+
+@@OPEN@@
