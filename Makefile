@@ -5,21 +5,23 @@
 
 PDK ?= sky130A
 CONFIG := signoff/tobline.toml
-TT_BENCHES := checkerboard inverse write_energy energy_vs_writeback half_select write_margin \
-              read_access leakage power
+TT_BENCHES := checkerboard inverse write_energy energy_vs_writeback half_select write_margin powerup \
+              read_access leakage power model_read_access sequencer_tb sequencer_flow
 PYTHON ?= python3
 # the drawn core's script needs the klayout module (in $PYTHON_EXE on this machine)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 # the drawn blocks, each an analog configuration of its own (DRC, LVS, extraction, one row)
 DRAWN := signoff/tobline_bitcell.toml signoff/tobline_lsbd.toml signoff/tobline_core.toml
 # Workers for the sign-off: one a core, as many as memory holds. Every deck of the sign-off
-# holds one macro at a time (about 2.7 GB in ngspice with the kit's continuous models; the
-# bench energy_vs_writeback runs its two macros one after the other), so one worker per 2.7 GB:
-# 8 on this machine's 24 GB. The first release's two-macro decks (5.3 GB) had runs killed for
-# memory with 8 workers (doc/failures.md, F8); no deck of the sign-off holds two now.
-JOBS ?= $(shell $(PYTHON) -c "import os; m = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(m // 2.7))))")
+# holds one macro at a time (about 2.5 GiB in ngspice with the kit's continuous models; the
+# bench energy_vs_writeback runs its two macros one after the other), and the pattern decks,
+# which add the sequencer's gates, 3.0 GiB; so one worker per 3.2 GiB: 7 on this machine's
+# 23.5 GiB. The first release's two-macro decks (5.3 GB) had runs killed for memory with 8
+# workers (doc/failures.md, F8), and so did eight pattern decks with the sequencer's routed
+# gates (3.4 GiB each) beside other runs; no deck of the sign-off holds two macros now.
+JOBS ?= $(shell $(PYTHON) -c "import os; m = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(m // 3.2))))")
 
-.PHONY: all tt test kit tools gds generated check-generated check-kit signoff pending clean
+.PHONY: all tt test kit tools gds generated check-generated check-kit check-seq-spice signoff pending plots clean
 
 all: tt
 
@@ -29,7 +31,7 @@ kit:
 	@test -f "$(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice" || { echo "error: kit '$(PDK)' is not under PDK_ROOT=$(PDK_ROOT)" >&2; exit 2; }
 
 tools:
-	@for t in signoff ngspice $(PYTHON); do command -v $$t >/dev/null || { echo "error: $$t is not on PATH" >&2; exit 2; }; done
+	@for t in signoff ngspice iverilog vvp yosys openroad $(PYTHON); do command -v $$t >/dev/null || { echo "error: $$t is not on PATH" >&2; exit 2; }; done
 
 # The drawn core (bitcell, LSBD slice, 16 x 16 core) from its script, into build/gds only.
 gds:
@@ -71,10 +73,25 @@ signoff: kit tools gds
 	    echo "$$n: $$(tail -n 1 build/$$n.log)"; done; \
 	  $(MAKE) -s pending; exit $$rc
 
+# The datasheet's curves (doc/plots.py) from a sign-off's values and the write-energy sweep
+# (signoff sim signoff/tobline.toml write_energy --corner tt --at vdd=1.14,1.2,1.26,1.32
+# --out build/sweep_we). matplotlib is installed for this target alone.
+VALUES ?= build/signoff/tobline/spec/values.csv
+SWEEP ?= build/sweep_we/spec/values.csv
+plots:
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/plots.py $(VALUES) $(SWEEP)
+
 pending:
 	@echo "== signoff/pending: every figure not met and every part not built yet"; cat signoff/pending
 
-test: kit tools check-kit check-generated signoff
+# The sequencer's gate netlists (spice/top/tobline_seq_*.spice) are generated from the flow's
+# netlists, which the sign-off's bench sequencer_flow rebuilds: they must agree.
+check-seq-spice:
+	$(PYTHON) tools/gen_seq_spice.py
+	@git diff --exit-code -- spice/top/tobline_seq_gates.spice spice/top/tobline_seq_routed.spice || { echo "error: the sequencer's gate netlists differ from the flow's (see the diff above)" >&2; exit 1; }
+
+test: kit tools check-kit check-generated signoff check-seq-spice
 
 clean:
 	rm -rf build

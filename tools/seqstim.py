@@ -15,6 +15,7 @@ commands are sampled at the edges after it, one a cycle.
 
     lines, samples, t_end = seq_stimulus([("w", 5, 0xA), ("r", 5), ("idle",)])
 
+subckt names the gate netlist: tobline_seq_gates (synthesised) or tobline_seq_routed.
 `lines` are ngspice lines (sources, the supply and Xseq; the deck includes the gate netlist
 and the kit's cells). `samples` lists (time_s, address, expected bits or None, command index)
 for every read: Q is sampled 8 ns after the falling edge that loads it; the expected bits come
@@ -60,7 +61,7 @@ def _pwl(name, node, events, vdd):
     return f"V{name} {node} 0 PWL({body})"
 
 
-def seq_stimulus(commands, reset_cycles=2, vdd="vdd", contents=None):
+def seq_stimulus(commands, reset_cycles=2, vdd="vdd", contents=None, subckt="tobline_seq_gates"):
     """ngspice lines driving the sequencer through `commands`; see the module's text."""
     k0 = first_command_edge(reset_cycles)
     n = len(commands)
@@ -107,7 +108,7 @@ def seq_stimulus(commands, reset_cycles=2, vdd="vdd", contents=None):
     lines += [_pwl(f"A{b}", f"A{b}", a[b], vdd) for b in range(6)]
     lines += [_pwl(f"D{b}", f"D{b}", d[b], vdd) for b in range(4)]
     lines += ["Xseq " + " ".join(SEQ_PORTS[:16]),
-              "+ " + " ".join(SEQ_PORTS[16:]) + " vdds 0 tobline_seq_gates"]
+              "+ " + " ".join(SEQ_PORTS[16:]) + f" vdds 0 {subckt}"]
     return lines, samples, t_end
 
 

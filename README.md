@@ -9,18 +9,21 @@ driver (LSBD) with nMOS pull-ups restore the half-selected columns to VDD - Vtn;
 stays low during writes (after "A 40-nm 0.5-V 12.9-pJ/Access 8T SRAM Using Low-Power Disturb
 Mitigation Technique", Kobe University).
 
-The first release put the whole macro on transistors (hand-written SPICE). The second release
-repairs what that release's review found: the write's self-timing and read path
-were changed for energy and margin, and the write now ends when the macro has written it
-(doc/plan-changes.md, each change reviewed before it was built); every net longer than a cell
-has its wire load; the pins are driven by the kit's standard cells; the leakage bench measures
-the settled state. The core is drawn (bitcell, LSBD slice and the 16 x 16 array split about
-the row of slices; doc/layout.md), DRC and LVS clean, and every bench simulates the drawn
-bitcell and slice extracted; the other blocks are not drawn yet and stay schematics with
-estimated wire loads. The write wordline is the cells' poly (4.0 kohm across a row); the cut,
-on which the write's timing is judged, carries that resistance, and the replica write row
-follows it. The design review's cases (RWLS early, a start from W high, LD's level, the
-far-end wordline, a pin glitch, an address moving mid-write) are benches and rows.
+It is delivered as hand-written SPICE of its seven leaf blocks, the drawn core (bitcell array
+and LSBD row, klayout.db script, DRC and LVS clean), a timed SystemVerilog model for chip
+simulation (rtl/tobline_model.sv), the access sequencer that runs it (rtl/tobline_seq.sv,
+synthesised and routed to sky130_fd_sc_hd) and the datasheet, doc/datasheet.md.
+
+The first release put the whole macro on transistors; the second moved the write's end into the
+macro (a self-timed write), drew the bitcell, the LSBD slice and the 16 x 16 core, and runs every
+bench on them extracted. The third release adds a clear pin, CLR, which defines power-up (the
+second release's review found the self-timed write stuck with a wordline open when the macro
+starts from its operating point, design review R21) and stops the equalize under an open row
+when a clear lands mid-write (R30); the sequencer, which drives CLR from its reset and drives the
+pattern benches from its synthesised gates; the timed model, whose read access is checked
+against the extracted critical path at every corner; rows at 3 sigma on the write's hazards
+(R22); a half-step run of every deck form (R23); and documents that cite committed runs only
+(R24). Write energy still misses both of its rows; the fourth release takes it up (R20).
 
 ## Block diagram
 
@@ -38,13 +41,26 @@ far-end wordline, a pin glitch, an address moving mid-write) are benches and row
  +----------+  +-------------------------------------------------+
 ```
 
-Pins: `tobline_macro RA0..RA3 CA0 CA1 DIN0..DIN3 CLE DRN RDE WWLS RWLS DOUT0..DOUT3 VDD VDDA VSS`
-(VDDA feeds the bitcells alone). Inside, the write orders itself: DRN and WWLS set the write
-latch W; LD valid (replica LDR), LSBD drives, WWL opens and the read wordline closes; the
+Pins: `tobline_macro RA0..RA3 CA0 CA1 DIN0..DIN3 CLE DRN RDE WWLS RWLS CLR DOUT0..DOUT3 VDD
+VDDA VSS` (VDDA feeds the bitcells alone). Inside, the write orders itself: DRN and WWLS set the
+write latch W; LD valid (replica LDR), LSBD drives, WWL opens and the read wordline closes; the
 replica write row's far end (DONE) closes WWL and clears W; the LSBD stops (replica WWLR), then
-equalize and precharge. RA, CA and DIN are held for the whole cycle, DRN and WWLS come from
-flip-flops, and two idle cycles follow power-up (doc/plan-changes.md, C6; doc/failures.md,
-F17).
+equalize and precharge. CLR high holds W and A low, every write wordline closed and the
+equalize off. RA, CA and DIN are held for the whole cycle, DRN and WWLS come straight from
+flip-flops, and power-up is the clear held for a cycle (doc/datasheet.md, sections 4 and 5).
+
+```
+ CLK RST_N CEN WEN A[5:0] D[3:0]          Q[3:0]
+   |                                        ^
+ +-v----------------------------------------+--+
+ | tobline_seq: command and strobe flip-flops,  |
+ | decoder-settle delay, reset -> CLR, Q latch  |
+ +-+-------------------------------------------^+
+   | RA CA DIN CLE DRN RDE WWLS RWLS CLR       | DOUT
+ +-v-------------------------------------------+-+
+ | tobline_macro (above)                          |
+ +------------------------------------------------+
+```
 
 ## Results
 

@@ -1,48 +1,34 @@
 # Crossings of the specification's ranges beside the locked corners
 
 The locked corners pair a slow process with low supply and cold, a fast one with high supply and
-hot. The specification's ranges (1.14 to 1.32 V, 0 to 70 C) also allow the crossings below. Each
-block's shortest bench was run once at each, outside CI, with nominal devices, on the netlist of
-commit a00fd41 (the second release's circuits, before the pins were driven by standard cells):
-half_select (every leaf of the write: wordline driver, column select, LSBD, local read, replica,
-bitcell; on the cut), read_access (the read path to the sense stage; whole macro) and
-write_margin (the bitcell). Runs: `signoff sim build/lead/trial.toml hs ra wm --corner C --at X
---samples 0`, a trial configuration of the lead's that includes signoff/tobline.toml and names
-copies of the half_select and read_access decks of commit 635583b (not committed), 2026-12-23.
+hot. The specification's ranges (1.14 to 1.32 V, 0 to 70 C) also allow the three crossings
+below. Each block's short bench was run once at each, outside CI, with nominal devices, on the
+third release's circuits (the clear included, the drawn bitcell and slice extracted): interlock
+(the half_select deck, nominal: every leaf of the write on the cut), read_access (the read path,
+on the cut), leakage (the array and the macro idle) and powerup (the whole macro through the
+clear). Runs cross_ss_cold_vdd_1.32, cross_ff_hot_vdd_1.14 and cross_ss_cold_temp_70:
+`signoff sim signoff/tobline.toml interlock read_access leakage powerup --corner C --at X`,
+commit 63232b2, 2026-12-24.
 
 The IP uses no kit resistor or capacitor (its capacitors are ideal wire loads in the schematic,
-and the transistors are nfet_01v8 and pfet_01v8 alone), so no passive crossing (res or cap
-against process) applies beyond the res and cap settings that each named corner carries.
+the wordline's poly is a resistance of the level above, and the transistors are nfet_01v8 and
+pfet_01v8 alone), so no passive crossing (res or cap against process) applies beyond the res and
+cap settings that each named corner carries.
 
-| Crossing | Corner and setting | flips | dip % VDDA | ldr_margin ns | wwl_to_drn ns | access ns | write margin mV |
+| Crossing | Corner and setting | flips | dip % VDDA | ldr_margin ns | wwl_to_drn ns | write_done ns | write_end ns | ld_to_wwl ns | wwl_to_eq ns |
+|---|---|---|---|---|---|---|---|---|---|
+| slow process, 1.32 V, 0 C | ss_cold, --at vdd=1.32 | 0 | 94.3 | 0.89 | 0.41 | 1.03 | 9.38 | 2.50 | 2.00 |
+| fast process, 1.14 V, 70 C | ff_hot, --at vdd=1.14 | 0 | 96.9 | 0.48 | 0.15 | 0.66 | 7.42 | 1.90 | 3.51 |
+| slow process, 1.14 V, 70 C | ss_cold, --at temp=70 | 0 | 95.5 | 1.46 | 0.57 | 1.21 | 12.78 | 3.79 | 1.47 |
+
+| Crossing | access ns | leak_per_bit nA | settle_pct % | macro_idle nA | state_errors | powerup errors | release_idle ns |
 |---|---|---|---|---|---|---|---|
-| slow process, 1.32 V, 0 C | ss_cold, --at vdd=1.32 | 0 | 94.9 | 0.46 | 1.20 | 2.40 | 477 |
-| fast process, 1.14 V, 70 C | ff_hot, --at vdd=1.14 | 0 | 98.7 | 0.22 | 1.01 | 1.89 | 442 |
-| slow process, 1.14 V, 70 C | ss_cold, --at temp=70 | 0 | 98.9 | 0.73 | 1.84 | 3.45 | 384 |
-
-The leakage bench (tools/gen_leakage.py, pins through the kit's cells) at the same crossings,
-on commit a00fd41's circuits with the benches of the working tree that became commit 614b8cc
-(`signoff sim signoff/tobline.toml leakage --corner C --at X`, 2026-12-23):
-
-| Crossing | leak_per_bit nA | settle_pct % | macro_idle nA | state_errors |
-|---|---|---|---|---|
-| slow process, 1.32 V, 0 C | 1.89e-5 | 0.011 | 0.085 | 0 |
-| fast process, 1.14 V, 70 C | 8.38e-3 | 0.0012 | 774.7 | 0 |
-| slow process, 1.14 V, 70 C | 1.07e-3 | 5.1e-5 | 17.8 | 0 |
+| slow process, 1.32 V, 0 C | 2.66 | 2.21e-5 | 0.26 | 0.089 | 0 | 0 | 1.05 |
+| fast process, 1.14 V, 70 C | 2.13 | 8.35e-3 | 0.0010 | 787.7 | 0 | 0 | 0.78 |
+| slow process, 1.14 V, 70 C | 3.87 | 1.08e-3 | 0.0036 | 18.2 | 0 | 0 | 1.41 |
 
 Every figure meets its row's limit (or, for the project's own rows, is above 0) at the three
-crossings with nominal devices, so no crossing became a row of its own. Mismatch was not run at
-the crossings; the locked corners carry it.
-
-## Again on the final circuits (self-timed write, drawn bitcell and slice extracted)
-
-`signoff sim signoff/tobline.toml half_select read_access --corner C --at X --samples 0`,
-commit 365ba2a plus the redrawn slice, runs cross_x1 to cross_x3, 2026-12-23 (nominal devices):
-
-| Crossing | flips | dip % VDDA | ldr_margin ns | wwl_to_drn ns | write_done ns | write_end ns | access ns |
-|---|---|---|---|---|---|---|---|
-| slow process, 1.32 V, 0 C | 0 | 92.7 | 0.89 | 0.65 | 1.05 | 9.24 | 2.65 |
-| fast process, 1.14 V, 70 C | 0 | 96.6 | 0.48 | 0.41 | 0.66 | 7.31 | 2.12 |
-| slow process, 1.14 V, 70 C | 0 | 94.9 | 1.46 | 0.92 | 1.21 | 12.63 | 3.86 |
-
-Every figure meets its row at the three crossings; write_margin and leakage were not run again.
+crossings with nominal devices, so no crossing became a row of its own. The thinnest is
+wwl_to_drn at the fast process and 1.14 V (0.15 ns), as thin as at fs_hot, where the locked
+corners judge it over 40 samples. Mismatch was not run at the crossings, nor write_margin (the
+specification sets it at 1.14 V, 0 C, every process), nor the pattern and energy benches.

@@ -316,3 +316,35 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
   powerup_clear, 0 errors at every corner. The same deck with CLR tied low at ss_cold shows the
   failure it guards against (doc/run-times.md, run pu_noclr).
 
+
+## F21. Driven by the sequencer's gates, the pattern bench lost two writes at tt
+- Seen: checkerboard at tt with the pins driven by the sequencer's routed netlist
+  (spice/top/tobline_seq_gates.spice) in place of the timed sources, the deck otherwise as
+  before (reltol 3e-3, largest step 1 ns): 28 bits wrong, seven whole words (run cbseq_tt,
+  commit 63232b2). The waveforms of a shorter deck of the first writes (not committed) showed
+  the first write after reset with no strobe at all, and a write at a row change setting A in
+  place of W; at the default reltol (1e-3) that deck wrote every word.
+- Cause: the numerics, not the circuit. The sequencer's strobe flip-flops take their D from
+  command flip-flops of the same edge less than a nanosecond before their delayed clock; at
+  reltol 3e-3 and a 1 ns largest step ngspice integrated through that window loosely enough to
+  miss it.
+- Fix: the pattern decks run at the default reltol (tools/gen_benches.py). Their half-step form
+  (benches/step/checkerboard_half.sp) was run at tt and ss_cold against them (doc/run-times.md,
+  run stepseq).
+
+## F22. As routed, the sequencer read too late at ss_cold
+- Seen: checkerboard at ss_cold (1.14 V, 0 C) driven by the sequencer's routed netlist: 132 of
+  264 bits wrong, 128 of them 1s read as 0 (run cbseq5, commit 63232b2; the same deck at half
+  its step gave the same count, run stepseq). At tt the routed block's strobes rise about 3.1 ns
+  after the clock edge, at ss_cold about 8.4 ns (the sequencer alone on the kit's cell SPICE).
+- Cause: the stock flow's clock trees. Two buffer stages stand before the decoder-settle chain,
+  three after it, and another tree on the strobes' clear pulse, each about 1 ns at 1.14 V, 0 C;
+  the strobes then rise so late that the macro's 5.2 ns read ends after the falling edge at
+  which Q is loaded. The flow times the block only at its Liberty corners, the slowest of which
+  is 1.28 V at -40 C, and takes the read data's arrival as a constraint, so it cannot see this.
+- Fix (partial): the pattern benches run the synthesised netlist, as the specification's review
+  names (design review R3): ideal clock nets, the strobes at the chain's delay after the edge.
+  The routed netlist keeps a bench of its own, checkerboard_routed (no row reads it), and the
+  failure stays on signoff/pending (sequencer_routed). Not fixed: a clock distribution for a
+  block this small built by hand, or strobe flip-flops clocked by CLK itself with the macro's
+  own decoder-settle margin, either to be shown on checkerboard_routed at every corner.
