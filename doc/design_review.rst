@@ -319,9 +319,10 @@ cut).
        delayed copy of the strobes would cost energy and time on every write.
      - benches/review_cases.sp runs the glitch, 300 ps on DRN and WWLS at 5 ns in a read
        (review_cases.p7_write, shown, not judged): the word is written at tt, ff_hot and fs_hot,
-       not at the cold corners (run G), as the review found. Open until the sequencer exists
-       (third release): its flow is to check that DRN and WWLS are flip-flop outputs
-       (signoff/pending, p7_glitch).
+       not at the cold corners (run G), as the review found. Third release: the sequencer
+       drives DRN, WWLS, RWLS, RDE and CLE each straight from a flip-flop's Q, and its flow
+       counts the strobe pins that are not (sequencer_flow.strobe_gates, 0 in run I); the
+       planted logic fault (WWLS raised in reads) is caught by the sequencer's bench.
    * - P8
      - W and A have no defined state at power-up; from W high the macro runs one write of the
        addressed row with LD from discharged LRBLs. A retention mode (VDDA held while VDD
@@ -359,8 +360,9 @@ cut).
      - The address and the data must be held until DRNI falls (about 17 ns into the cycle at
        ss_cold), which the pin table's "valid from 0" does not say.
      - minor
-     - The pins are held for the whole cycle (doc/plan-changes.md, C6); the benches already
-       hold them; the sequencer and the timed model (third release) are to state it.
+     - The pins are held for the whole cycle (doc/plan-changes.md, C6); the benches hold them;
+       the sequencer holds RA, CA and DIN from its flip-flops through the cycle, and the timed
+       model marks a word X if they move during its write (third release).
      - Benches hold RA, CA and DIN to the next cycle. benches/review_cases.sp moves RA0, CA and
        DIN at 10 ns into a write (review_cases.p11_flips, shown, not judged): no cell of row 0,
        nor the moved-to address's cell in column 15, was wrong at any corner (run G); the pin
@@ -478,3 +480,87 @@ cut).
        WWLR's at each corner (it prints DRNI and WWLR at that instant), and errors counts any
        moment of CLEI above half VDD while row 2's WWL is above 0.1 VDD; row powerup_clear
        (run I: @@R30@@).
+   * - Q1
+     - Review of plan change C7, the clear (a fresh review given the specification and the
+       changed plan only, after the clear was built; worked by hand, nothing simulated).
+       Releasing CLR while DRN and WWLS are high sets W at once, since the clear holds A low;
+       released late in a cycle at ss_cold, the self-timed write runs into the next cycle's
+       address.
+     - moderate
+     - The specification's review asks that the clear hold W and A low, so the macro keeps that;
+       the pin rule carries it: CLR falls only at a rising edge with DRN, WWLS and RWLS low, and
+       the cycle it falls in is idle. The sequencer does exactly this (its reset release), and
+       the datasheet states the rule (section 4).
+     - The sequencer's bench checks CLR's release and the idle cycle after it (sequencer_tb,
+       run I); the macro's release with strobes high is not run.
+   * - Q2
+     - A CLR pulse shorter than the row's closing time (1 to 2 ns) drops W and DRNI and then
+       lets CLEI rise while the row may still be open (R30 again).
+     - moderate
+     - Pin rule: CLR comes glitch-free from a flip-flop and is held at least one cycle (the
+       sequencer's CLR is a flip-flop's output, its reset synchronised); datasheet section 4.
+     - Not run: no bench pulses CLR for less than a cycle.
+   * - Q3
+     - A clear between DRNI's and WWLR's rise with RWLS already low turns the LRBL precharge on,
+       so LD falls; if WWLR still rises, DRNI rises again and the LSBD could drive a
+       half-selected pair from the wrong LD.
+     - moderate
+     - None built: the powerup bench's second clear lands in that window at every corner with
+       RWLS dropped with it (as the sequencer's reset drops it), and the half-selected word it
+       reads back held at every corner (run I). A sweep of landings was not run.
+     - Bench powerup, row powerup_clear (run I: @@PU@@); the sweep is not done.
+   * - Q4
+     - The power-up bench's operating point was solved with CLR already high, so it never
+       entered R21's stuck state and never showed the clear leaving it.
+     - moderate
+     - The bench now starts from the operating point with CLR low (R21's state: W high at
+       ss_cold) and raises CLR 1 ns in; it prints W at the operating point (w_start_v).
+     - Bench powerup at every corner (run pu_final: @@PUF@@).
+   * - Q5
+     - The mid-write clear lands at one point a corner and is judged only by the reads that
+       follow.
+     - moderate
+     - Kept as one landing, found by the bench at each corner between DRNI's and WWLR's rise (the
+       window R30 names); errors also counts any instant of CLEI above half VDD while row 2's WWL
+       is above 0.1 VDD. Other landings (before DRNI, while WWL is open, after DONE, in a read)
+       are not run.
+     - Bench powerup; the other landings are not done.
+   * - Q6
+     - In a clear before WWLR rises, the LSBD stops before the row has closed.
+     - minor
+     - None needed: CLEI stays low, the LSBD's nMOS pull-up cannot pull a high side down, and the
+       low side holds its charge for the few hundred picoseconds the row takes to close.
+     - Bench powerup (half-selected word read back).
+   * - Q7
+     - CLR does not hold the read wordlines or the replica read row; the netlist's comment said
+       "the replica rows".
+     - minor
+     - The comment now says the replica write row; the read wordlines follow RWLS, which the
+       sequencer holds low in reset (datasheet section 4).
+     - Bench powerup checks every RWL low at the end of each clear.
+   * - Q8
+     - What a clear leaves undefined (the array, an aborted word, the floating pairs) and the
+       sequencer's side of the rule were not written down.
+     - minor
+     - Datasheet section 4 states them.
+     - Document.
+   * - Q9
+     - Two comments were wrong: W's set slows by 15 to 20 %, not a few percent, and CLRB drives
+       six gate terminals, not four. No edge that the clear slows is critical.
+     - minor
+     - Comments corrected (tobline_colsel).
+     - Rows ldr_margin, write_done_margin, write_end and wordline_pulses at every corner over 40
+       samples (run I).
+   * - F21
+     - Driven by the sequencer's gates, the checkerboard bench lost seven words at tt at reltol
+       3e-3 (doc/failures.md, F21).
+     - serious (a bench that can fail a good circuit)
+     - The pattern decks run at the default reltol.
+     - Run I: function rows at every corner; run stepseq: the pattern deck at half its step.
+   * - F22
+     - The sequencer as routed (its clock trees) reads too late at ss_cold: 132 of 264 bits
+       wrong (doc/failures.md, F22).
+     - serious
+     - Not fixed: the pattern benches run the synthesised netlist (R3); the routed netlist keeps
+       the bench checkerboard_routed.
+     - signoff/pending, sequencer_routed.

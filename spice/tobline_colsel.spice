@@ -15,9 +15,9 @@
 *   CLEI  = CLE and not DRNI and not W              equalize only with driver off, write over
 *   POFF  = RWLS or RWLR or WWLR or DRNI            precharge held off while any is high
 *   CLR   = the clear (high): holds W and A low, and so WWLSI, every write wordline, DRNI and
-*           the replica rows low, and holds CLEI low until it is released (design review R21,
-*           R30). The read wordlines then follow RWLS alone, which the sequencer holds low in
-*           its reset
+*           the replica write row low, and holds CLEI low until it is released (design review
+*           R21, R30). The read wordlines and the replica read row then follow RWLS, which the
+*           sequencer holds low in its reset
 *   PCHBT = POFF and not RA3, PCHBB = POFF and RA3  (high = precharge of that half off)
 *   PCHBR = POFF                                    replica LRBL's precharge
 * Order in a write: LD valid (LDR), LSBD drives, WWL opens; WWL closes (WWLR), LSBD stops,
@@ -127,7 +127,7 @@ XCLD CLEI CQB VDD VSS tobline_colsel_drv
 * F11)
 XDNN DONEB WWLR VDD VSS tobline_colsel_inv
 XDNI DONE DONEB VDD VSS tobline_colsel_inv
-* The clear's complement: a minimum inverter for four gates (CLR is a pin: under 10 fF)
+* The clear's complement: a minimum inverter for six gate terminals (CLR is a pin: under 10 fF)
 XCRB CLRB CLR VDD VSS tobline_colsel_inv
 * W: WQB = not((DRN and WWLS and AN) or W) and DONEB), W = not WQB; reset dominant (DONE opens
 * the pull-up and cuts the pull-down whatever the set inputs are). Minimum devices and a
@@ -146,8 +146,8 @@ XWN4 WS1 WWLS  WS2 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856
 XWN5 WS2 AN    WNC VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 * the clear (R21): CLRB cuts both pull-down paths of WQB and pulls WQB up, so W is low
 * whatever the other inputs, and the loop has one state. The series nMOS is 1.00 um, wider
-* than the stack above it, so W's set (on no critical path: DRNI waits for LDR) slows by
-* a few percent; the pull-up is minimum, since WQB is only held, never raced, while CLR is high
+* than the stack above it; W's set still slows by some 15 to 20 % (on no critical path: DRNI
+* waits for LDR); the pull-up is minimum: it wins once CLRB is low, whatever W held
 XWN6 WNC CLRB  VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 XWP6 WQB CLRB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWI  W   WQB    VDD VSS tobline_colsel_inv

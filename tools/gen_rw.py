@@ -219,15 +219,26 @@ def half_select():
         ts, te = t0 + T_STROBE - 0.1, t0 + PERIOD - 1.0    # from the strobes to the cycle's end
         L.append(f"let ldmax{k} = 0")
         L.append(f"let ldhs{k} = 0")
+
+        def start_after_fall(name, vec):
+            """The window of a rise in write k opens at ts, or, where the node is still high
+            from the write before (its precharge late in a slow sample), at its fall: a level
+            still high at ts is not this write's rise."""
+            if k == 1:
+                return ts
+            L.extend(crossing(f"{name}f", vec, t0 - 1.0, te, "fall"))
+            L.append(f"let {name}s = ({name}f gt {ns(ts)})*{name}f + ({name}f le {ns(ts)})*{ns(ts)}")
+            return f"{name}s"
         for c in range(16):
             if qa[c]:
-                L += crossing(f"ld{k}_{c}", f"v(xm.ld{c})", ts, te)
+                L += crossing(f"ld{k}_{c}", f"v(xm.ld{c})",
+                              start_after_fall(f"ld{k}_{c}", f"v(xm.ld{c})"), te)
                 L.append(f"let ldmax{k} = (ld{k}_{c} gt ldmax{k})*ld{k}_{c}"
                          f" + (ld{k}_{c} le ldmax{k})*ldmax{k}")
                 if c % 4 != (CA1, CA2)[k - 1]:      # half-selected: its LD sets its drive
                     L.append(f"let ldhs{k} = (ld{k}_{c} gt ldhs{k})*ld{k}_{c}"
                              f" + (ld{k}_{c} le ldhs{k})*ldhs{k}")
-        L += crossing(f"ldr{k}", "v(xm.ldr)", ts, te)
+        L += crossing(f"ldr{k}", "v(xm.ldr)", start_after_fall(f"ldr{k}", "v(xm.ldr)"), te)
         L += crossing(f"dr{k}", "v(xm.drni)", ts, te)             # DRNI rises
         L += crossing(f"wo{k}", "v(xm.wwl0)", ts, te)             # WWL0 opens
         L += crossing(f"wc{k}", "v(xm.wwl0)", f"wo{k}", te, "fall")   # and closes

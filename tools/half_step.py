@@ -6,7 +6,8 @@ answer. The sign-off runs none of them (no row reads their benches); doc/run-tim
 runs, at tt and at the corner nearest each form's limit, and the tolerance each must meet.
 
   deck form      bench          step         half
-  pattern        checkerboard   1 ns         0.5 ns
+  pattern        checkerboard   0.5 ns       0.25 ns (the sequencer-driven form; the timed-source
+                                             form of the second release ran at 1 ns)
   energy         write_energy   1 ns         0.5 ns
   power          power          1 ns         0.5 ns
   leakage        leakage        10 ms        5 ms (both settling transients)

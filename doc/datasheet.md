@@ -68,7 +68,9 @@ ranges (slow process at 1.32 V or 70 C, fast at 1.14 V) are in doc/crossings.md.
 
 - Hold CLR high (the sequencer: RST_N low) from power-up for at least one clock cycle with the
   supplies up. The macro's write latches then sit low and every write wordline is closed,
-  whatever state the supplies' rise left them in (design review R21; doc/failures.md, F20).
+  whatever state the supplies' rise left them in (design review R21; doc/failures.md, F20): the
+  bench powerup starts from the state the operating point gives with CLR low (W at @@WSTART@@ V
+  at ss_cold, run pu_final) and raises CLR 1 ns in.
 - Release CLR at a rising clock edge. The sequencer does this itself: CLR falls at the second
   rising edge after RST_N rises, and the cycle that begins there is idle whatever the command.
   Commands are accepted from the next rising edge.
@@ -77,7 +79,17 @@ ranges (slow process at 1.32 V or 70 C, fast at 1.14 V) are in doc/crossings.md.
 - A clear may arrive in the middle of a write (the sequencer's reset in mid-traffic): the word
   being written is lost, no other cell is disturbed, and the equalize waits for the clear's
   release (design review R30; bench powerup, row powerup_clear, run I).
-- Cell contents are undefined after power-up; the clear does not clear the array.
+- Rules for CLR (design review Q1, Q2): it comes glitch-free from a flip-flop, is held high at
+  least one clock cycle, and falls only at a rising edge with DRN, WWLS and RWLS low; the cycle
+  in which it falls is idle. Released with DRN and WWLS high, the macro would start a write at
+  once, which late in a cycle runs into the next one; a pulse shorter than the row's closing
+  time could equalize under a row that is still open. The sequencer keeps all three rules: CLR
+  is a flip-flop's output, set asynchronously by RST_N so that power-up is covered before the
+  first clock, and released by the synchronised reset at a rising edge, in an idle cycle.
+- What a clear leaves undefined: the array's contents (not erased; undefined after power-up),
+  the word of a write that the clear cut short, and the write bitline pairs, which float
+  without equalize while CLR is high. DOUT follows RDE: low while RDE is low. The read
+  wordlines follow RWLS, which the sequencer holds low in reset.
 
 ## 5. Timing
 
@@ -138,7 +150,23 @@ extracted LSBD slice against the write-back reference's driver as a schematic wi
 wire (its driver is not drawn), so Tobline alone pays its drawn tracks: the figure is
 conservative and favours the reference (design review R26).
 
-@@ENERGY@@
+Energy per write cycle (access and restore half), fJ, 0 errors in every run; "saving" is
+100 x (1 - E_Tobline / E_reference):
+
+| Order | Tobline | Write-back reference | Static full-swing driver (RDE low, no precharge) | Saving against write-back | Against the static driver |
+|---|---|---|---|---|---|
+| address order: checkerboard to 16 words, then the inverse (the rows' sequence) | 1,370.0 | 1,769.5 | 1,227.8 | 22.6 % | -11.6 % (Tobline spends more) |
+| fixed-seed random addresses and data (seed 20261223) | 1,342.8 | 1,764.2 | 1,355.0 | 23.9 % | 0.9 % |
+
+Runs: Tobline in address order is run I's write_energy (@@WE_FJ@@ fJ); the others are run
+ds_energy, `signoff sim signoff/tobline.toml write_energy_random writeback_reference_random
+static_reference_random static_reference_alone writeback_reference --corner tt`, commit 63232b2
+(the circuits of run I). The specification's row energy_vs_writeback (at least 35 %) is not met
+(signoff/pending). The static driver leaves each half-selected column where the last write drove
+it: in address order, four writes to one row with the same half-selected data, its lines hardly
+move, while Tobline equalizes and re-drives every pair each write; in random order its lines
+swing full and Tobline is level with it. The fourth release's same-row burst is aimed at the
+address order (design review R20).
 
 ## 8. The timed model
 

@@ -146,3 +146,12 @@ drove it, so in address order (four writes to one row, the same half-selected da
 hardly move while Tobline equalizes and re-drives every pair each write; over random addresses
 and data the static driver's lines move full-swing. The committed comparison with the static
 driver is `signoff sim signoff/tobline.toml static_reference --corner tt` (address order).
+
+## Third release: the clear and the energy figures
+
+The third release left the energy circuits as they were (the fourth release takes up the
+energy, design review R20). The clear adds static gates on CLR's side, one series device in the
+W and A latches' pull-down stacks and a NAND2 in place of CLE's inverter: write_energy at tt is
+@@WE_FJ@@ fJ in run I against 1,368.1 fJ in run G, and the saving against the write-back
+reference @@EVW@@ % against 22.35 %. The same write sequence in a fixed-seed random order, and
+the static full-swing driver in both orders, are in the datasheet (section 7; run ds_energy).

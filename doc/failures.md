@@ -348,3 +348,28 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
   failure stays on signoff/pending (sequencer_routed). Not fixed: a clock distribution for a
   block this small built by hand, or strobe flip-flops clocked by CLK itself with the macro's
   own decoder-settle margin, either to be shown on checkerboard_routed at every corner.
+
+## F23. Driven by the synthesised sequencer, the pattern benches fail at the slow corners
+- Seen (run I): checkerboard and inverse driven by the sequencer's synthesised netlist from its
+  reset, at the default reltol: checkerboard 86 bits wrong at ss_cold, 8 at sf_cold, 4 at
+  ff_hot, 0 at tt and fs_hot; inverse 76, 10, 4, 0 and 0.
+- Cause, as far as the runs show (only Q was saved): at ss_cold the wrong words are whole words
+  of 1s read as 0, about two in three of the 1-words, so the read data reaches the sequencer's Q
+  flip-flops about when they load it at the falling edge. The budget of the plan (architecture,
+  Budgets) has the read fit the access half less the strobe delay and Q's setup: at ss_cold the
+  macro's read access from RWLS is 5.2 ns, and the decoder-settle chain of two
+  sky130_fd_sc_hd__dlymetal6s6s_1 cells gives 2.9 ns there (1.05 ns at tt) before the strobe
+  flip-flops' clock-to-Q, which leaves about a nanosecond less than the read needs. The one to
+  three words wrong at sf_cold and ff_hot (words 0, 1, 5 and 21: 1s read as 0, and once a word
+  of 0s read as 1s) are not explained by these runs.
+- Attempts: the routed netlist (F22, 132 bits at ss_cold); the synthesised netlist at reltol
+  3e-3 (F21, numerics); the synthesised netlist at the default reltol (this note).
+- Not fixed: the sequencer's strobe timing at 1.14 V. The chain cannot simply be shortened: its
+  command flip-flops hand the strobe flip-flops their data within the chain's delay, which at
+  ff_hot is already thin (0.55 ns). A fix would load the strobe flip-flops from the pins'
+  command itself, or time the chain against the kit's cells at 1.14 V, and be shown on the
+  pattern benches at every corner. The locked rows function_checkerboard and function_inverse
+  are judged on these benches, as the specification's review asks (R3), and stand on
+  signoff/pending; the same patterns with the timed pin sources of tools/stim.py (benches
+  checkerboard_timed and inverse_timed, no row) show the macro itself writing and reading every
+  bit at tt and ss_cold (doc/run-times.md, runs step_tt and step_ss).

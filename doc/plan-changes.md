@@ -140,3 +140,32 @@ C2 and C3 save about 100 fJ; C5 is about even. About 1,100 fJ: the LSBD's data s
 enables, the cell's width (row wire, once the cell is drawn), the address mapping (C4) and the
 column select's drivers are the next items (architecture, Budgets). The measured figures are in
 doc/energy.md, attempts table.
+
+## C7. The clear (third release; design review R21, R30)
+
+The plan after the second release's review (architecture, After the second release's review)
+adds a clear; this is its design as built.
+
+- Pin: CLR, input, active high, after RWLS in the macro's port list; a minimum inverter in
+  tobline_colsel gives CLRB. Pin load under 10 fF (one minimum inverter).
+- W: CLRB cuts both pull-down paths of W's complement WQB (a 1.00 um nMOS in series at the foot
+  of the set stack and of the hold path) and a minimum pMOS pulls WQB up: W is low while CLR is
+  high, whatever DRN, WWLS, A, DONE and W's own loop do. W low closes WWLSI (its NAND3), so every
+  write wordline and the replica write row close, WWLR and DONE fall, and DRNI = (W and LDR) or
+  WWLR falls.
+- A: the same on its complement AN (0.84 um in series, a minimum pMOS pull-up): A is low.
+- CLEI: CLE's inverter becomes a NAND2 of CLE and CLRB, so CLEI = CLE and not CLR and not DRNI
+  and not W: the equalizers stay off while CLR is high, even with CLE high as the sequencer holds
+  it in reset. A clear that lands between DRNI's rise and WWLR's drops W, then DRNI, while the
+  row is still closing; without this gate CLEI would rise under the open row (R30).
+- Read wordlines: not forced. RWLSI follows RWLS (and W, now low); the sequencer holds RWLS low
+  in reset, so every wordline is closed.
+- Order at release: CLR falls at a rising edge (the sequencer's synchronised reset release);
+  that cycle is idle; CLEI rises (the equalize, the idle state) within about 2 ns at ss_cold.
+- Cost: static gates on CLR's side only; W's set gains one wide series device (W's set is on no
+  critical path: DRNI waits for LDR); CLE's path gains a NAND2's series nMOS (CLEI waits for
+  DRNI).
+- Test: the bench powerup (tools/gen_powerup.py), the whole macro from its operating point with
+  no .ic on any latch or cell, clear for one cycle, writes and reads in both halves, a second
+  clear landed by the bench between DRNI's rise and WWLR's; project row powerup_clear; and
+  powerup_noclr, the same deck with CLR low, which shows R21's stuck state at ss_cold.
