@@ -14,10 +14,11 @@ create_clock -name clk -period $period [get_ports CLK]
 set_clock_uncertainty 0.1 [get_clocks clk]
 set_clock_transition 0.2 [get_clocks clk]
 
-# CLKD, the strobe flops' clock: CLK through the decoder-settle chain (u_dly0, u_dly1). A
-# clock of its own, so that the clock tree builder does not balance the chain away (it pads
-# CLK's other sinks with delay buffers to match otherwise); its latency from CLK is the
-# chain's, propagated.
+# CLKS, the strobe flops' clock: CLK through the first delay cell (u_dly0); CLKD, which ends
+# the clear pulse: CLK through both (u_dly0, u_dly1). Clocks of their own, so that the clock
+# tree builder does not balance the chain away (it pads CLK's other sinks with delay buffers
+# to match otherwise); their latency from CLK is the chain's, propagated.
+create_generated_clock -name clks -source [get_ports CLK] -divide_by 1 [get_pins u_dly0/X]
 create_generated_clock -name clkd -source [get_ports CLK] -divide_by 1 [get_pins u_dly1/X]
 
 # 5 % on every delay, late paths slower and early ones faster, at both corners.
@@ -32,8 +33,9 @@ set_input_delay -clock clk -min 0.5 $cmd_in
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $cmd_in
 
 # DOUT from the macro, captured into Q at the falling edge of a read: valid 8 ns after the
-# rising edge (strobes at 3.8 ns and the 5.2 ns read access of run G at ss_cold put it at
-# 9.0 ns there; the flow's corners leave the macro out). After the falling edge DOUT changes
+# rising edge (at ss_cold the strobes rise 3.5 ns after the edge, plan change C8, and the read
+# takes about 5.4 ns more in the pattern benches, so 8.9 ns there; the flow's corners leave the
+# macro out). After the falling edge DOUT changes
 # only once RDE has fallen (the sense precharges then), and RDE comes from this block's own
 # clock tree, which an input delay cannot follow: the hold of DOUT is therefore taken off
 # here, so that the flow pads nothing on the read path, and tools/seq_flow.py judges it
@@ -70,13 +72,12 @@ set_load 0.010 [get_ports {Q[*]}]
 set_output_delay -clock clk -max 2.0 [get_ports {Q[*]}]
 set_output_delay -clock clk -min 0.0 [get_ports {Q[*]}]
 
-# The strobe flops are clocked by CLKD, CLK delayed by the decoder-settle chain, and load the
-# command flops' outputs (wr_q, rd_q, acc_q, loaded at the same rising edge of CLK) tS later in
-# the same cycle: setup is checked at that CLKD edge (multicycle 0), and hold then against the
-# CLKD edge a cycle before. A late command here would let a strobe flop load the cycle
-# before's command (a DRN pulse in a read, design review P7), so this check is kept at both
-# corners.
-set_multicycle_path -setup 0 -to [get_pins {u_drn/D u_wwls/D u_rwls/D u_rde/D}]
+# The strobe flops are clocked by CLKS, CLK delayed by one cell, and load the command latches
+# (wr_l, rd_l, acc_l: transparent while CLK is low, closed at its rising edge). The latches'
+# paths are ordinary checks: setup from their opening at CLK's fall (or their D's arrival
+# through them) to the next CLKS edge, hold against the CLKS edge of the cycle before; and
+# the latches' own hold at CLK's rise, against the clear flop's change at that edge
+# (doc/plan-changes.md, C8).
 
 # The clear pulse (fall_n) is released only by CLKD's fall with CLK low; CLK's rise cannot
 # release it, since CLKD has been low for a quarter cycle then (that is the recovery check of

@@ -19,14 +19,23 @@ proc is_dout { pe } {
   return [string match "DOUT*" [get_full_name [get_property $pe startpoint]]]
 }
 
+# A setup path end at a command latch's D (u_lat_*): the command passes the open latch, so
+# STA borrows time there and reports a slack of 0 while the borrow is within the latch's
+# open half (a negative slack past it); the time borrowed is charged to the paths from the
+# latch to the strobe flops, which are judged as usual.
+proc is_latch_d { pe } {
+  return [string match "u_lat_*/D" [get_full_name [get_property $pe endpoint]]]
+}
+
 # Worst slack over every constrained path end; DOUT's hold paths apart (dout = 1 keeps only
-# them, 0 leaves them out).
+# them, 0 leaves them out); a latch's D on setup only when it fails (is_latch_d).
 proc worst_slack { delay dout } {
   set worst ""
   foreach pe [find_timing_paths -path_delay $delay -group_path_count 1000 \
                 -endpoint_path_count 4 -sort_by_slack] {
     if { $delay == "min" && [is_dout $pe] != $dout } { continue }
     set s [get_property $pe slack]
+    if { $delay == "max" && [is_latch_d $pe] && $s >= 0 } { continue }
     if { $worst == "" || $s < $worst } { set worst $s }
   }
   if { $worst == "" } {

@@ -10,6 +10,7 @@
 *   DRNI  = (W and LDR) or WWLR                     write enable, needs valid LD (replica)
 *   DRNB  = not DRNI, driven across the strip       the LSBD slices' enable (active low)
 *   WWLSI = W and DRNI and not DONE, a few gates later: the LSBD drives before WWL opens
+*           (DRNI through two inverters: the row opens later, not closes later)
 *   RWLSI = (RWLS or W) and not A and not DONE and not WWLSI, a few gates later: the row address settles first,
 *           and the read ends as the write wordline opens
 *   CLEI  = CLE and not DRNI and not W              equalize only with driver off, write over
@@ -70,13 +71,23 @@ XDRV DRNB DRNI VDD VSS tobline_colsel_drv
 
 * --- WWLSI = W and DRNI and not DONE: NAND3 and one buffer inverter (WWLSI also closes the
 *     read wordline, C2, and carries 25 um of wire). With the decoder behind it (AND3, row
-*     NAND2 + driver), WWL opens about five gate delays after DRNI, while the LSBD drives after
-*     two: a few hundred ps of drive, where 0.25 ns already holds a half-selected high node
-*     above 94 % VDD. No slow stages: at ss_cold the write's wordline pulse is the decoder's
-*     delay there and back, and the restore half must follow it (doc/failures.md, F6, F9) ---
+*     NAND2 + driver), WWL opens about seven gate delays after DRNI, while the LSBD drives
+*     after two: at tt a few hundred ps of drive, where 0.25 ns already holds a half-selected
+*     high node above 94 % VDD. No slow stages: at ss_cold the write's wordline pulse is the
+*     decoder's delay there and back, and the restore half must follow it (doc/failures.md,
+*     F6, F9) ---
 * DONEB also closes WWLSI directly, one latch delay ahead of W's reset: at ss_cold every
-* 0.1 ns of wordline pulse beyond the cells' flip deepens the half-selected cells' dip
-XWN  WN W DRNI DONEB VDD VSS tobline_colsel_nand3
+* 0.1 ns of wordline pulse beyond the cells' flip deepens the half-selected cells' dip.
+* DRNI reaches the NAND3 through two minimum inverters, which delay the row's opening (not
+* its close) by about 0.3 ns at ss_cold: there DRNB's fall and the slices' G nodes take some
+* 2 ns, the nMOS pull-ups lift a half-selected line from an equalized level near 0.1 V
+* (after an idle stretch) at about 0.1 V/ns, and a half-selected high node dips into a line
+* that is still low (design review R22: dip_3sigma). The same 40 samples at ss_cold with and
+* without the delay (the same devices, so the same draw): dip_3sigma 72.8 against 69.1 %,
+* write_end 18.92 against 18.65 ns (doc/failures.md, F25)
+XWD0 WD0 DRNI VDD VSS tobline_colsel_inv
+XWD1 WD1 WD0  VDD VSS tobline_colsel_inv
+XWN  WN W WD1 DONEB VDD VSS tobline_colsel_nand3
 XWDO WWLSI WN VDD VSS tobline_colsel_buf
 
 * --- RWLSI = RWLS and not WWLSI: RWLS after three minimum inverters and a NOR2, three gate

@@ -26,7 +26,10 @@ otherwise, or None. `t_end` is the end of the last command's cycle.
 PERIOD = 20e-9       # 50 MHz
 EDGE = 0.1e-9        # clock and input edges
 T_FIRST = 10e-9      # first rising edge of CLK
-T_SETUP = 5e-9       # inputs change this long before the rising edge that samples them
+T_SETUP = 10e-9      # inputs change this long before the rising edge that samples them: at the
+                     # falling edge, as the sequencer's constraint has them (flow/constraint.sdc:
+                     # valid at most half a cycle after the edge before), since its command
+                     # latches need the low half at ss_cold (doc/plan-changes.md, C8)
 T_QSAMPLE = 8e-9     # Q sampled this long after the falling edge that loads it
 
 SEQ_PORTS = (["CLK", "RST_N", "CEN", "WEN"] + [f"A{i}" for i in range(6)]

@@ -50,8 +50,8 @@ module tb_tobline_seq;
   localparam real PERIOD   = 20.0;
   localparam real T_FIRST  = 10.0;  // first rising edge of CLK
   localparam real T_INPUT  = 8.0;   // inputs change this long before the rising edge
-  localparam real TS_MIN   = 1.0;   // strobes rise TS_MIN..TS_MAX after the rising edge
-  localparam real TS_MAX   = 2.5;   //   (decoder settle, about 1.5 ns)
+  localparam real TS_MIN   = 0.3;   // strobes rise TS_MIN..TS_MAX after the rising edge
+  localparam real TS_MAX   = 2.5;   //   (decoder settle: one delay cell, 0.5 ns in the RTL)
   localparam real T_TOL    = 0.2;   // an edge "at" a clock edge or at RST_N's fall
   localparam int  CLR_EDGES_MAX = 2;  // CLR falls at the 1st or 2nd rising edge after RST_N rises
   localparam int  MAX_PRINT = 30;
@@ -343,10 +343,10 @@ module tb_tobline_seq;
       return;
     end
     // just after the rising edge: CLE, strobes still low, address and data
-    #(1.0);
-    if (cut > 0.5) begin
+    #(0.75);
+    if (cut > 0.25) begin
       check(CLE === (c == C_WRITE ? 1'b0 : 1'b1) && {RDE, RWLS, WWLS, DRN} === 4'b0000,
-            $sformatf("cycle %0d (%s) +0.5 ns: CLE %b, strobes %b (want 0000)", k,
+            $sformatf("cycle %0d (%s) +0.25 ns: CLE %b, strobes %b (want 0000)", k,
                       cmd_name(c), CLE, {RDE, RWLS, WWLS, DRN}));
       if (c == C_READ || c == C_WRITE)
         check({RA, CA} === a, $sformatf("cycle %0d (%s): RA/CA %h, want %h", k, cmd_name(c),
@@ -371,7 +371,7 @@ module tb_tobline_seq;
       end
     end
     // access half: strobes up
-    #(TS_MAX - 0.5);
+    #(TS_MAX - 0.25);
     if (cut > TS_MAX)
       check({RDE, RWLS, WWLS, DRN} === strobes_of(c) && CLE === (c == C_WRITE ? 1'b0 : 1'b1),
             $sformatf("cycle %0d (%s) +%.1f ns: strobes %b (want %b), CLE %b", k, cmd_name(c),

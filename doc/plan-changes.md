@@ -169,3 +169,52 @@ adds a clear; this is its design as built.
   no .ic on any latch or cell, clear for one cycle, writes and reads in both halves, a second
   clear landed by the bench between DRNI's rise and WWLR's; project row powerup_clear; and
   powerup_noclr, the same deck with CLR low, which shows R21's stuck state at ss_cold.
+
+## C8. The strobe flip-flops load a latched command one delay cell after the edge (third release; doc/failures.md, F23)
+
+The sequencer of the third release (rtl/tobline_seq.sv) loaded each cycle's command into
+flip-flops at CLK's rising edge and handed it to the strobe flip-flops (DRN, WWLS, RWLS, RDE)
+on CLKD, CLK through two sky130_fd_sc_hd__dlymetal6s6s_1 cells, in the same cycle. The chain had
+to outlast the command flip-flops' clock-to-Q and the strobe flip-flops' setup at every corner.
+At ss_cold the two cells took 3.1 ns and the strobe flip-flop's clock-to-Q 2.2 ns, so RWLS rose
+5.3 ns after the edge, and a read's DOUT rose about as Q's clock fell: the pattern benches
+driven by the sequencer read some words of 1s as 0 there, the Q flip-flop caught metastable,
+and the count moved with the time step (F23).
+
+- Change: the command (write, read, access, decoded from CEN, WEN and the clear) is held in
+  three latches transparent while CLK is low (sky130_fd_sc_hd__dlxtn_1), which close at the
+  rising edge; the strobe flip-flops load the latches' outputs at CLKS, CLK through the first of
+  the two delay cells (1.6 ns at ss_cold). The latches' outputs hold through the whole high
+  half, so the strobe flip-flops' setup no longer races a clock-to-Q in the same cycle, and the
+  chain to the strobes need outlast nothing but the address. Two buffers before each latch's D
+  hold it past the latch's closing, whose clock arrives through the clock tree later than a
+  command input may change (the flow's hold repair leaves latch D pins alone). The cost is the
+  command's setup: the decode, the buffers and the open latch take 6.6 ns at ss_cold, so CEN
+  and WEN must stand from the falling edge before, as the block's constraint already has the
+  pixel path's inputs (valid at most half a cycle after the edge, flow/constraint.sdc); the
+  pattern benches drive them so (tools/seqstim.py), where they had changed 5 ns before the
+  edge. The read command
+  for Q's clock stays in a flip-flop loaded at the rising edge: a latch's output moves in the
+  low half, when that clock must stay still.
+- Unchanged: the clear pulse that drops the strobes and raises CLE at the falling edge still
+  lasts the whole chain (CLK low while CLKD, after both cells, is high) and ends far ahead of
+  the next CLKS edge; CLE, RA, CA, DIN, CLR and Q as before; each strobe pin is still the Q of a
+  flip-flop of its own with no gate after it.
+- Timing table (architecture, Timing): RWLS, RDE, DRN and WWLS rise one delay cell and a
+  clock-to-Q after the edge (3.6 ns at ss_cold in the pattern benches, against the plan's 1.5
+  ns at typical) in place of two cells; RA, CA and DIN lead them by the cell. The macro needs no
+  more lead: its read wordline strobe RWLSI follows RWLS by three inverters and a NOR2, three
+  gate delays more than the row address takes through its predecoder (tobline_colsel,
+  tobline_wldrv), and the write's drive and wordline wait for the replica read (LDR). At
+  ss_cold DOUT then comes about 1.7 ns before Q's clock falls.
+- Flow: the multicycle of 0 on the command flip-flops' path goes; a generated clock CLKS at the
+  first cell's output; the latches' D pins borrow time (a slack of 0 while the borrow is within
+  the open half, which the flow's report skips), and their paths to the strobe flip-flops are
+  ordinary setup and hold checks.
+- Review: before it was built, by a fresh review given the specification and the changed plan
+  only (doc/design_review.rst, S1 to S9). Its first finding asked that F23 be shown to be the
+  read's setup before building; the failing read's waveforms showed it.
+- Tests: the sequencer's RTL bench and reset test (tests/seq), the flow's setup, hold and
+  violations at both Liberty corners with the settle margin of the address over the strobes,
+  and the pattern benches driven by the sequencer's synthesised netlist at every corner, at
+  their step and at half of it at ss_cold and tt.
