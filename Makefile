@@ -73,10 +73,10 @@ signoff: kit tools gds
 	    echo "$$n: $$(tail -n 1 build/$$n.log)"; done; \
 	  $(MAKE) -s pending; exit $$rc
 
-# The datasheet's curves (doc/plots.py) from a sign-off's values and the write-energy sweep
+# The datasheet's curves (doc/plots.py) from a sign-off's build folder and the write-energy sweep
 # (signoff sim signoff/tobline.toml write_energy --corner tt --at vdd=1.14,1.2,1.26,1.32
 # --out build/sweep_we). matplotlib is installed for this target alone.
-VALUES ?= build/signoff/tobline/spec/values.csv
+VALUES ?= build/signoff/tobline
 SWEEP ?= build/sweep_we/spec/values.csv
 plots:
 	$(PYTHON) -m pip install -q matplotlib

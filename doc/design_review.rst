@@ -394,7 +394,7 @@ cut).
        budgeted by item from the extracted ledger and reviewed before it is built
        (architecture, After the second release's review). The third release leaves the energy
        circuits as they are.
-     - write_energy and energy_vs_writeback on the extracted cells (run I: @@EW@@); both stay on
+     - write_energy and energy_vs_writeback on the extracted cells (run I: 1.370 pJ and 22.57 %); both stay on
        signoff/pending with their attempts.
    * - R21
      - From ngspice's operating point with no .ic on the write latches, the macro sat at
@@ -406,8 +406,8 @@ cut).
        from its reset (doc/failures.md, F20).
      - Bench powerup (tools/gen_powerup.py): the whole macro from its operating point, no .ic on
        any latch or cell, the clear for one cycle, writes and reads in both halves; project row
-       powerup_clear, 0 errors at every corner (run I: @@PU@@). The same deck with CLR low
-       (bench powerup_noclr, no row): @@NOCLR@@.
+       powerup_clear, 0 errors at every corner (run I: 0 errors at every corner; run pu_final, the start of Q4: 0 errors, release to idle at most 1.92 ns). The same deck with CLR low
+       (bench powerup_noclr, no row): W at 0.976 V from the operating point and 8 errors at ss_cold, 0 at tt (run pu_noclr, `signoff sim signoff/tobline.toml powerup_noclr --corner ss_cold,tt`, commit 63232b2).
    * - R22
      - Margins held in every one of 40 samples but were never read at 3 sigma: the dip's mean
        - 3 sigma 64.4 % at sf_cold, and two self-timing intervals below 0 at 3 sigma.
@@ -416,7 +416,10 @@ cut).
        LD of a half-selected column reading 1 before WWL0 opens), eq_after_wwl (CLEI after the
        far-end WWL is at 0.1 VDD), dip_3sigma (at least 60 % of VDDA). The every-sample rows
        stay. None missed, so no circuit change.
-     - Run I, 40 samples at each corner: @@S3@@.
+     - Run I, 40 samples at each corner: ld_before_wwl 1.065 ns worst (ff_hot) and
+       eq_after_wwl 1.411 ns worst (ss_cold), met; dip_3sigma 58.10 % at ss_cold, not met
+       (doc/failures.md, F24), then mended (F25): run J 72.79 % at ss_cold, 73.18 % at
+       sf_cold, 87.6 % or more elsewhere.
    * - R23
      - The pattern decks' answer moved with the time step (F19); a bench whose answer moves with
        its step can pass a bad circuit.
@@ -426,7 +429,12 @@ cut).
        each was run at tt and at the corner nearest its limit against the ordinary deck, with
        the tolerance stated (doc/run-times.md). The full array keeps one node a row for its
        write wordline; doc/run-times.md says what that moves.
-     - Runs step_tt, step_ss, step_lim (doc/run-times.md): @@STEP@@.
+     - Runs step_tt, step_ss, step_lim_*, stepsyn and step025 (doc/run-times.md): every form
+       within its tolerance but the sequencer-driven pattern deck at ss_cold, whose count moved
+       from 86 to 4 at half its 1 ns step; its step came down to 0.5 ns (commit 9b79525), where
+       it still read 4 bits wrong against 0 at 0.25 ns (run step025): the reads ended as Q was
+       loaded (F23). After plan change C8 the deck at 0.5 ns and at 0.25 ns: 0 bits wrong at
+       ss_cold and tt at both steps (runs J and stepc8).
    * - R24
      - Documents cited runs that no one could rerun (trial configurations and decks outside the
        project) and said who ran them.
@@ -443,7 +451,7 @@ cut).
      - As R17; the third release's additions are short (powerup five runs of about three
        minutes, the logic benches under a minute or two, model_read_access a short run a
        corner). The README's run-time table reports the whole .ci/run.
-     - Run I: @@CI@@; run_budget stays on signoff/pending while 180 core-minutes is not met.
+     - Run I: 52.1 minutes and 343.3 core-minutes; run_budget stays on signoff/pending while 180 core-minutes is not met.
    * - R26
      - energy_vs_writeback sets Tobline's extracted slice against the reference's driver as a
        schematic without internal wire: conservative, and unstated.
@@ -479,7 +487,7 @@ cut).
      - Bench powerup: its second clear is landed by the bench itself between DRNI's rise and
        WWLR's at each corner (it prints DRNI and WWLR at that instant), and errors counts any
        moment of CLEI above half VDD while row 2's WWL is above 0.1 VDD; row powerup_clear
-       (run I: @@R30@@).
+       (run I and run pu_final: 0 errors at every corner, DRNI high and WWLR low at the clear).
    * - Q1
      - Review of plan change C7, the clear (a fresh review given the specification and the
        changed plan only, after the clear was built; worked by hand, nothing simulated).
@@ -508,14 +516,14 @@ cut).
      - None built: the powerup bench's second clear lands in that window at every corner with
        RWLS dropped with it (as the sequencer's reset drops it), and the half-selected word it
        reads back held at every corner (run I). A sweep of landings was not run.
-     - Bench powerup, row powerup_clear (run I: @@PU@@); the sweep is not done.
+     - Bench powerup, row powerup_clear (run I: 0 errors at every corner; run pu_final, the start of Q4: 0 errors, release to idle at most 1.92 ns); the sweep is not done.
    * - Q4
      - The power-up bench's operating point was solved with CLR already high, so it never
        entered R21's stuck state and never showed the clear leaving it.
      - moderate
      - The bench now starts from the operating point with CLR low (R21's state: W high at
        ss_cold) and raises CLR 1 ns in; it prints W at the operating point (w_start_v).
-     - Bench powerup at every corner (run pu_final: @@PUF@@).
+     - Bench powerup at every corner (run pu_final, commit 9b79525: 0 errors at every corner; W at 0.976 V at ss_cold and 0.954 V at sf_cold before the clear rises).
    * - Q5
      - The mid-write clear lands at one point a corner and is judged only by the reads that
        follow.
@@ -555,12 +563,119 @@ cut).
      - Driven by the sequencer's gates, the checkerboard bench lost seven words at tt at reltol
        3e-3 (doc/failures.md, F21).
      - serious (a bench that can fail a good circuit)
-     - The pattern decks run at the default reltol.
-     - Run I: function rows at every corner; run stepseq: the pattern deck at half its step.
+     - The pattern decks run at the default reltol, and at a 0.5 ns step (R23).
+     - Run I and run pat05 (the function rows, which fail at the cold corners for the reason of
+       F23); runs stepsyn and step025: the pattern deck at half its step.
    * - F22
      - The sequencer as routed (its clock trees) reads too late at ss_cold: 132 of 264 bits
        wrong (doc/failures.md, F22).
      - serious
      - Not fixed: the pattern benches run the synthesised netlist (R3); the routed netlist keeps
        the bench checkerboard_routed.
-     - signoff/pending, sequencer_routed.
+     - signoff/pending, sequencer_routed. After plan change C8: 0 bits wrong at four corners,
+       24 at sf_cold (runs probe and routed4).
+   * - F23
+     - Driven by the sequencer's synthesised netlist, the pattern benches read words of 1s as 0
+       at ss_cold, and the count moved with the step (doc/failures.md, F23).
+     - serious
+     - The read data rose as Q's clock fell (the strobes 5.31 ns after the edge there, behind
+       two delay cells and a strobe flip-flop's clock-to-Q, run probe_old); plan change C8: the strobe flip-flops load a
+       latched command one delay cell after the edge.
+     - Run probe_old (the failing read, bench checkerboard_probe on the sequencer before C8:
+       DOUT 0.25 ns after Q's clock) and run probe (after C8: DOUT 1.80 ns ahead); run J
+       (checkerboard and inverse at every corner): 0 bits wrong at every corner.
+   * - F25
+     - A half-selected high node dipped into a write bitline still near ground at ss_cold:
+       dip_3sigma 58.10 % against 60 % (doc/failures.md, F25).
+     - moderate
+     - DRNI reaches WWLSI's NAND3 through two inverters: the row opens about 0.3 ns later,
+       while the LSBD's pull-ups lift the half-selected lines.
+     - Run dipctl (the same draw without the delay: 69.1 % against 72.8 % at ss_cold, 68.4
+       against 73.2 % at sf_cold) and run J (dip_3sigma and every half_select row at every
+       corner, 40 samples): 72.79 % at ss_cold, 73.18 % at sf_cold; every half_select row
+       met, write_end 18.92 ns at ss_cold.
+   * - S1
+     - Review of plan change C8 (a fresh review given the specification and the changed plan
+       only, before it was built; worked by hand from the kit's Liberty and cell SPICE, nothing
+       simulated). The cause of F23 was not shown to be the read's setup: the old margin
+       looked like a nanosecond, and a count that moves with the step points to a race, maybe
+       on the hold side.
+     - major
+     - Shown before building: the failing read's waveforms at ss_cold put DOUT's rise just
+       after Q's clock fell, the Q flip-flop metastable (as the bench checkerboard_probe
+       measures it, run probe_old: DOUT 0.25 ns after Q's clock, Q0 at 0.55 V at the
+       bench's sample); the same deck with the strobe flip-flops clocked after one cell (a
+       scratch netlist, not committed) read that word right but loaded the previous cycle's
+       command in other cycles, since a flip-flop's clock-to-Q there outlasts one cell: hence
+       C8's latches.
+     - Run J: the pattern benches at every corner; run stepc8: ss_cold and tt at half the step.
+   * - S2
+     - The address leads the strobes by one delay cell only (about 0.28 ns at ff_hot): a read
+       wordline of the old row could glitch and discharge a wrong LRBL, so that a read, or a
+       half-selected column's restore in a write, takes a wrong LD.
+     - major
+     - The macro's read wordline strobe follows RWLS by three gate delays more than the row
+       address takes to its predecoder; the flow checks that the address settles before the
+       strobes at the pins (sequencer_flow's settle margin, folded into sequencer_setup: 0.398
+       ns at the fast Liberty corner).
+     - Run J: the pattern benches (a row change on most accesses, reads after writes and
+       writes after reads) at every corner, nominal devices. Not built: a bench that moves the
+       address with the strobes over 40 mismatch samples (signoff/pending, address_lead).
+   * - S3
+     - Reset release against the strobe flip-flops' recovery: RST_N releases their clear
+       asynchronously, possibly near a CLKS edge.
+     - minor
+     - Held by the logic: while CLR is high the command decodes to none, so a strobe flip-flop
+       released near its clock loads 0, which it already holds; RST_N is false-pathed in the
+       flow for this reason (flow/constraint.sdc).
+     - sequencer_tb: resets at several phases of writes, reads and idle cycles
+       (tests/cases/seq_reset.txt), 0 failures at tt and ss_cold (run J).
+   * - S4
+     - The flow could undo the structure: the delay cells are buffers, latches may be merged.
+     - major
+     - The delay cells, latches, hold cells and strobe flip-flops are instantiated by name and
+       kept (dont_touch); the flow's check counts the chain's cells and the strobe pins'
+       drivers; the settle margin is measured after the clock trees.
+     - sequencer_flow (strobe_gates 0, chain_cells 2, settle margin), run J.
+   * - S5
+     - The plan's figures disagree with the kit: a flip-flop's clock-to-Q is longer than a
+       delay cell.
+     - minor
+     - Figures restated from the transistor benches at ss_cold, not from Liberty: RWLS
+       5.31 ns after the edge with two cells before the strobe flip-flops, 3.63 ns with
+       one (bench checkerboard_probe).
+     - Runs probe_old and probe.
+   * - S6
+     - The clear pulse lasts both cells' fall delays, longer than stated, and ends closer to
+       the next edge.
+     - minor
+     - Restated in rtl/tobline_seq.sv; the flow times the pulse's release against CLKS
+       (recovery, asynchronous path group), with slack at both corners.
+     - sequencer_flow (run J).
+   * - S7
+     - The latches: their D must hold past their closing edge, whose clock arrives later than
+       a command input, held 0.5 ns, may change; their outputs are unknown until the first low
+       half.
+     - minor
+     - Two kept buffers before each latch's D (the flow's hold repair leaves latch D pins
+       alone: without them the slow corner's hold slack was negative in a first try, not
+       committed; a delay cell there instead cost the latches their setup at ss_cold); the strobe flip-flops are held
+       cleared by RST_N until the latches have followed a decoded idle command. The command
+       must stand from the falling edge before (the block's constraint, flow/constraint.sdc):
+       the decode, the buffers and the open latch take most of the low half at ss_cold, so the pattern
+       benches now change the inputs at the falling edge (tools/seqstim.py), where the
+       constraint allows them to arrive, not 5 ns before the rising edge.
+     - sequencer_flow: hold slack 0.175 ns at the slow corner; sequencer_tb's reset test.
+   * - S8
+     - Rows that rest on the old timing: after a late write at ss_cold, the next read's LRBL
+       precharge window shrinks by the strobes' earlier rise.
+     - minor
+     - None needed if the benches hold: write_end's 19 ns (P9) stands.
+     - Run J: the pattern benches at ss_cold (writes followed by reads), nominal devices.
+   * - S9
+     - The datasheet should say that a reset in mid-write leaves that word undefined and that
+       the command at CLR's release edge is dropped.
+     - note
+     - Datasheet section 4 says both.
+     - sequencer_tb checks both (tests/cases/seq_reset.txt: a write cut by the reset, the
+       commands at and before CLR's release ignored).

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's curves (doc/datasheet.md) from sign-off results, signoff's
-spec/values.csv of the runs named on the command line:
+"""Draws the datasheet's curves (doc/datasheet.md) from sign-off results: a sign-off's build
+folder (its spec/values.csv and, for the mismatch spreads, each sample's run.log) and the
+spec/values.csv of a write-energy sweep:
 
   doc/plot_write_energy.png   write energy a word against supply, tt (a run of
                               `signoff sim signoff/tobline.toml write_energy --corner tt
@@ -13,10 +14,13 @@ spec/values.csv of the runs named on the command line:
 
 Each PNG carries, in its metadata, the generator and the values files it was drawn from.
 Usage, from the project's root (make plots installs matplotlib first):
-    python3 doc/plots.py SIGNOFF_VALUES_CSV SWEEP_VALUES_CSV
+    python3 doc/plots.py SIGNOFF_FOLDER SWEEP_VALUES_CSV
 """
 import collections
 import csv
+import glob
+import os
+import re
 import statistics
 import sys
 
@@ -39,6 +43,21 @@ def by_corner(entries):
     out = collections.defaultdict(list)
     for where, v, _ in entries:
         out[where.split()[0]].append(v)
+    return out
+
+
+def samples(folder, bench, figure):
+    """Each corner's values of figure over the mismatch samples, from the samples' run logs."""
+    out = collections.defaultdict(list)
+    for log in glob.glob(os.path.join(folder, "spec", bench, "*_sample_*", "run.log")):
+        corner = os.path.basename(os.path.dirname(log)).split("_sample_")[0]
+        corner = next(c for c in CORNERS if corner.startswith(c))
+        m = re.search(rf"^{figure}\s*=\s*(\S+)", open(log).read(), re.M)
+        if not m:
+            raise SystemExit(f"plots: no {figure} in {log}")
+        out[corner].append(float(m[1]))
+    if not out:
+        raise SystemExit(f"plots: no samples of {bench} under {folder}")
     return out
 
 
@@ -74,7 +93,8 @@ def spread(ax, data, limit, unit, title):
 def main():
     if len(sys.argv) != 3:
         raise SystemExit(__doc__)
-    path, sweep = sys.argv[1:]
+    folder, sweep = sys.argv[1:]
+    path = os.path.join(folder, "spec", "values.csv")
     rows, swept = read(path), read(sweep)
 
     we = need(swept, "write_energy", sweep)
@@ -106,14 +126,14 @@ def main():
     save(fig, "doc/plot_read_access.png", [path])
 
     fig, ax = plt.subplots(figsize=(5, 3.2))
-    spread(ax, by_corner(need(rows, "write_margin", path)), 100, "mV",
+    spread(ax, samples(folder, "write_margin", "margin_mv"), 100, "mV",
            "Write margin, 1.14 V, 0 C, 40 samples a process")
-    save(fig, "doc/plot_write_margin.png", [path])
+    save(fig, "doc/plot_write_margin.png", [folder])
 
     fig, ax = plt.subplots(figsize=(5, 3.2))
-    spread(ax, by_corner(need(rows, "dip_3sigma", path)), 60, "% of VDDA",
+    spread(ax, samples(folder, "half_select", "dip_pct"), 60, "% of VDDA",
            "Half-selected high node, lowest, 40 samples a corner")
-    save(fig, "doc/plot_dip.png", [path])
+    save(fig, "doc/plot_dip.png", [folder])
 
 
 if __name__ == "__main__":

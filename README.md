@@ -15,15 +15,15 @@ simulation (rtl/tobline_model.sv), the access sequencer that runs it (rtl/toblin
 synthesised and routed to sky130_fd_sc_hd) and the datasheet, doc/datasheet.md.
 
 The first release put the whole macro on transistors; the second moved the write's end into the
-macro (a self-timed write), drew the bitcell, the LSBD slice and the 16 x 16 core, and runs every
-bench on them extracted. The third release adds a clear pin, CLR, which defines power-up (the
-second release's review found the self-timed write stuck with a wordline open when the macro
-starts from its operating point, design review R21) and stops the equalize under an open row
-when a clear lands mid-write (R30); the sequencer, which drives CLR from its reset and drives the
-pattern benches from its synthesised gates; the timed model, whose read access is checked
-against the extracted critical path at every corner; rows at 3 sigma on the write's hazards
-(R22); a half-step run of every deck form (R23); and documents that cite committed runs only
-(R24). Write energy still misses both of its rows; the fourth release takes it up (R20).
+macro (a self-timed write), drew the bitcell, the LSBD slice and the 16 x 16 core, and runs
+every bench on them extracted. The third release adds a clear pin, CLR, which defines power-up
+(the second release's review found the self-timed write stuck with a wordline open when the
+macro starts from its operating point, design review R21) and stops the equalize under an open
+row when a clear lands mid-write (R30); the sequencer, which drives CLR from its reset and
+drives the pattern benches from its synthesised gates; the timed model, whose read access is
+checked against the extracted critical path at every corner; rows at 3 sigma on the write's
+hazards (R22); a half-step run of every deck form (R23); and documents that cite committed runs
+only (R24). Write energy still misses both of its rows; the fourth release takes it up (R20).
 
 ## Block diagram
 
@@ -53,7 +53,7 @@ flip-flops, and power-up is the clear held for a cycle (doc/datasheet.md, sectio
  CLK RST_N CEN WEN A[5:0] D[3:0]          Q[3:0]
    |                                        ^
  +-v----------------------------------------+--+
- | tobline_seq: command and strobe flip-flops,  |
+ | tobline_seq: command latches, strobe flops,  |
  | decoder-settle delay, reset -> CLR, Q latch  |
  +-+-------------------------------------------^+
    | RA CA DIN CLE DRN RDE WWLS RWLS CLR       | DOUT
@@ -64,78 +64,99 @@ flip-flops, and power-up is the clear held for a cycle (doc/datasheet.md, sectio
 
 ## Results
 
-Run G is `bash .ci/run` on a clean clone of commit 8454f69, 2026-12-23, 8 workers: the bitcell
-and the LSBD slice drawn and simulated extracted (capacitance), the write wordline's poly
-resistance in the cut, the other blocks schematics with estimated wire loads. It ended with exit
-0 in 1,948 s: SIGNOFF OPEN for tobline (every failure is on `signoff/pending`; both planted
-circuit faults caught), SIGNOFF PASS for tobline_bitcell, tobline_lsbd and tobline_core (the
-planted layout fault caught). signoff's table says "met on the schematic" where a row's bench
-also holds undrawn blocks.
+Run J is `bash .ci/run` on a clean clone of commit 2d76e50, 2026-12-24, 7 workers: the bitcell
+and the LSBD slice drawn and simulated extracted (capacitance), the write wordline's poly in the
+cut, the other blocks schematics with estimated wire loads ("met on the schematic" in signoff's
+table). It ended in 3,427 s (exit 0) with SIGNOFF OPEN for tobline, every row met but the two
+energy rows on the open list; SIGNOFF PASS for tobline_bitcell, tobline_lsbd and tobline_core;
+all four planted faults caught. Against run I (commit 3ec7e9c) it carries plan change C8, the
+sequencer's strobes loaded from latched commands one delay cell after the edge, which mended the
+reads that the pattern benches lost at ss_cold (doc/failures.md, F23), and the write wordline
+opened two inverter delays later, which mended dip_3sigma (F25).
 
-| Row | Limit | Figure (run G) | Where | Status |
-|---|---|---|---|---|
-| function_checkerboard, function_inverse | 0 bits | 0 errors | all five corners | met |
-| write_energy | at most 1.0 pJ | 1.368 pJ a write, drawn cells extracted (1,339.8 fJ VDD, 28.3 fJ VDDA) | tt | **not met** (signoff/pending) |
-| energy_vs_writeback | at least 35 % | 22.35 % (reference 1,762.0 fJ; its driver not drawn); 30.0 % with both drivers as schematics (`signoff sim signoff/tobline.toml energy_vs_writeback --corner tt --schematic`, run ewb_sch, before this release's last change) | tt | **not met** (signoff/pending) |
-| half_select | 0 cells | 0 flips | 5 corners x 40 samples | met |
-| write_margin | mean - 3 sigma at least 100 mV | 251.6 mV (fs, 1.14 V, 0 C) | 40 samples a corner | met |
-| read_access | at most 10 ns | 5.21 ns (ss_cold); 1.44 ns and up elsewhere; on the cut | all five corners | met |
-| leakage | at most 1.0 nA | 0.0097 nA (ff_hot) | all five corners | met |
-| power | at most 100 uW | 52.1 uW | tt | met |
-| model_read_access, sequencer_* | | not built (third release) | | signoff/pending |
-| half_select_rwl_early (project) | 0 cells | 0 flips | 5 corners x 40 samples | met |
-| interlock_dip (project) | at least 75 % of VDDA | 92.43 % (ss_cold) | all five corners, nominal | met |
-| leakage_settled (project) | at most 5 % | 0.165 % (ss_cold) | all five corners | met |
-| ldr_margin (project, R12) | more than 0 ns | 0.176 ns worst (ff_hot) | 5 corners x 40 samples | met |
-| wwl_before_drni (project, R12, P5) | more than 0 ns | 0.026 ns worst (fs_hot): the far-end WWL at 0.1 VDD | 5 corners x 40 samples | met, thin (doc/failures.md, F18, F19) |
-| write_done_margin (project, C6) | more than 0 ns | 0.153 ns worst (ss_cold), at each cell's own WWL | 5 corners x 40 samples | met |
-| write_end (project, C6) | at most 19 ns | 18.48 ns worst (ss_cold) | 5 corners x 40 samples | met |
-| wordline_pulses (project, C6) | 0 | 0 | 5 corners x 40 samples | met |
-| ld_level (project, P3) | at least 75 % | 99.89 % worst (ff_hot) | 5 corners x 40 samples | met |
-| review_rwls_early (project, P2) | 0 cells | 0 flips (RWLS 3 ns early; RWLS before LDR) | all five corners, nominal | met |
-| review_powerup (project, P8) | 0 | 0: idle within two cycles from W high (W falls 0.7 to 32.2 ns after the start) | all five corners, nominal | met |
-| tobline_bitcell, tobline_lsbd, tobline_core (analog configurations) | DRC, LVS, own rows | SIGNOFF PASS each; cut capacitance within 1.1 % | | met |
+| Row | Limit | Figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| function_checkerboard | 0 bits | 0 bits | five corners, driven by the sequencer's synthesised netlist from its reset | J | met |
+| function_inverse | 0 bits | 0 bits | five corners, as above | J | met |
+| write_energy | at most 1.0 pJ | 1.378 pJ a write (1,350.4 fJ VDD, 27.9 fJ VDDA), drawn cells extracted | tt | J | **not met** (signoff/pending) |
+| energy_vs_writeback | at least 35 % | 22.44 % (Tobline 1,378.3 fJ, reference 1,777.1 fJ; its driver not drawn, so conservative, R26) | tt | J | **not met** (signoff/pending) |
+| half_select | 0 cells | 0 flips | 5 corners x 40 samples | J | met |
+| write_margin | mean - 3 sigma at least 100 mV | 251.6 mV worst (fs, 1.14 V, 0 C) | 40 samples a process | J | met |
+| read_access | at most 10 ns | 5.213 ns (ss_cold), 1.443 ns (ff_hot); on the cut | five corners | J | met |
+| leakage | at most 1.0 nA | 0.0097 nA (ff_hot) | five corners | J | met |
+| power | at most 100 uW | 52.14 uW | tt | J | met |
+| model_read_access | at most 15 % | 2.85 % worst (ss_cold: model 5.064 ns, path 5.213 ns) | five corners | J | met |
+| sequencer_bench | 0 | 0 failures | RTL, model at tt and ss_cold | J | met |
+| sequencer_setup, sequencer_hold | at least 0 ns | 0.295 ns (slow), 0.175 ns (slow), 5 % derate; the address 0.398 ns ahead of the strobes at the fast corner | ss_n40C_1v28, ff_n40C_1v56 | J | met |
+| sequencer_violations | 0 | 0 (DRC, antenna, unrouted); strobes straight from flip-flops (strobe_gates 0) | routed | J | met |
+| model_access (project, R18) | at most 10 ns | 5.064 ns (ss_cold) | five corners | J | met |
+| powerup_clear (project, R21, R30) | 0 | 0 errors; from the clear-less operating point (W at 0.976 V at ss_cold); release to idle 1.92 ns at most | five corners, nominal | J | met |
+| ld_before_wwl (project, R22) | mean - 3 sigma above 0 ns | 1.171 ns worst (ff_hot) | 5 corners x 40 samples | J | met |
+| eq_after_wwl (project, R22) | mean - 3 sigma above 0 ns | 1.433 ns worst (ss_cold) | 5 corners x 40 samples | J | met |
+| dip_3sigma (project, R22) | mean - 3 sigma at least 60 % | 72.79 % (ss_cold), 73.18 % (sf_cold), 87.6 % or more elsewhere | 5 corners x 40 samples | J | met (F25) |
+| half_select_rwl_early (project) | 0 cells | 0 flips | 5 corners x 40 samples | J | met |
+| interlock_dip (project) | at least 75 % of VDDA | 93.37 % (ss_cold) | five corners, nominal | J | met |
+| leakage_settled (project) | at most 5 % | 0.254 % (ss_cold) | five corners | J | met |
+| ldr_margin (project, R12) | more than 0 ns | 0.123 ns worst (ff_hot) | 5 corners x 40 samples | J | met |
+| wwl_before_drni (project, R12, P5) | more than 0 ns | 0.035 ns worst (ff_hot) | 5 corners x 40 samples | J | met, thin |
+| write_done_margin (project, C6) | more than 0 ns | 0.091 ns worst (sf_cold) | 5 corners x 40 samples | J | met, thin |
+| write_end (project, C6) | at most 19 ns | 18.92 ns worst (ss_cold) | 5 corners x 40 samples | J | met, thin |
+| wordline_pulses (project, C6) | 0 | 0 | 5 corners x 40 samples | J | met |
+| ld_level (project, P3) | at least 75 % | 99.90 % worst (ff_hot) | 5 corners x 40 samples | J | met |
+| review_rwls_early, review_powerup (project, P2, P8) | 0 | 0 | five corners, nominal | J | met |
+| tobline_bitcell, tobline_lsbd, tobline_core (analog configurations) | DRC, LVS, own rows | SIGNOFF PASS each | | J | met |
 
-Also measured, not judged (benches/review_cases.sp, run G): a 300 ps pulse on DRN and WWLS in a
-read writes the word at tt, ff_hot and fs_hot (the sequencer's flip-flops are to rule it out;
-signoff/pending, p7_glitch); RA0, CA and DIN moving 10 ns into a write left every cell right at
-every corner. At ss_cold the lowest high node of a half-selected cell fell to 58 % of VDDA in
-12 mismatch samples with the drawn cells (`signoff sim signoff/tobline.toml half_select
---corner ss_cold --samples 12`, run pre_e_hs, 2026-12-23, before the wordline's resistance; the
-plan's budget is 75 %; no cell flipped), a cost of the longer self-timed wordline pulse there
-(doc/failures.md, F11). The three crossings of the supply and temperature ranges pass with the
-circuits of run D (doc/crossings.md). Energy by block and by net: doc/energy.md,
-doc/energy-nets.md.
+The three thin rows: wwl_before_drni and write_done_margin are each the worst of 200 samples.
+wwl_before_drni was as thin before this release's changes (0.028 ns at fs_hot in run I);
+write_done_margin's thinnest sample is the draw's, not the wordline delay's (the same samples
+without the delay gave 0.091 ns too, run dipctl, doc/failures.md F25); write_end's 0.08 ns
+under its 19 ns is the wordline delay's cost at ss_cold (F25).
 
-Run times of run G (`python3 tools/run_times.py` on its build folder: each run's wall time,
-one ngspice thread a run, 8 workers side by side; doc/run-times.md gives the earlier runs):
+Also run, not judged: the same patterns from the plan's timed pin sources (benches
+checkerboard_timed, inverse_timed) with 0 errors at tt and ss_cold (checkerboard, runs step_tt
+and step_ss); the pattern deck at half its step after plan change C8 (run stepc8: 0 bits wrong
+at 0.25 ns at ss_cold and tt, as at 0.5 ns in run J); the read's timing at the sequencer's Q
+flip-flops at ss_cold (bench checkerboard_probe, run probe: DOUT 1.80 ns ahead of Q's clock,
+RWLS 3.63 ns after the edge; 0.25 ns behind it before C8, run probe_old, doc/failures.md F23);
+the sequencer's routed netlist on the checkerboard (checkerboard_routed: 0 bits wrong at
+ss_cold, tt, ff_hot and fs_hot, 24 at sf_cold, runs probe and routed4; signoff/pending,
+sequencer_routed; doc/failures.md F22); the static full-swing driver and a random order
+(datasheet section 7); the crossings of the supply and temperature ranges (doc/crossings.md);
+each deck form at half its step (doc/run-times.md). The datasheet is doc/datasheet.md.
+
+Run times of run J (`python3 tools/run_times.py` on its build folder: each run's wall time,
+one ngspice thread a run, 7 workers side by side); the whole `.ci/run` took 3,427 s (57.1
+minutes):
 
 | Bench | Runs | Shortest | Median | Longest | Core-minutes |
 |---|---|---|---|---|---|
-| checkerboard | 5 | 749 s | 773 s | 858 s | 66.4 |
-| inverse | 5 | 700 s | 760 s | 868 s | 64.2 |
-| half_select | 200 | 11 s | 17 s | 25 s | 58.2 |
-| energy_vs_writeback | 1 | 546 s | 546 s | 546 s | 9.1 |
-| leakage | 5 | 52 s | 61 s | 129 s | 6.5 |
-| write_energy | 1 | 264 s | 264 s | 264 s | 4.4 |
-| power | 1 | 246 s | 246 s | 246 s | 4.1 |
-| review_cases | 5 | 44 s | 47 s | 58 s | 4.0 |
-| write_margin | 200 | 1 s | 1 s | 1 s | 2.7 |
-| read_access | 5 | 23 s | 31 s | 32 s | 2.4 |
-| read_access, planted fault slow_rwl_driver | 5 | 25 s | 28 s | 31 s | 2.4 |
-| interlock, planted fault no_clei_interlock | 5 | 14 s | 16 s | 18 s | 1.3 |
-| interlock | 5 | 12 s | 15 s | 18 s | 1.3 |
-| **sum** | 443 | | | | **226.9** |
+| checkerboard | 5 | 1337 s | 1356 s | 1426 s | 114.0 |
+| inverse | 5 | 1283 s | 1317 s | 1374 s | 109.8 |
+| half_select | 200 | 15 s | 20 s | 30 s | 69.4 |
+| powerup | 5 | 177 s | 184 s | 195 s | 15.4 |
+| energy_vs_writeback | 1 | 646 s | 646 s | 646 s | 10.8 |
+| leakage | 5 | 61 s | 83 s | 160 s | 8.0 |
+| faults/slow_rwl_driver_model/run/spec/model_read_access | 5 | 46 s | 91 s | 101 s | 7.0 |
+| review_cases | 5 | 50 s | 62 s | 86 s | 5.4 |
+| power | 1 | 320 s | 320 s | 320 s | 5.3 |
+| write_energy | 1 | 317 s | 317 s | 317 s | 5.3 |
+| model_read_access | 5 | 54 s | 62 s | 71 s | 5.2 |
+| faults/slow_rwl_driver/run/spec/read_access | 5 | 33 s | 55 s | 63 s | 4.4 |
+| read_access | 5 | 34 s | 37 s | 38 s | 3.0 |
+| write_margin | 200 | 1 s | 1 s | 1 s | 2.8 |
+| faults/no_clei_interlock/run/spec/interlock | 5 | 14 s | 33 s | 35 s | 2.5 |
+| sequencer_flow | 1 | 115 s | 115 s | 115 s | 1.9 |
+| interlock | 5 | 18 s | 20 s | 21 s | 1.6 |
+| sequencer_tb | 1 | 4 s | 4 s | 4 s | 0.1 |
+| faults/seq_wwls_in_read/run/spec/sequencer_tb | 1 | 3 s | 3 s | 3 s | 0.1 |
+| **sum** | 461 | | | | **371.9** |
 
-Met: 40 minutes on this machine (32.5 for the whole `.ci/run`); one macro in memory in every
-deck (2.63 GB, the cut 1.21 GB), so `make test` runs 8 workers; a write-margin sample under 3
-s. Not met: 180 core-minutes (226.9), a pattern run within 7 minutes (11.7 to 14.5) and a
-half-select sample within 15 s under the sign-off's load (median 17 s). A pattern run is
-50,000 Newton iterations, a third dearer each on the extracted cells than on the schematic;
-the attempts and the analysis are in doc/run-times.md and signoff/pending (run_budget). Run H,
-the same `bash .ci/run` on a clean clone of commit 0e11afe (docs and the open list after run
-G), ended the same way (exit 0, SIGNOFF OPEN, the three drawn blocks SIGNOFF PASS) in 2,181 s,
-36.3 minutes, with 252.2 core-minutes of simulation: the times vary by a tenth between runs.
+Not met: 40 minutes on this machine (57.1 for the whole `.ci/run`), 180 core-minutes (371.9)
+and a pattern run within 7 minutes (21.4 to 23.8): the pattern runs carry the sequencer's
+gates at the default reltol (F21) and a 0.5 ns largest step (F23) and hold 3.0 GiB each, so
+`make test` runs 7 workers. signoff/pending holds this as run_budget, with the attempts. Run I
+(commit 3ec7e9c, the pattern decks at a 1 ns step) took 52.1 minutes and 343.3 core-minutes
+(doc/run-times.md).
 
 ## Set-up and use
 
@@ -162,8 +183,8 @@ curves from a sign-off's values.
 - `rtl/`: `tobline_seq.sv`, the access sequencer (synthesisable); `tobline_model.sv`, the timed
   model for chip simulation, with `tobline_model_corners.svh` (its parameters a corner, from
   `tools/gen_model_params.py`).
-- `flow/`: the sequencer's flow configuration and constraints; `tools/seq_flow.py` runs Yosys and
-  the stock OpenROAD flow and prints the sign-off figures (bench sequencer_flow).
+- `flow/`: the sequencer's flow configuration and constraints; `tools/seq_flow.py` runs Yosys
+  and the stock OpenROAD flow and prints the sign-off figures (bench sequencer_flow).
 - `tests/seq/`, `tests/cases/`: the sequencer's self-checking bench and its vectors
   (`tools/seq_tb.py`, bench sequencer_tb); `tests/model/`: the model's read bench, run by
   `tools/model_read_access.py` (bench model_read_access).
@@ -171,7 +192,9 @@ curves from a sign-off's values.
   `tools/stim.py` or, for the pattern benches, from the sequencer's commands
   (`tools/seqstim.py`); `benches/ref/`: the write-back and static references (bench parts, not
   product); `benches/step/`: each deck form at half its step (`tools/half_step.py`);
-  `benches/powerup.sp`: power-up through the clear (`tools/gen_powerup.py`).
+  `benches/powerup.sp`: power-up through the clear (`tools/gen_powerup.py`);
+  `benches/checkerboard_probe.sp`: the checkerboard cut after one read, printing that read's
+  timing at the sequencer's Q flip-flops.
 - `tools/run_times.py`: the run-time table of a sign-off, from its run folders.
 - `signoff/tobline.toml`: the configuration (includes the locked `signoff/tobline.limits.toml`);
   `signoff/pending`: what is not met or not built yet.
@@ -180,10 +203,13 @@ curves from a sign-off's values.
   (`energy.md`, `energy-nets.md`), the plan's changes (`plan-changes.md`), the crossings
   (`crossings.md`), run times and step independence (`run-times.md`) and bench notes
   (`benches-rw.md`).
-- `layout/tobline_core.py`: the drawn core (klayout.db; `make gds` writes build/gds/), with
-  its configurations `signoff/tobline_bitcell.toml`, `signoff/tobline_lsbd.toml`,
-  `signoff/tobline_core.toml`; `doc/layout.md`, `doc/tobline_core.png` and `doc/tobline_lsbd.png`.
+- `layout/tobline_core.py`: the drawn core (klayout.db; `make gds` writes build/gds/), with its
+  configurations `signoff/tobline_bitcell.toml`, `signoff/tobline_lsbd.toml`,
+  `signoff/tobline_core.toml`; `doc/layout.md`, `doc/tobline_core.png` and
+  `doc/tobline_lsbd.png`.
 - `tests/faults/`: planted faults (patches applied by the sign-off to a copy): the CLEI
   interlock removed (R1), a slow read-wordline driver (R18, aimed at read_access and at the
   model's own read access), the bitcell's Q gate contact left out of the drawing, and the
   sequencer's WWLS raised in reads.
+- `tests/variants/`: circuit variants that a document's comparison rests on, applied by hand to
+  a copy (their first lines say how): the wordline delay's control of doc/failures.md F25.

@@ -152,6 +152,7 @@ driver is `signoff sim signoff/tobline.toml static_reference --corner tt` (addre
 The third release left the energy circuits as they were (the fourth release takes up the
 energy, design review R20). The clear adds static gates on CLR's side, one series device in the
 W and A latches' pull-down stacks and a NAND2 in place of CLE's inverter: write_energy at tt is
-@@WE_FJ@@ fJ in run I against 1,368.1 fJ in run G, and the saving against the write-back
-reference @@EVW@@ % against 22.35 %. The same write sequence in a fixed-seed random order, and
+1,370.0 fJ in run I against 1,368.1 fJ in run G, and the saving against the write-back
+reference 22.57 % against 22.35 %. The wordline delay of doc/failures.md F25, two minimum
+inverters that switch on every write, brings them to 1,378.3 fJ and 22.44 % (run J). The same write sequence in a fixed-seed random order, and
 the static full-swing driver in both orders, are in the datasheet (section 7; run ds_energy).

@@ -99,10 +99,11 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
   source a cell anyway (it was not the cause: the memory stayed at 5.3 GB).
 
 ## F9. With a replica of the margin mismatch wants, the write missed the strobe window at ss_cold
-- Seen: half_select at ss_cold, nominal devices, with the first cut of plan change C5 (a
-  replica stack of six cell read devices in series on 1.2 times a real LRBL, about 3.5 times a
-  real column's discharge): WWL0 never opened and the selected cells kept their data
-  (an uncommitted copy of the half_select deck: the run cannot be repeated, so its figures are withdrawn (design review R24)).
+- Seen: half_select at ss_cold, nominal devices, with the first cut of plan change C5 (a replica
+  stack of six cell read devices in series on 1.2 times a real LRBL, about 3.5 times a real
+  column's discharge): WWL0 never opened and the selected cells kept their data (an uncommitted
+  copy of the half_select deck: the run cannot be repeated, so its figures are withdrawn (design
+  review R24)).
 - Cause: at ss_cold the read wordline's rise (C1's wire loads and C2's NOR2), the replica's
   discharge, its NAND and buffers and DRNI's way to WWL added up past WWLS's fall at t0 + 10 ns,
   which ended the write. The review of
@@ -143,7 +144,9 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
 - Seen: the first cut of plan change C6 (DONE = WWLR and WWLR through four inverters of the
   cell's device sizes, nMOS 0.42/0.30 and pMOS 0.42/0.50) wrote at tt but at ss_cold, nominal
   devices, WWL0 opened late in the cycle and DONE came long after WWLR; WWL0 closed after the
-  next cycle had begun and its write flipped cells the wrong way (an uncommitted copy of the half_select deck: the run cannot be repeated, so its figures are withdrawn (design review R24)).
+  next cycle had begun and its write flipped cells the wrong way (an uncommitted copy of the
+  half_select deck: the run cannot be repeated, so its figures are withdrawn (design review
+  R24)).
 - Cause: long-gate devices are slow at ss_cold beyond the cell's own flip, and the path back
   from DONE through W, WWLSI and the decoder to WWL0's fall already gave the cells their time
   at ss_cold: the delay line doubled a margin that was already there.
@@ -167,8 +170,9 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
 
 ## F12. The self-timed write's loop has an operating point at mid-rail
 - Seen: at ss_cold, sample 1, the half-select deck's operating point put W, WWLSI and DONE near
-  mid-rail; the transient kept them there, no wordline opened cleanly and cells were wrong
-  (an uncommitted copy of the half_select deck: the run cannot be repeated, so its figures are withdrawn (design review R24)). At tt the same deck's operating point had W at 0.
+  mid-rail; the transient kept them there, no wordline opened cleanly and cells were wrong (an
+  uncommitted copy of the half_select deck: the run cannot be repeated, so its figures are
+  withdrawn (design review R24)). At tt the same deck's operating point had W at 0.
 - Cause: W's reset (DONE) depends on W itself through the read, the replica, DRNI, WWLSI, the
   decoder and the replica write row: a loop of negative feedback around the latch. Solved all
   at once, it has a mid-rail equilibrium beside the latch's two stable states, and with no
@@ -269,10 +273,11 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
   case of a start with W high and no clear.
 
 ## F18. The wordline's poly resistance ate the WWL-to-DRNI interval at ff_hot
-- Seen: with the write wordline's poly resistance in the levels (design review P5: two
-  0.30 um poly lines, 252 ohm a cell, 4.0 kohm across the row, at the kit's sw_rp1), the
-  far-end cell's WWL reached 0.1 VDD only a few tens of picoseconds before DRNI fell at the
-  hot corners (half_select, nominal, on an uncommitted copy of the half_select deck: the run cannot be repeated, so its figures are withdrawn (design review R24)).
+- Seen: with the write wordline's poly resistance in the levels (design review P5: two 0.30 um
+  poly lines, 252 ohm a cell, 4.0 kohm across the row, at the kit's sw_rp1), the far-end cell's
+  WWL reached 0.1 VDD only a few tens of picoseconds before DRNI fell at the hot corners
+  (half_select, nominal, on an uncommitted copy of the half_select deck: the run cannot be
+  repeated, so its figures are withdrawn (design review R24)).
 - Cause: the replica write row, whose end (WWLR) holds DRNI, had a quarter of the row's
   capacitance lumped at its driver, so it followed the row's near end, not its far end.
 - Fix: the replica row's load is four poly sections with the resistance that gives a quarter
@@ -330,7 +335,7 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
   miss it.
 - Fix: the pattern decks run at the default reltol (tools/gen_benches.py). Their half-step form
   (benches/step/checkerboard_half.sp) was run at tt and ss_cold against them (doc/run-times.md,
-  run stepseq).
+  run stepsyn): at ss_cold the count still moved with the step (F23), so their step is 0.5 ns.
 
 ## F22. As routed, the sequencer read too late at ss_cold
 - Seen: checkerboard at ss_cold (1.14 V, 0 C) driven by the sequencer's routed netlist: 132 of
@@ -348,28 +353,92 @@ made (`signoff sim signoff/tobline.toml BENCH --corner C`, on the schematic).
   failure stays on signoff/pending (sequencer_routed). Not fixed: a clock distribution for a
   block this small built by hand, or strobe flip-flops clocked by CLK itself with the macro's
   own decoder-settle margin, either to be shown on checkerboard_routed at every corner.
+- After plan change C8 (F23), the routed netlist of commit 2d76e50 on checkerboard_routed: 0
+  bits wrong at ss_cold, tt, ff_hot and fs_hot, 24 at sf_cold, all words of the pattern, none of
+  the named address words (runs probe and routed4). Not analysed yet: the bench saves only Q. It
+  stays open (signoff/pending, sequencer_routed).
 
-## F23. Driven by the synthesised sequencer, the pattern benches fail at the slow corners
-- Seen (run I): checkerboard and inverse driven by the sequencer's synthesised netlist from its
-  reset, at the default reltol: checkerboard 86 bits wrong at ss_cold, 8 at sf_cold, 4 at
-  ff_hot, 0 at tt and fs_hot; inverse 76, 10, 4, 0 and 0.
-- Cause, as far as the runs show (only Q was saved): at ss_cold the wrong words are whole words
-  of 1s read as 0, about two in three of the 1-words, so the read data reaches the sequencer's Q
-  flip-flops about when they load it at the falling edge. The budget of the plan (architecture,
-  Budgets) has the read fit the access half less the strobe delay and Q's setup: at ss_cold the
-  macro's read access from RWLS is 5.2 ns, and the decoder-settle chain of two
-  sky130_fd_sc_hd__dlymetal6s6s_1 cells gives 2.9 ns there (1.05 ns at tt) before the strobe
-  flip-flops' clock-to-Q, which leaves about a nanosecond less than the read needs. The one to
-  three words wrong at sf_cold and ff_hot (words 0, 1, 5 and 21: 1s read as 0, and once a word
-  of 0s read as 1s) are not explained by these runs.
+## F23. Driven by the synthesised sequencer, the pattern benches read near the edge at ss_cold
+- Seen: checkerboard and inverse driven by the sequencer's synthesised netlist from its reset,
+  at the default reltol. At a 1 ns largest step (run I): checkerboard 86 bits wrong at ss_cold,
+  8 at sf_cold, 4 at ff_hot, 0 at tt and fs_hot; inverse 76, 10, 4, 0 and 0. Checkerboard at
+  ss_cold at 0.5 ns: 4 bits (run stepsyn, commit 3ec7e9c's deck at half its step; run pat05,
+  commit 9b79525: word 59, a word of 1s read as 0); at 0.25 ns: 0 (run step025).
+- Cause: the read's setup at Q's flip-flops. The bench checkerboard_probe, the same deck cut
+  after that read and printing its timing, run with commit 9b79525's gate netlist and input
+  timing (the command 5 ns before the edge; run probe_old: in a copy of commit 2d76e50, `git
+  show 9b79525:spice/top/tobline_seq_gates.spice` in place of the netlist, T_SETUP set to 5e-9
+  in tools/seqstim.py, `python3 tools/gen_benches.py`, then `signoff sim signoff/tobline.toml
+  checkerboard_probe --corner ss_cold`): RWLS rose 5.31 ns after the edge, behind the two delay
+  cells of the decoder-settle chain (2.9 ns there on the kit's cell SPICE) and the strobe
+  flip-flop's clock-to-Q; DOUT rose 10.99 ns after the edge and Q's clock fell at 10.74 ns, a
+  margin of -0.25 ns; Q0 read 0.55 V at the bench's sample 8 ns after the falling edge,
+  metastable. Every read of a 1 at ss_cold came about as close to that edge, so the
+  integration's error decided which bits were lost. The words wrong at sf_cold and ff_hot at 1
+  ns were gone at 0.5 ns: they were the step's.
 - Attempts: the routed netlist (F22, 132 bits at ss_cold); the synthesised netlist at reltol
-  3e-3 (F21, numerics); the synthesised netlist at the default reltol (this note).
-- Not fixed: the sequencer's strobe timing at 1.14 V. The chain cannot simply be shortened: its
-  command flip-flops hand the strobe flip-flops their data within the chain's delay, which at
-  ff_hot is already thin (0.55 ns). A fix would load the strobe flip-flops from the pins'
-  command itself, or time the chain against the kit's cells at 1.14 V, and be shown on the
-  pattern benches at every corner. The locked rows function_checkerboard and function_inverse
-  are judged on these benches, as the specification's review asks (R3), and stand on
-  signoff/pending; the same patterns with the timed pin sources of tools/stim.py (benches
-  checkerboard_timed and inverse_timed, no row) show the macro itself writing and reading every
-  bit at tt and ss_cold (doc/run-times.md, runs step_tt and step_ss).
+  3e-3 (F21, numerics); at the default reltol at a 1 ns step and at a 0.5 ns step (above); the
+  strobe flip-flops clocked after the first delay cell with the command flip-flops kept (a
+  scratch netlist, not committed): that read came right, but other cycles took the previous
+  cycle's command, since a flip-flop's clock-to-Q there outlasts one delay cell.
+- Fix: plan change C8. The command waits in latches transparent while CLK is low, and the strobe
+  flip-flops load them one delay cell after the edge, with no clock-to-Q to outlast
+  (rtl/tobline_seq.sv; reviewed before it was built, doc/design_review.rst S1 to S9). The
+  pattern benches at every corner: 0 bits wrong (run J); at half the step at ss_cold and tt: 0
+  bits at both steps (run stepc8); the same read at ss_cold: RWLS 3.63 ns after the edge, DOUT
+  1.80 ns ahead of Q's clock (bench checkerboard_probe, run probe, commit 2d76e50). The same
+  patterns from the timed pin sources of tools/stim.py (benches checkerboard_timed and
+  inverse_timed, no row) show the macro alone writing and reading every bit at tt and ss_cold
+  (doc/run-times.md, runs step_tt and step_ss).
+
+## F24. half_select read a stale LDR at ss_cold and reported -5.15 ns
+- Seen: run I, row ldr_margin, ss_cold sample 26: -5.15 ns, the only sample of 200 below 0;
+  the write itself was right (flips 0, ld_before_wwl 6.8 ns in that sample).
+- Cause: the bench, not the circuit. In that slow sample LDR, and some columns' LD, were still
+  falling from the first write's precharge when the second write's window opened (1.4 ns into
+  its cycle), and a crossing already past reads as the window's start; LDR's real rise came
+  5 ns later, after the real LDs.
+- Fix: in the second write each rise is looked for only after the node has fallen
+  (tools/gen_rw.py). The same 40 samples at ss_cold then give ldr_margin 0.261 ns at worst (run
+  hs_fix, commit 9b79525); the other corners' nodes fall long before the window opens, so their
+  figures do not move. Beside it, the run shows dip_3sigma at 58.1 % at ss_cold (limit 60),
+  which signoff/pending holds. On the circuit before the clear the same 40 samples gave 65.98 %
+  (run hs_g, `signoff sim signoff/tobline.toml half_select --corner ss_cold --samples 40` on
+  commit dae83a3). The clear's new devices in tobline_colsel change the draw: per sample the
+  decoder's figures are equal in both runs while the dip moves either way by up to 22 points, so
+  the two runs are two draws of one spread (sigma about 8 points), whose mean - 3 sigma from 40
+  samples lies near the 60 % limit.
+
+## F25. A half-selected high node dipped into a write bitline still near ground at ss_cold
+- Seen: row dip_3sigma, the lowest high node of a half-selected cell, mean - 3 sigma of 40
+  samples at ss_cold: 58.10 % of VDDA against at least 60 % (run I; run dip0, `signoff sim
+  signoff/tobline.toml half_select --corner ss_cold --samples 40` on commit 9b79525); the worst
+  sample 60.5 %, no cell flipped.
+- Cause, from that worst sample's waveforms (sample 33 rerun with the bit lines and the slice's
+  nodes saved; the rerun is not committed, so its levels are described, not quoted): the
+  half-selected column's high-side line started the write near ground, where a column's lines
+  float after an idle stretch; DRNB's fall and then the slice's G node took most of the
+  interval from DRNI to WWL0 (2.49 ns in that sample, half_select.drn_to_wwl_ns, run dip0), and
+  the nMOS pull-up, a source follower that stops at VDD - Vtn, had lifted the line only a little
+  when WWL0 opened. The cell's own access device then pulled its high node into the line, which
+  the cell itself went on charging, down to 60.5 % of VDDA. The other columns of that sample
+  stayed far higher: the tail is one cell's mismatch meeting a line that is still low.
+- Fix: DRNI reaches WWLSI's NAND3 through two minimum inverters (tobline_colsel), so that the
+  row opens some 0.3 ns later at ss_cold while it closes as before; the pull-ups have that much
+  longer before the cells see their lines. The mismatch samples draw per device in netlist
+  order, so any device added to tobline_colsel redraws the whole spread (F24); the change was
+  therefore measured against a control with the same two inverters present but unconnected
+  (tests/variants/wwl_delay_unconnected.patch, run dipctl, `signoff sim signoff/tobline.toml
+  half_select --corner ss_cold,sf_cold --samples 40` on a copy of commit 2d76e50 with the patch
+  applied; the product's figures from run J): at ss_cold dip_3sigma 72.8 % with the delay
+  against 69.1 % without, write_end 18.92 against 18.65 ns (its limit 19 ns) and
+  write_done_margin 0.90 against 0.87 ns; at sf_cold 73.2 against 68.4 %, write_done_margin
+  0.091 ns in both (the thinnest sample is the draw's, not the delay's). The delay costs the
+  write's end about 0.27 ns at ss_cold, which leaves that row 0.08 ns at its worst sample.
+- Attempts: the two inverters (this note); four inverters, which also met the row, on a draw of
+  their own and with a longer write (not committed, its figures withdrawn; not adopted). Not
+  tried: a wider nMOS pull-up or a faster G stage, both in the drawn slice that the fourth
+  release redraws (issue of the fourth release).
+- What stays true: at 40 samples the row's figure moves by about ten points from one draw to
+  the next (58.1 and 69.1 % for the same circuit, F24), so it judges the design only roughly;
+  the every-sample rows half_select (no flip) and interlock_dip hold beside it.

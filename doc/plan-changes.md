@@ -22,7 +22,8 @@ The lines already loaded (bitlines and wordlines per cell, the strip's 88 um lin
 keep their loads. Once the bitcell and the slice were drawn (doc/layout.md), the cells carry
 their own wires, the strip's lines are 16 drawn pitches long (50 um, 10 fF; a group's 12.5 um,
 2.5 fF), CLEI and DRNB are drawn across the slices, and the write-back reference's write
-bitlines get the run across the driver row that the drawn slice gives Tobline's (2.6 fF with the redrawn slice).
+bitlines get the run across the driver row that the drawn slice gives Tobline's (2.6 fF with the
+redrawn slice).
 
 ## C2. The read ends as the write wordline opens
 
@@ -113,10 +114,10 @@ after it pushed the write into the next cycle at ss_cold, doc/failures.md F11):
   in series on about one real LRBL's capacitance), since the write no longer has to fit the
   strobe window.
 - Power-up: W and A have no defined state; from W high the macro runs one self-timed write of
-  the addressed row and clears, within two idle cycles at ss_cold (benches/review_cases.sp,
-  row review_powerup; F17), so two idle cycles follow power-up. Every other bench sets W and A
-  low with `.ic`, as it sets the cells and the pins (F12). A retention mode (VDDA kept while VDD cycles, not in this release) would
-  need a reset input for both latches (P8).
+  the addressed row and clears, within two idle cycles at ss_cold (benches/review_cases.sp, row
+  review_powerup; F17), so two idle cycles follow power-up. Every other bench sets W and A low
+  with `.ic`, as it sets the cells and the pins (F12). A retention mode (VDDA kept while VDD
+  cycles, not in this release) would need a reset input for both latches (P8).
 - Pins: the pin table is unchanged, but RA, CA and DIN must now be held until the next cycle
   starts (the write may end up to about 17 ns into the cycle at ss_cold), and DRN and WWLS must
   come glitch-free from the sequencer's flip-flops, since W is set by their level (P7, P11).
@@ -126,12 +127,12 @@ is at most 18.48 ns at ss_cold over 40 samples (run G; row write_end, at most 19
 
 Rows (R12, and the equivalent rows for the self-timed end): ldr_margin and wwl_before_drni as
 before, and, from half_select, more than 0 (or 0 extra pulses) in each of the 40 samples at
-every corner: write_done_margin (WWL0's fall after the last selected cell's new high node
-stands half VDDA above its new low node, both write directions: a latch far past its trip,
-not Q at 50 %, P6); write_end (DRNI's fall at most 19 ns into the cycle: LDR falls 2.8 ns
-after DRNI at ss_cold and the next write's W sets 2.9 ns into its cycle, which leaves 1 ns); wordline_pulses (no second WWL0 or RWL0 pulse
-in a write cycle, P9, P12). Energy: the two latches and DONE cost about 45 fJ a write at tt
-(net ledger, doc/energy.md).
+every corner: write_done_margin (WWL0's fall after the last selected cell's new high node stands
+half VDDA above its new low node, both write directions: a latch far past its trip, not Q at 50
+%, P6); write_end (DRNI's fall at most 19 ns into the cycle: LDR falls 2.8 ns after DRNI at
+ss_cold and the next write's W sets 2.9 ns into its cycle, which leaves 1 ns); wordline_pulses
+(no second WWL0 or RWL0 pulse in a write cycle, P9, P12). Energy: the two latches and DONE cost
+about 45 fJ a write at tt (net ledger, doc/energy.md).
 
 ## Budget after these changes (estimate, to be measured)
 
@@ -150,14 +151,14 @@ adds a clear; this is its design as built.
   tobline_colsel gives CLRB. Pin load under 10 fF (one minimum inverter).
 - W: CLRB cuts both pull-down paths of W's complement WQB (a 1.00 um nMOS in series at the foot
   of the set stack and of the hold path) and a minimum pMOS pulls WQB up: W is low while CLR is
-  high, whatever DRN, WWLS, A, DONE and W's own loop do. W low closes WWLSI (its NAND3), so every
-  write wordline and the replica write row close, WWLR and DONE fall, and DRNI = (W and LDR) or
-  WWLR falls.
+  high, whatever DRN, WWLS, A, DONE and W's own loop do. W low closes WWLSI (its NAND3), so
+  every write wordline and the replica write row close, WWLR and DONE fall, and DRNI = (W and
+  LDR) or WWLR falls.
 - A: the same on its complement AN (0.84 um in series, a minimum pMOS pull-up): A is low.
 - CLEI: CLE's inverter becomes a NAND2 of CLE and CLRB, so CLEI = CLE and not CLR and not DRNI
-  and not W: the equalizers stay off while CLR is high, even with CLE high as the sequencer holds
-  it in reset. A clear that lands between DRNI's rise and WWLR's drops W, then DRNI, while the
-  row is still closing; without this gate CLEI would rise under the open row (R30).
+  and not W: the equalizers stay off while CLR is high, even with CLE high as the sequencer
+  holds it in reset. A clear that lands between DRNI's rise and WWLR's drops W, then DRNI, while
+  the row is still closing; without this gate CLEI would rise under the open row (R30).
 - Read wordlines: not forced. RWLSI follows RWLS (and W, now low); the sequencer holds RWLS low
   in reset, so every wordline is closed.
 - Order at release: CLR falls at a rising edge (the sequencer's synchronised reset release);
@@ -176,37 +177,37 @@ The sequencer of the third release (rtl/tobline_seq.sv) loaded each cycle's comm
 flip-flops at CLK's rising edge and handed it to the strobe flip-flops (DRN, WWLS, RWLS, RDE)
 on CLKD, CLK through two sky130_fd_sc_hd__dlymetal6s6s_1 cells, in the same cycle. The chain had
 to outlast the command flip-flops' clock-to-Q and the strobe flip-flops' setup at every corner.
-At ss_cold the two cells took 3.1 ns and the strobe flip-flop's clock-to-Q 2.2 ns, so RWLS rose
-5.3 ns after the edge, and a read's DOUT rose about as Q's clock fell: the pattern benches
-driven by the sequencer read some words of 1s as 0 there, the Q flip-flop caught metastable,
-and the count moved with the time step (F23).
+At ss_cold RWLS then rose 5.31 ns after the edge, and a read's DOUT 0.25 ns after Q's clock
+fell (bench checkerboard_probe, run probe_old; doc/failures.md, F23): the pattern benches driven
+by the sequencer read some words of 1s as 0 there, the Q flip-flop caught metastable, and the
+count moved with the time step.
 
 - Change: the command (write, read, access, decoded from CEN, WEN and the clear) is held in
   three latches transparent while CLK is low (sky130_fd_sc_hd__dlxtn_1), which close at the
   rising edge; the strobe flip-flops load the latches' outputs at CLKS, CLK through the first of
-  the two delay cells (1.6 ns at ss_cold). The latches' outputs hold through the whole high
-  half, so the strobe flip-flops' setup no longer races a clock-to-Q in the same cycle, and the
-  chain to the strobes need outlast nothing but the address. Two buffers before each latch's D
-  hold it past the latch's closing, whose clock arrives through the clock tree later than a
-  command input may change (the flow's hold repair leaves latch D pins alone). The cost is the
-  command's setup: the decode, the buffers and the open latch take 6.6 ns at ss_cold, so CEN
-  and WEN must stand from the falling edge before, as the block's constraint already has the
-  pixel path's inputs (valid at most half a cycle after the edge, flow/constraint.sdc); the
-  pattern benches drive them so (tools/seqstim.py), where they had changed 5 ns before the
-  edge. The read command
-  for Q's clock stays in a flip-flop loaded at the rising edge: a latch's output moves in the
-  low half, when that clock must stay still.
+  the two delay cells. The latches' outputs hold through the whole high half, so the strobe
+  flip-flops' setup no longer races a clock-to-Q in the same cycle, and the chain to the strobes
+  need outlast nothing but the address. Two buffers before each latch's D hold it past the
+  latch's closing, whose clock arrives through the clock tree later than a command input may
+  change (the flow's hold repair leaves latch D pins alone). The cost is the command's setup: at
+  ss_cold the decode, the buffers and the open latch take most of the low half (a first try with
+  a delay cell before each latch, not committed, missed a command that changed 5 ns before the
+  edge), so CEN and WEN must stand from the falling edge before, as the block's constraint
+  already has the pixel path's inputs (valid at most half a cycle after the edge,
+  flow/constraint.sdc); the pattern benches drive them so (tools/seqstim.py), where they had
+  changed 5 ns before the edge. The read command for Q's clock stays in a flip-flop loaded at
+  the rising edge: a latch's output moves in the low half, when that clock must stay still.
 - Unchanged: the clear pulse that drops the strobes and raises CLE at the falling edge still
   lasts the whole chain (CLK low while CLKD, after both cells, is high) and ends far ahead of
   the next CLKS edge; CLE, RA, CA, DIN, CLR and Q as before; each strobe pin is still the Q of a
   flip-flop of its own with no gate after it.
 - Timing table (architecture, Timing): RWLS, RDE, DRN and WWLS rise one delay cell and a
-  clock-to-Q after the edge (3.6 ns at ss_cold in the pattern benches, against the plan's 1.5
-  ns at typical) in place of two cells; RA, CA and DIN lead them by the cell. The macro needs no
+  clock-to-Q after the edge (3.63 ns at ss_cold, run probe, against the plan's 1.5 ns at
+  typical) in place of two cells; RA, CA and DIN lead them by the cell. The macro needs no
   more lead: its read wordline strobe RWLSI follows RWLS by three inverters and a NOR2, three
   gate delays more than the row address takes through its predecoder (tobline_colsel,
   tobline_wldrv), and the write's drive and wordline wait for the replica read (LDR). At
-  ss_cold DOUT then comes about 1.7 ns before Q's clock falls.
+  ss_cold DOUT then comes 1.80 ns before Q's clock falls (run probe).
 - Flow: the multicycle of 0 on the command flip-flops' path goes; a generated clock CLKS at the
   first cell's output; the latches' D pins borrow time (a slack of 0 while the borrow is within
   the open half, which the flow's report skips), and their paths to the strobe flip-flops are
