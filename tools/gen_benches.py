@@ -130,14 +130,17 @@ def write_deck(name, inverse, head, drive, samples, n_pattern, node, t_stop, pro
         f.write("\n".join(lines) + "\n")
 
 
+def bit_samples(reads):
+    """The bit checks of seq_stimulus's reads: (time ns, bit, expected), four a read."""
+    return [(t * 1e9, b, (word >> b) & 1) for t, _, word, _ in reads for b in range(4)]
+
+
 def deck(name, inverse, seq_view="gates"):
     """The pattern through the sequencer's gates (view gates: synthesised, routed: routed),
     from its reset, Q checked."""
     cmds, n_pattern = commands(inverse)
     seq, reads, t_end = seq_stimulus(cmds, subckt=f"tobline_seq_{seq_view}")
-    samples = []                       # (time ns, bit, expected)
-    for t, _, word, _ in reads:
-        samples += [(t * 1e9, b, (word >> b) & 1) for b in range(4)]
+    samples = bit_samples(reads)
     cycles = round(t_end * 1e9 / 20)
     head = {"include": [f".include spice/top/tobline_seq_{seq_view}.spice", CELLS],
             "ic": ["* every cell starts in the opposite pattern; the write latches start where the",
@@ -184,9 +187,7 @@ def probe_deck(name="checkerboard_probe", word=59):
     cmds, n_pattern = commands(0)
     cmds = cmds[:cmds.index(("r", word)) + 1]
     seq, reads, t_end = seq_stimulus(cmds)
-    samples = []
-    for t, _, w, _ in reads:
-        samples += [(t * 1e9, b, (w >> b) & 1) for b in range(4)]
+    samples = bit_samples(reads)
     t_rise = (reads[-1][0] - T_QSAMPLE - PERIOD / 2) * 1e9      # the read's rising edge (ns)
     head = {"include": [".include spice/top/tobline_seq_gates.spice", CELLS],
             "ic": ["* every cell starts in the opposite pattern, as in benches/checkerboard.sp"],
