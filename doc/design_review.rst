@@ -679,3 +679,9 @@ cut).
      - Datasheet section 4 says both.
      - sequencer_tb checks both (tests/cases/seq_reset.txt: a write cut by the reset, the
        commands at and before CLR's release ignored).
+   * - D1
+     - Datasheet: a sequencer reset in mid-write writes row 0; write_end's 18.92 ns needs
+       half_select's early strobes; run probe's figures need an ideal clock.
+     - minor
+     - Datasheet sections 4 to 6, README restated.
+     - None: no committed bench measures these.

@@ -100,7 +100,7 @@ opened two inverter delays later, which mended dip_3sigma (F25).
 | ldr_margin (project, R12) | more than 0 ns | 0.123 ns worst (ff_hot) | 5 corners x 40 samples | J | met |
 | wwl_before_drni (project, R12, P5) | more than 0 ns | 0.035 ns worst (ff_hot) | 5 corners x 40 samples | J | met, thin |
 | write_done_margin (project, C6) | more than 0 ns | 0.091 ns worst (sf_cold) | 5 corners x 40 samples | J | met, thin |
-| write_end (project, C6) | at most 19 ns | 18.92 ns worst (ss_cold) | 5 corners x 40 samples | J | met, thin |
+| write_end (project, C6) | at most 19 ns | 18.92 ns worst (ss_cold) with the strobes 1.5 ns after the edge; after the 20 ns cycle at ss_cold with the sequencer's strobes | 5 corners x 40 samples | J | met, thin |
 | wordline_pulses (project, C6) | 0 | 0 | 5 corners x 40 samples | J | met |
 | ld_level (project, P3) | at least 75 % | 99.90 % worst (ff_hot) | 5 corners x 40 samples | J | met |
 | review_rwls_early, review_powerup (project, P2, P8) | 0 | 0 | five corners, nominal | J | met |
@@ -116,13 +116,15 @@ Also run, not judged: the same patterns from the plan's timed pin sources (bench
 checkerboard_timed, inverse_timed) with 0 errors at tt and ss_cold (checkerboard, runs step_tt
 and step_ss); the pattern deck at half its step after plan change C8 (run stepc8: 0 bits wrong
 at 0.25 ns at ss_cold and tt, as at 0.5 ns in run J); the read's timing at the sequencer's Q
-flip-flops at ss_cold (bench checkerboard_probe, run probe: DOUT 1.80 ns ahead of Q's clock,
-RWLS 3.63 ns after the edge; 0.25 ns behind it before C8, run probe_old, doc/failures.md F23);
-the sequencer's routed netlist on the checkerboard (checkerboard_routed: 0 bits wrong at
-ss_cold, tt, ff_hot and fs_hot, 24 at sf_cold, runs probe and routed4; signoff/pending,
-sequencer_routed; doc/failures.md F22); the static full-swing driver and a random order
-(datasheet section 7); the crossings of the supply and temperature ranges (doc/crossings.md);
-each deck form at half its step (doc/run-times.md). The datasheet is doc/datasheet.md.
+flip-flops at ss_cold (bench checkerboard_probe, run probe, the synthesised netlist with an
+ideal clock edge on CLK: DOUT 1.80 ns ahead of Q's clock, RWLS 3.63 ns after the edge; 0.25 ns
+behind it before C8, run probe_old, doc/failures.md F23; the routed block's clock trees delay
+the strobes further, F22); the sequencer's routed netlist on the checkerboard
+(checkerboard_routed: 0 bits wrong at ss_cold, tt, ff_hot and fs_hot, 24 at sf_cold, runs probe
+and routed4; signoff/pending, sequencer_routed; doc/failures.md F22); the static full-swing
+driver and a random order (datasheet section 7); the crossings of the supply and temperature
+ranges (doc/crossings.md); each deck form at half its step (doc/run-times.md). The datasheet is
+doc/datasheet.md.
 
 Run times of run J (`python3 tools/run_times.py` on its build folder: each run's wall time,
 one ngspice thread a run, 7 workers side by side); the whole `.ci/run` took 3,427 s (57.1

@@ -78,9 +78,11 @@ ranges (slow process at 1.32 V or 70 C, fast at 1.14 V) are in doc/crossings.md.
   the next rising edge.
 - The macro is idle (equalizing, CLEI high) at most 1.92 ns after CLR falls, at the slowest
   corner (powerup.release_idle_ns, run J), well inside that idle cycle.
-- A clear may arrive in the middle of a write (the sequencer's reset in mid-traffic): the word
-  being written is lost, no other cell is disturbed, and the equalize waits for the clear's
-  release (design review R30; bench powerup, row powerup_clear, run J).
+- A clear on the CLR pin in the middle of a write, with RA, CA and DIN held, loses only the
+  word being written, and the equalize waits for the clear's release (design review R30; bench
+  powerup, row powerup_clear, run J). A reset of the sequencer in the middle of a write is not
+  such a clear: RST_N also sets RA, CA and DIN to 0 at once, and the write then lands in row 0,
+  so words 0 to 3 are lost as well.
 - Rules for CLR (design review Q1, Q2): it comes glitch-free from a flip-flop, is held high at
   least one clock cycle, and falls only at a rising edge with DRN, WWLS and RWLS low; the cycle
   in which it falls is idle. Released with DRN and WWLS high, the macro would start a write at
@@ -89,9 +91,10 @@ ranges (slow process at 1.32 V or 70 C, fast at 1.14 V) are in doc/crossings.md.
   is a flip-flop's output, set asynchronously by RST_N so that power-up is covered before the
   first clock, and released by the synchronised reset at a rising edge, in an idle cycle.
 - What a clear leaves undefined: the array's contents (not erased; undefined after power-up),
-  the word of a write that the clear cut short, and the write bitline pairs, which float
-  without equalize while CLR is high. DOUT follows RDE: low while RDE is low. The read
-  wordlines follow RWLS, which the sequencer holds low in reset.
+  the word of a write that the clear cut short and, after a reset of the sequencer in the
+  middle of a write, words 0 to 3, and the write bitline pairs, which float without equalize
+  while CLR is high. DOUT follows RDE: low while RDE is low. The read wordlines follow RWLS,
+  which the sequencer holds low in reset.
 
 ## 5. Timing
 
@@ -99,7 +102,9 @@ From the rising edge of CLK; 20 ns cycle; tS is the sequencer's decoder-settle d
 sky130_fd_sc_hd__dlymetal6s6s_1 (half of the two-cell chain's 1.05 ns at tt and 0.55 ns at
 ff_hot on the kit's cell SPICE), after which the strobe flip-flops load the command that
 latches held from the rising edge (plan change C8); tCQ is their clock-to-Q. At ss_cold the
-strobes rise 3.63 ns after the edge (bench checkerboard_probe, run probe).
+strobes rise 3.63 ns after the edge (bench checkerboard_probe, run probe), on the synthesised
+netlist with an ideal clock edge on CLK; the routed block's clock trees delay the strobes
+further (F22).
 
 ```
 CLK      ___/~~~~~~~~~~~~~~~~~~~~~~~~\__________________________/~~~~~
@@ -129,17 +134,19 @@ after it: at ss_cold the command's path through the decode, two hold buffers and
 command latch takes most of the low half (a command 5 ns before the edge missed the latches
 in a first try of plan change C8, not committed).
 
-Rules: RA, CA and DIN are held for the whole cycle, since the self-timed write may end as late
-as 18.92 ns into the cycle (half_select.write_end_ns, ss_cold, run J; row write_end at most 19
-ns). DRN and WWLS must come glitch-free straight from flip-flops: a 300 ps pulse on both in a
-read writes the word at the hot corners (design review P7; benches/review_cases.sp, run J); the
-sequencer's flow checks it (sequencer_flow.strobe_gates = 0, run J). The macro's read access is
-5.21 ns at ss_cold from RWLS; with tS and the strobe flip-flop's clock-to-Q the data reaches the
-sequencer's Q flops 1.80 ns before their clock falls there (run probe); with the two-cell delay
-of the first sequencer DOUT came 0.25 ns after it (run probe_old), and the pattern benches read
-words of 1s as 0 at ss_cold (doc/failures.md, F23). The macro itself needs no lead of the
-address over the strobes: its read wordline strobe follows RWLS by three gate delays more than
-the row address takes to its predecoder, and the write waits for the replica read.
+Rules: RA, CA and DIN are held for the whole cycle. With the strobes 1.5 ns after the edge the
+self-timed write ends by 18.92 ns into the cycle at ss_cold (half_select.write_end_ns, run J;
+row write_end at most 19 ns); the sequencer raises them 3.63 ns after the edge there (run
+probe), and its writes at ss_cold can end after the 20 ns cycle. DRN and WWLS must come
+glitch-free straight from flip-flops: a 300 ps pulse on both in a read writes the word at the
+hot corners (design review P7; benches/review_cases.sp, run J); the sequencer's flow checks it
+(sequencer_flow.strobe_gates = 0, run J). The macro's read access is 5.21 ns at ss_cold from
+RWLS; with tS and the strobe flip-flop's clock-to-Q the data reaches the sequencer's Q flops
+1.80 ns before their clock falls there (run probe); with the two-cell delay of the first
+sequencer DOUT came 0.25 ns after it (run probe_old), and the pattern benches read words of 1s
+as 0 at ss_cold (doc/failures.md, F23). The macro itself needs no lead of the address over the
+strobes: its read wordline strobe follows RWLS by three gate delays more than the row address
+takes to its predecoder, and the write waits for the replica read.
 
 ## 6. Results
 
@@ -160,9 +167,9 @@ the specification's (locked) or the project's.
 | Lowest half-selected high node, mean - 3 sigma | at least 60 % (project) | 72.79 % at ss_cold; 73.18 % sf_cold; 87.6 % or more elsewhere | five corners | extracted cells |
 | Leakage per bit | at most 1.0 nA | 0.0097 nA; 1.4e-5 nA at ss_cold | ff_hot | transistors |
 | Function: checkerboard, inverse through the sequencer | 0 bits | 0; 0 | five corners | extracted cells, the sequencer's synthesised netlist |
-| The read's margin at the sequencer's Q flip-flops: DOUT's rise before Q's clock falls | | 1.80 ns (RWLS 3.63 ns, DOUT 9.00 ns, Q's clock 10.80 ns after the rising edge); before C8 -0.25 ns (run probe_old, doc/failures.md F23) | ss_cold | extracted cells (bench checkerboard_probe, run probe) |
+| The read's margin at the sequencer's Q flip-flops: DOUT's rise before Q's clock falls | | 1.80 ns (RWLS 3.63 ns, DOUT 9.00 ns, Q's clock 10.80 ns after the rising edge); before C8 -0.25 ns (run probe_old, doc/failures.md F23) | ss_cold | extracted cells (bench checkerboard_probe, run probe), the synthesised netlist with an ideal clock edge on CLK; the routed block's clock trees delay the strobes further (F22) |
 | Power-up through the clear | 0 errors (project) | 0; release to idle 1.92 ns at most | five corners | extracted cells |
-| Self-timed write's end (DRNI's fall in the cycle) | at most 19 ns (project) | 18.92 ns | ss_cold | extracted cells |
+| Self-timed write's end (DRNI's fall in the cycle) | at most 19 ns (project) | 18.92 ns with the strobes 1.5 ns after the edge; after the 20 ns cycle at ss_cold with the sequencer's strobes | ss_cold | extracted cells |
 | Sequencer: setup, hold slack at 50 MHz, 5 % derate | at least 0 ns | 0.295 ns, 0.175 ns | ss_n40C_1v28, ff_n40C_1v56 | routed block |
 | Sequencer: routing violations; RTL bench failures | 0; 0 | 0; 0 | | routed block; RTL |
 
